@@ -1,0 +1,33 @@
+# AALIC build and check
+
+PYTHON ?= python3
+CONFIG := signoff/aalic.toml
+
+.PHONY: setup typical test signoff check tail-sweep clean
+
+setup:
+	@command -v ngspice >/dev/null || (apt-get update && apt-get install -y ngspice)
+	@command -v signoff >/dev/null || (echo "signoff is not installed: it is required for sign-off" && exit 1)
+	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
+
+typical:
+	signoff sim $(CONFIG) lo --corner tt
+	signoff sim $(CONFIG) startup --corner tt
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	mkdir -p build
+	signoff run $(CONFIG) 2>&1 | tee build/signoff.log
+	@tail -n 1 build/signoff.log | grep -q "SIGNOFF \(PASS\|OPEN\)"
+
+check: test signoff
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+tail-sweep:
+	PYTHONPATH=. $(PYTHON) benches/tail_sweep.py
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,1 @@
+"""AALIC measurement library."""

@@ -1,0 +1,36 @@
+AALIC carrier at the divider input
+
+.param band3=0 band2=1 band1=1 band0=1
+.param tail2=1 tail1=0 tail0=0
+.param vtune_v=0.9
+.include $ROOT/circuits/aalic.spice
+.include $ROOT/benches/fixtures.spice
+.include $ROOT/benches/harness.spice
+
+* enable high from the operating point
+ven en_src 0 {vdd}
+ren en_src en 1k
+
+* kick the tank once to break its symmetry
+ikick xdut.tank_n xdut.tank_p pulse(0 1m 1n 20p 20p 200p 1)
+
+.control
+set num_threads=1
+save v(lo_p) v(lo_n) v(vdd) i(vdd)
+tran 2p 80n 0 2p
+let lo = v(lo_p) - v(lo_n)
+let supply_w = -v(vdd) * i(vdd)
+
+* measure carrier, swing and power over the last 20 ns
+meas tran period40 trig lo val=0 rise=1 td=60n targ lo val=0 rise=41 td=60n
+meas tran lo_max max lo from=60n to=80n
+meas tran lo_min min lo from=60n to=80n
+meas tran supply_w_avg avg supply_w from=60n to=80n
+let freq_ghz = 40 / period40 / 1e9
+let swing_v = (lo_max - lo_min) / 2
+let power_mw = supply_w_avg * 1e3
+echo "freq_ghz = $&freq_ghz"
+echo "swing_v = $&swing_v"
+echo "power_mw = $&power_mw"
+.endc
+.end

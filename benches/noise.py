@@ -1,0 +1,348 @@
+"""Phase-noise estimate from sideband injection."""
+
+import concurrent.futures
+import dataclasses
+import math
+import os
+import pathlib
+import re
+import sys
+
+import numpy
+
+from aalic import leeson, ngspice, sidebands, waveform
+from aalic.search import report
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+OFFSET_HZ = 1e6
+SETTLE_S = 170e-9
+STOP_S = SETTLE_S + sidebands.SPAN_S + 2e-9
+MAX_STEP_S = 2e-12
+GAMMA_HZ = 200e6
+
+
+@dataclasses.dataclass
+class Node:
+    name: str
+    node: str
+    tone_hz: float
+    run: int
+    drive: str
+    amplitude: float
+    sides: int = 1
+
+
+# Currents at the tank and tail are fixed. A bias node gets the current that
+# puts `amplitude` volts of its own tone on it at this corner.
+NODES = [
+    Node("tank", "xdut.tank_p", 10e6, 1, "current", 3e-6, sides=2),
+    Node("vg", "xdut.xcore.vg_p", 6e6, 1, "voltage", 0.2e-3, sides=2),
+    Node("vbias", "xdut.vbias", 8e6, 1, "voltage", 0.2e-3),
+    Node("tail_g", "xdut.tail_g", 12e6, 1, "voltage", 1e-3),
+    Node("vtune", "vtune", 14e6, 1, "voltage", 0.2e-3),
+    Node("tail", "xdut.xcore.tail", 10e6, 2, "current", 5e-6),
+]
+TAIL_CHECK = Node("tail_6m", "xdut.xcore.tail", 6e6, 2, "current", 5e-6)
+PAIR_MODELS = ("sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt")
+
+
+def fixture(title, header):
+    return [title, *header,
+            f".include {ROOT / 'circuits' / 'aalic.spice'}",
+            f".include {ROOT / 'benches' / 'fixtures.spice'}",
+            ".param band3=0 band2=1 band1=1 band0=1",
+            ".param tail2=1 tail1=0 tail0=0",
+            ".param vtune_v=0.9",
+            f".include {ROOT / 'benches' / 'harness.spice'}",
+            "ven en_src 0 {vdd}",
+            "ren en_src en 1k"]
+
+
+# operating point, node noise and node impedance
+def bias_deck(header, pair_nodes):
+    lines = fixture("AALIC bias point and node noise", header)
+    for node in NODES:
+        lines.append(f"iprobe_{node.name} 0 {node.node} dc 0 ac 1")
+    lines += [".control", "op"]
+    saved = " ".join(f"v({name})" for name in pair_nodes)
+    lines.append(f"wrdata op.txt {saved}")
+    for node in NODES:
+        for label, frequency in (("offset", OFFSET_HZ), ("tone", node.tone_hz)):
+            lines.append(f"noise v({node.node}) iprobe_{node.name} lin 1 {frequency:.6e} {frequency:.6e}")
+            lines.append(f"wrdata noise_{node.name}_{label}.txt onoise_spectrum inoise_spectrum")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# injection transient
+def injection_deck(header, run, currents):
+    lines = fixture(f"AALIC sideband injection, run {run}", header)
+    lines.append("* kick of thermal size, about 50 uV across the tank")
+    lines.append("ikick xdut.tank_n xdut.tank_p pulse(0 100n 1n 20p 20p 1n 1)")
+    nodes = [node for node in NODES + [TAIL_CHECK] if node.run == run]
+    for index, node in enumerate(nodes):
+        lines.append(f"iinj{index} 0 {node.node} sin(0 {currents[node.name]:.6e} {node.tone_hz:.6e})")
+    voltages = [node for node in nodes if node.drive == "voltage"]
+    saves = ["v(xdut.tank_p)", "v(xdut.tank_n)"] + [f"v({node.node})" for node in voltages]
+    lines += [".control",
+              "save " + " ".join(saves),
+              f"tran {MAX_STEP_S:.3e} {STOP_S:.6e} {SETTLE_S - 5e-9:.6e} {MAX_STEP_S:.3e}",
+              "let tank = v(xdut.tank_p) - v(xdut.tank_n)",
+              "wrdata tank.txt tank " + " ".join(f"v({node.node})" for node in voltages),
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n", voltages
+
+
+# passive tank with the pair gates held at their operating point
+def tank_deck(header, netlist, op_voltages, pair):
+    cells = rewrite_pair(netlist, pair, op_voltages)
+    lines = fixture("AALIC passive tank", header[:-1] + [f".include {cells}"])
+    lines += ["iac xdut.tank_n xdut.tank_p dc 0 ac 1",
+              ".control",
+              "ac lin 1401 1.8e9 3.2e9",
+              "let tank = v(xdut.tank_p) - v(xdut.tank_n)",
+              "wrdata tank_ac.txt tank",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# each pair device alone, at its operating point
+def gamma_deck(header, pair, op_voltages):
+    lines = ["AALIC pair device noise", *header[:-1]]
+    for index, device in enumerate(pair):
+        terminal = {role: op_voltages[device["global"][role]] for role in ("d", "g", "s", "b")}
+        lines += [f"vd{index} d{index} 0 dc {terminal['d']:.6f}",
+                  f"vsense{index} d{index} dd{index} dc 0",
+                  f"vg{index} g{index} 0 dc {terminal['g']:.6f} ac 1",
+                  f"vs{index} s{index} 0 dc {terminal['s']:.6f}",
+                  f"vb{index} b{index} 0 dc {terminal['b']:.6f}",
+                  f"hsense{index} out{index} 0 vsense{index} 1",
+                  f"xdev{index} dd{index} g{index} s{index} b{index} {device['model']} {device['params']}"]
+    lines += [".control"]
+    for index in range(len(pair)):
+        lines.append(f"noise v(out{index}) vg{index} lin 1 {GAMMA_HZ:.6e} {GAMMA_HZ:.6e}")
+        lines.append(f"wrdata gamma{index}.txt onoise_spectrum inoise_spectrum")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def subckt(netlist_text, name):
+    match = re.search(rf"^\.subckt\s+{name}\s+(.*?)$(.*?)^\.ends", netlist_text,
+                      re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not match:
+        raise ngspice.SimulationError(f"no subcircuit {name} in the netlist")
+    return match.group(1).split(), match.group(2).splitlines()
+
+
+def find_pair(netlist_text):
+    """Cross-coupled devices of vco_core, with their terminals at the top level."""
+    ports, body = subckt(netlist_text, "vco_core")
+    top_ports, top_body = subckt((ROOT / "circuits" / "aalic.spice").read_text(), "aalic")
+    core_line = next(line.split() for line in top_body if line.lower().startswith("xcore "))
+    core_map = dict(zip(ports, core_line[1:1 + len(ports)]))
+    top_map = {"vdd": "vdd", "vss": "0"}
+
+    def global_name(node):
+        if node in core_map:
+            upper = core_map[node]
+            return top_map.get(upper, upper if upper in top_ports else f"xdut.{upper}")
+        return f"xdut.xcore.{node}"
+
+    pair = []
+    for line in body:
+        fields = line.split()
+        if len(fields) < 6 or fields[5] not in PAIR_MODELS:
+            continue
+        drain, gate = fields[1], fields[2]
+        if {drain, gate} == {"tank_p", "tank_n"}:
+            pair.append({"name": fields[0], "model": fields[5], "params": " ".join(fields[6:]),
+                         "local": dict(zip("dgsb", fields[1:5])),
+                         "global": {role: global_name(node) for role, node in zip("dgsb", fields[1:5])}})
+    if len(pair) != 4:
+        raise ngspice.SimulationError(f"found {len(pair)} cross-coupled devices in vco_core, expected 4")
+    return pair
+
+
+def rewrite_pair(netlist, pair, op_voltages):
+    """Copy of the cell netlist with each pair gate on a held node."""
+    text = pathlib.Path(netlist).read_text()
+    ports, body = subckt(text, "vco_core")
+    names = {device["name"]: device for device in pair}
+    new_body = []
+    for line in body:
+        fields = line.split()
+        if fields and fields[0] in names:
+            device = names[fields[0]]
+            held = f"hold_{fields[0]}"
+            level = op_voltages[device["global"]["g"]]
+            fields[2] = held
+            new_body += [" ".join(fields), f"vhold_{fields[0]} {held} vss dc {level:.6f}"]
+        else:
+            new_body.append(line)
+    old = "\n".join(body)
+    if old not in text:
+        raise ngspice.SimulationError("vco_core body could not be located for the passive tank")
+    target = pathlib.Path(os.environ["SIGNOFF_DIR"]) / "passive_cells.spice"
+    target.write_text(text.replace(old, "\n".join(new_body)))
+    return target
+
+
+def read_noise(folder, name):
+    (frequency, output), (_, inputs) = ngspice.read_wrdata(folder / f"{name}.txt", 2, min_rows=1)
+    return float(output[0]), float(inputs[0])
+
+
+def main():
+    folder = signoff_folder()
+    temp_k = float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15
+    header = ngspice.model_header()
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    pair = find_pair(pathlib.Path(netlist).read_text())
+    pair_nodes = sorted({node for device in pair for node in device["global"].values()} - {"0"})
+
+    # bias point, node noise and impedance
+    bias_folder = folder / "bias"
+    outputs = ["op.txt"] + [f"noise_{node.name}_{label}.txt" for node in NODES for label in ("offset", "tone")]
+    ngspice.run_deck(bias_deck(header, pair_nodes), bias_folder, outputs=outputs)
+    columns = ngspice.read_wrdata(bias_folder / "op.txt", len(pair_nodes), min_rows=1)
+    op_voltages = {name: float(values[0]) for name, (_, values) in zip(pair_nodes, columns)}
+    op_voltages["0"] = 0.0
+    ngspice.progress("operating point: " + ", ".join(f"{k} {v:.3f} V" for k, v in op_voltages.items()))
+
+    density, currents = {}, {}
+    for node in NODES:
+        output, inputs = read_noise(bias_folder, f"noise_{node.name}_offset")
+        density[node.name] = (inputs if node.drive == "current" else output) ** 2
+        tone_output, tone_input = read_noise(bias_folder, f"noise_{node.name}_tone")
+        impedance = tone_output / tone_input
+        if node.drive == "current":
+            currents[node.name] = node.amplitude
+        else:
+            currents[node.name] = min(node.amplitude / impedance, 20e-6)
+        ngspice.progress(f"{node.name}: |Z| {impedance:.4g} ohm at {node.tone_hz / 1e6:g} MHz, "
+                         f"drive {currents[node.name] * 1e6:.4g} uA, noise {math.sqrt(density[node.name]):.4g} per rtHz")
+    currents[TAIL_CHECK.name] = TAIL_CHECK.amplitude
+
+    # injection runs and the small-signal decks, two at a time
+    jobs = {}
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        for run in (1, 2):
+            text, voltages = injection_deck(header, run, currents)
+            jobs[run] = (pool.submit(ngspice.run_deck, text, folder / f"run{run}", ["tank.txt"]), voltages)
+        tank = pool.submit(ngspice.run_deck, tank_deck(header, netlist, op_voltages, pair),
+                           folder / "tank", ["tank_ac.txt"])
+        gamma = pool.submit(ngspice.run_deck, gamma_deck(header, pair, op_voltages),
+                            folder / "gamma", [f"gamma{index}.txt" for index in range(len(pair))])
+        for future in [tank, gamma] + [job for job, _ in jobs.values()]:
+            future.result()
+
+    # passive tank
+    (frequency, impedance), = ngspice.read_wrdata(folder / "tank" / "tank_ac.txt", 1, complex_values=True, min_rows=100)
+    rp_ohm, q_loaded, f_tank = tank_figures(frequency, impedance)
+    ngspice.progress(f"passive tank: {f_tank / 1e9:.4f} GHz, Rp {rp_ohm:.1f} ohm, Q_L {q_loaded:.2f}")
+
+    # pair thermal noise factor
+    noise_sum = gm_sum = 0.0
+    for index, device in enumerate(pair):
+        output, inputs = read_noise(folder / "gamma", f"gamma{index}")
+        gm = output / inputs
+        ngspice.progress(f"{device['name']}: gm {gm * 1e3:.2f} mS, gamma {output ** 2 / (4 * leeson.BOLTZMANN * temp_k * gm):.3f}")
+        noise_sum += output ** 2
+        gm_sum += gm
+    gamma_eff = noise_sum / (4 * leeson.BOLTZMANN * temp_k * gm_sum)
+
+    # sidebands of each run
+    sensitivity, results = {}, {}
+    for run, (_, voltages) in jobs.items():
+        nodes = [node for node in NODES + [TAIL_CHECK] if node.run == run]
+        vectors = ngspice.read_wrdata(folder / f"run{run}" / "tank.txt", 1 + len(voltages), min_rows=1000)
+        times, values = vectors[0]
+        tones = [node.tone_hz for node in nodes]
+        if len(set(tones)) != len(tones):
+            raise ngspice.SimulationError(f"run {run} repeats a tone")
+        fit = sidebands.fit(times, values, tones, SETTLE_S)
+        check = sidebands.crossing_phase(times, values, tones, SETTLE_S)
+        results[run] = fit
+        ngspice.progress(f"run {run}: f0 {fit.f0_hz / 1e9:.6f} GHz, carrier {abs(fit.carrier):.4f} V, "
+                         f"residual {fit.residual_rms:.3g} V")
+        for node in nodes:
+            band = fit.sidebands[node.tone_hz]
+            if node.drive == "current":
+                drive = -1j * currents[node.name]
+            else:
+                index = voltages.index(node)
+                node_times, node_values = vectors[1 + index]
+                grid, samples = waveform.resample(node_times, node_values, 20e-12, SETTLE_S, SETTLE_S + sidebands.SPAN_S)
+                drive = waveform.tone_phasors(grid, samples, [node.tone_hz])[0]
+            k = band.sensitivity(drive)
+            sensitivity[node.name] = k
+            agreement = abs(check[node.tone_hz]) / band.beta - 1 if band.beta > 0 else float("nan")
+            ngspice.progress(f"{node.name} at {node.tone_hz / 1e6:g} MHz: ratio {band.ratio_db:.1f} dB, "
+                             f"beta {band.beta:.4g}, m {band.m:.4g}, drive {abs(drive):.4g}, K {k:.4g}, "
+                             f"crossing beta off by {100 * agreement:.1f} %")
+            report(f"ratio_{node.name}_db", band.ratio_db)
+            report(f"beta_{node.name}", band.beta)
+            report(f"m_{node.name}", band.m)
+            report(f"k_{node.name}", k)
+
+    # tail check at two offsets
+    tail_error = 100 * (sensitivity[TAIL_CHECK.name] / sensitivity["tail"] - 1)
+    print(f"tail check: K at 6 MHz differs from 10 MHz by {tail_error:+.1f} % (limit 10 %)", flush=True)
+    report("tail_check_pct", tail_error)
+
+    # Leeson estimate
+    f0 = results[1].f0_hz
+    amplitude = abs(results[1].carrier)
+    p_signal = leeson.signal_power(amplitude, rp_ohm)
+    nodes = {}
+    for node in NODES:
+        for side in range(node.sides):
+            nodes[f"{node.name}{side}"] = (sensitivity[node.name], density[node.name])
+    excess, terms = leeson.excess_noise(gamma_eff, nodes, p_signal, q_loaded, f0, temp_k)
+    for node in NODES:
+        own = leeson.node_dbc(sensitivity[node.name], density[node.name], OFFSET_HZ)
+        ngspice.progress(f"{node.name}: A share {node.sides * terms[node.name + '0']:.4g}, "
+                         f"own term {own:.1f} dBc/Hz per side")
+        report(f"term_{node.name}_dbc", own + 10 * math.log10(node.sides))
+    estimate = leeson.leeson_dbc(f0, q_loaded, p_signal, excess, OFFSET_HZ, temp_k)
+
+    print("phase noise below is a model estimate (Leeson with injected sensitivities), "
+          "because ngspice devices are silent in transient", flush=True)
+    report("pn_1mhz_dbc", estimate)
+    report("A", excess)
+    report("gamma_eff", gamma_eff)
+    report("rp_ohm", rp_ohm)
+    report("q_loaded", q_loaded)
+    report("p_sig_mw", p_signal * 1e3)
+    report("f0_ghz", f0 / 1e9)
+    report("amplitude_v", amplitude)
+
+
+def tank_figures(frequency, impedance):
+    """Zero-phase frequency, resistance there and loaded Q from the phase slope."""
+    phase = numpy.unwrap(numpy.angle(impedance))
+    sign = numpy.sign(phase)
+    change = numpy.nonzero((sign[:-1] > 0) & (sign[1:] <= 0))[0]
+    if len(change) != 1:
+        raise ngspice.SimulationError(f"passive tank has {len(change)} zero-phase points in the sweep")
+    k = change[0]
+    f_zero = frequency[k] - phase[k] * (frequency[k + 1] - frequency[k]) / (phase[k + 1] - phase[k])
+    rp = float(numpy.interp(f_zero, frequency, impedance.real))
+    slope = numpy.gradient(phase, frequency)
+    q_loaded = -0.5 * f_zero * float(numpy.interp(f_zero, frequency, slope))
+    return rp, q_loaded, f_zero
+
+
+def signoff_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise ngspice.SimulationError("SIGNOFF_DIR is not set; run this bench through signoff")
+    return pathlib.Path(folder)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, waveform.WaveformError, ValueError) as error:
+        print(f"noise bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,43 @@
+AALIC supply pushing
+
+.param band3=0 band2=1 band1=1 band0=1
+.param tail2=1 tail1=0 tail0=0
+.param vtune_v=0.9
+.include $ROOT/circuits/aalic.spice
+.include $ROOT/benches/fixtures.spice
+.include $ROOT/benches/harness.spice
+
+* enable high from the operating point
+ven en_src 0 {vdd}
+ren en_src en 1k
+
+* kick the tank once to break its symmetry
+ikick xdut.tank_n xdut.tank_p pulse(0 1m 1n 20p 20p 200p 1)
+
+.control
+set num_threads=1
+save v(lo_p) v(lo_n)
+let supply = vector(5)
+let freq = vector(5)
+let index = 0
+
+* step the supply and measure the carrier at each step
+foreach level 1.62 1.71 1.80 1.89 1.98
+  alter vdd dc = $level
+  alter vdd_load dc = $level
+  tran 2p 80n 0 2p
+  let lo = v(lo_p) - v(lo_n)
+  meas tran period40 trig lo val=0 rise=1 td=60n targ lo val=0 rise=41 td=60n
+  let supply[index] = $level
+  let freq[index] = 40 / period40
+  let freq_mhz = freq[index] / 1e6
+  echo "carrier at $level V: $&freq_mhz MHz"
+  let index = index + 1
+end
+
+* take the steepest slope between neighbouring steps
+let slope = abs(freq[1,4] - freq[0,3]) / (supply[1,4] - supply[0,3]) / 1e6
+let mhz_per_v = vecmax(slope)
+echo "mhz_per_v = $&mhz_per_v"
+.endc
+.end

@@ -1,0 +1,119 @@
+* Tail current DAC
+
+.subckt tail_dac iref tail2 tail1 tail0 en tail_g buf_bias vbias vdd vss
+
+* buffer enable
+xen_inv en en_b vdd vss tail_dac_inverter
+xen_buf en_b en_on vdd vss tail_dac_inverter
+
+* buffer code bits, gated by enable
+xinv2 tail2 tail2_b vdd vss tail_dac_inverter
+xinv1 tail1 tail1_b vdd vss tail_dac_inverter
+xinv0 tail0 tail0_b vdd vss tail_dac_inverter
+xnor2 tail2_b en_b leg2_on vdd vss tail_dac_nor
+xnor1 tail1_b en_b leg1_on vdd vss tail_dac_nor
+xnor0 tail0_b en_b leg0_on vdd vss tail_dac_nor
+
+* reference diode
+* It has no enable switch, so iref keeps its path to vss in power-down.
+xref iref iref vss vss sky130_fd_pr__nfet_01v8 w=24 l=2 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
+
+* binary legs
+xleg0 leg0 iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xleg1 leg1 iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xleg2a leg2 iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xleg2b leg2 iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xsw0 code_sum leg0_on leg0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw1 code_sum leg1_on leg1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsw2 code_sum leg2_on leg2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* tail replica mirror
+xcode_diode code_sum code_sum vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcode_out tail_ref code_sum vdd vdd sky130_fd_pr__pfet_01v8 w=16.3 l=1 nf=4 ad=2.3635 as=3.5453 pd=17.46 ps=26.19
+xcode_off code_sum en_on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* tail replica
+* One finger pair of the core tail (w=480 nf=48), so the ratio is 24 with matched fingers.
+xtail_ref tail_ref tail_ref vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xtail_ref_off tail_ref en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* tail gate filter
+xfilter_res tail_ref tail_g vss sky130_fd_pr__res_high_po w=0.35 l=1000
+xfilter_cap tail_g vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+xtail_g_off tail_g en_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* start-up one-shot
+* The pulse lasts until the delayed enable crosses the inverter threshold, about 70 ns at tt.
+xdelay_res en_on delay vss sky130_fd_pr__res_high_po w=0.35 l=200
+xdelay_cap delay vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+xdelay_reset delay en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdelay_inv delay delay_b vdd vss tail_dac_inverter
+xpulse_nand en_on delay_b pulse_b vdd vss tail_dac_nand
+xpulse_inv pulse_b pulse vdd vss tail_dac_inverter
+
+* filter bypass
+xbypass_n tail_ref pulse tail_g vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbypass_p tail_ref pulse_b tail_g vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* fixed mirror
+xfixed_leg fixed_leg iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xfixed_sw fixed_sum en_on fixed_leg vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfixed_diode fixed_sum fixed_sum vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xfixed_off fixed_sum en_on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* buffer tail replica
+* One finger of the buffer tail (w=100 nf=20) carries 100 uA for a 2 mA tail.
+xbuf_out buf_bias fixed_sum vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
+xbuf_ref buf_bias buf_bias vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xbuf_off buf_bias en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* varactor replica
+* The replica matches one varactor finger (w=5 l=0.5) with its well on its source, so vbias
+* follows V0 minus the varactor threshold. The sink falls into triode near vss, which clamps vbias there.
+xv0_out v0 fixed_sum vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xv0_res v0 vss vss sky130_fd_pr__res_high_po w=1.41 l=300
+xvar_ref vbias_raw vbias_raw v0 v0 sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xvar_sink vbias_raw iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+
+* vbias filter
+xvbias_res vbias_raw vbias vss sky130_fd_pr__res_high_po w=0.35 l=600
+xvbias_cap vbias vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+
+* wire load estimate
+* 1 mm of res_high_po meander and 100 um of met1 on each filter node
+cw_tail_ref tail_ref vss 10f
+cw_tail_g tail_g vss 10f
+cw_vbias_raw vbias_raw vss 5f
+cw_vbias vbias vss 10f
+* 100 um of met1 on each mirror gate line
+cw_iref iref vss 10f
+cw_code_sum code_sum vss 10f
+cw_fixed_sum fixed_sum vss 10f
+cw_buf_bias buf_bias vss 5f
+cw_pulse pulse vss 5f
+cw_pulse_b pulse_b vss 5f
+cw_delay delay vss 3f
+
+.ends tail_dac
+
+* inverter
+.subckt tail_dac_inverter in out vdd vss
+xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn out in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends tail_dac_inverter
+
+* two-input nand
+.subckt tail_dac_nand a b out vdd vss
+xpa out a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpb out b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xna out a mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnb mid b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends tail_dac_nand
+
+* two-input nor
+.subckt tail_dac_nor a b out vdd vss
+xpa mid a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpb out b mid vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xna out a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnb out b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends tail_dac_nor

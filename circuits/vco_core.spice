@@ -1,0 +1,90 @@
+* VCO core
+
+.subckt vco_core tank_p tank_n vtune vbias band3 band2 band1 band0 tail_g vdd vss
+
+* cross-coupled pairs
+xmp_p tank_p tank_n vdd vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=400 nf=40 ad=58 as=60.9 pd=411.6 ps=432.2
+xmp_n tank_n tank_p vdd vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=400 nf=40 ad=58 as=60.9 pd=411.6 ps=432.2
+xmn_p tank_p tank_n tail vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=300 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.3
+xmn_n tank_n tank_p tail vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=300 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.3
+
+* tail
+xmtail tail tail_g vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=480 nf=48 ad=69.6 as=72.5 pd=493.9 ps=514.5
+
+* varactors
+* Bottom plates of the coupling MIMs face the tank, so their parasitic adds fixed capacitance and does not dilute the tuning range.
+xcc_p vg_p tank_p sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xcc_n vg_n tank_n sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xvar_p vtune vg_p vtune vtune sky130_fd_pr__pfet_01v8 l=0.5 w=200 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2
+xvar_n vtune vg_n vtune vtune sky130_fd_pr__pfet_01v8 l=0.5 w=200 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2
+xrb_p vg_p vbias vss sky130_fd_pr__res_high_po w=1.41 l=20.5
+xrb_n vg_n vbias vss sky130_fd_pr__res_high_po w=1.41 l=20.5
+
+* fixed capacitor
+xcf_p tank_p tank_n sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
+xcf_n tank_n tank_p sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
+
+* band drivers
+xinv0a band0 band0_b vdd vss vco_band_inverter
+xinv0b band0_b on0 vdd vss vco_band_inverter
+xinv1a band1 band1_b vdd vss vco_band_inverter
+xinv1b band1_b on1 vdd vss vco_band_inverter
+xinv2a band2 band2_b vdd vss vco_band_inverter
+xinv2b band2_b on2 vdd vss vco_band_inverter
+xinv3a band3 band3_b vdd vss vco_band_inverter
+xinv3b band3_b on3 vdd vss vco_band_inverter
+
+* band bank
+xb0 tank_p tank_n on0 vdd vss vco_bank_unit
+xb1a tank_p tank_n on1 vdd vss vco_bank_unit
+xb1b tank_p tank_n on1 vdd vss vco_bank_unit
+xb2a tank_p tank_n on2 vdd vss vco_bank_unit
+xb2b tank_p tank_n on2 vdd vss vco_bank_unit
+xb2c tank_p tank_n on2 vdd vss vco_bank_unit
+xb2d tank_p tank_n on2 vdd vss vco_bank_unit
+xb3a tank_p tank_n on3 vdd vss vco_bank_unit
+xb3b tank_p tank_n on3 vdd vss vco_bank_unit
+xb3c tank_p tank_n on3 vdd vss vco_bank_unit
+xb3d tank_p tank_n on3 vdd vss vco_bank_unit
+xb3e tank_p tank_n on3 vdd vss vco_bank_unit
+xb3f tank_p tank_n on3 vdd vss vco_bank_unit
+xb3g tank_p tank_n on3 vdd vss vco_bank_unit
+xb3h tank_p tank_n on3 vdd vss vco_bank_unit
+
+* wire load estimate
+cw_tank_p tank_p vss 10f
+cw_tank_n tank_n vss 10f
+cw_tail tail vss 10f
+cw_vg_p vg_p vss 5f
+cw_vg_n vg_n vss 5f
+cw_cc_p tank_p vss 14.3f
+cw_cc_n tank_n vss 14.3f
+cw_cf_p tank_p vss 3.3f
+cw_cf_n tank_n vss 3.3f
+
+.ends vco_core
+
+* bank unit
+.subckt vco_bank_unit tank_p tank_n on vdd vss
+xc_p sw_p tank_p sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xc_n sw_n tank_n sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xsw sw_p on sw_n vss sky130_fd_pr__nfet_01v8 l=0.15 w=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+
+* switch node bias
+xdn_p sw_p on vss vss sky130_fd_pr__nfet_01v8 l=8 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdn_n sw_n on vss vss sky130_fd_pr__nfet_01v8 l=8 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xup_p sw_p on vdd vdd sky130_fd_pr__pfet_01v8 l=8 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xup_n sw_n on vdd vdd sky130_fd_pr__pfet_01v8 l=8 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* wire load estimate
+cw_sw_p sw_p vss 2f
+cw_sw_n sw_n vss 2f
+cw_c_p tank_p vss 1.8f
+cw_c_n tank_n vss 1.8f
+.ends vco_bank_unit
+
+* band inverter
+.subckt vco_band_inverter in out vdd vss
+xp out in vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn out in vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends vco_band_inverter
