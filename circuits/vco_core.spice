@@ -21,8 +21,8 @@ xrb_p vg_p vbias vss sky130_fd_pr__res_high_po w=1.41 l=20.5
 xrb_n vg_n vbias vss sky130_fd_pr__res_high_po w=1.41 l=20.5
 
 * fixed capacitor
-xcf_p tank_p tank_n sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
-xcf_n tank_n tank_p sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
+xcf_p tank_p tank_n sky130_fd_pr__cap_mim_m3_1 w=11.3 l=11.3
+xcf_n tank_n tank_p sky130_fd_pr__cap_mim_m3_1 w=11.3 l=11.3
 
 * band drivers
 xinv0a band0 band0_b vdd vss vco_band_inverter
@@ -59,8 +59,8 @@ cw_vg_p vg_p vss 5f
 cw_vg_n vg_n vss 5f
 cw_cc_p tank_p vss 14.3f
 cw_cc_n tank_n vss 14.3f
-cw_cf_p tank_p vss 3.3f
-cw_cf_n tank_n vss 3.3f
+cw_cf_p tank_p vss 3.9f
+cw_cf_n tank_n vss 3.9f
 
 .ends vco_core
 
