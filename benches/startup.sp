@@ -16,7 +16,7 @@ ikick xdut.tank_n xdut.tank_p pulse(0 0 0 10p 10p 100p 1)
 
 .control
 set num_threads=1
-save v(iref) v(vdd) v(xdut.tank_p) v(xdut.tank_n) v(xdut.tail_g) @m.xdut.xcore.xtail.msky130_fd_pr__nfet_01v8[id]
+save v(iref) v(vdd) v(xdut.tank_p) v(xdut.tank_n) v(xdut.tail_g) @m.xdut.xcore.xmtail.msky130_fd_pr__nfet_01v8[id]
 
 * read the reference pin with enable low
 op
@@ -28,14 +28,14 @@ echo "iref_enlow_v = $&iref_enlow_v"
 * settle with enable high for the final tail current
 alter @ven[pwl] = [ 0 $enable_high 1 $enable_high ]
 op
-let tail_final = @m.xdut.xcore.xtail.msky130_fd_pr__nfet_01v8[id]
+let tail_final = @m.xdut.xcore.xmtail.msky130_fd_pr__nfet_01v8[id]
 let tail_level = 0.9 * tail_final
 echo "tail_final_ma = $&tail_final"
 
 * time the tail's rise with no kick
 alter @ven[pwl] = [ 0 0 10n 0 10.1n $enable_high ]
 tran 10p 110n 0 20p
-let itail = @m.xdut.xcore.xtail.msky130_fd_pr__nfet_01v8[id]
+let itail = @m.xdut.xcore.xmtail.msky130_fd_pr__nfet_01v8[id]
 let tank = v(xdut.tank_p) - v(xdut.tank_n)
 let tank_abs = abs(tank)
 meas tran tail90 when itail=$&tail_level rise=1

@@ -3,24 +3,29 @@
 .subckt vco_core tank_p tank_n vtune vbias band3 band2 band1 band0 tail_g vdd vss
 
 * cross-coupled pairs
+* Low-threshold devices, wide enough for gm of 2.5 times the tank loss at ss_cold with 1.62 V.
 xmp_p tank_p tank_n vdd vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=400 nf=40 ad=58 as=60.9 pd=411.6 ps=432.2
 xmp_n tank_n tank_p vdd vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=400 nf=40 ad=58 as=60.9 pd=411.6 ps=432.2
 xmn_p tank_p tank_n tail vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=300 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.3
 xmn_n tank_n tank_p tail vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=300 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.3
 
 * tail
+* 10 um fingers match the replica in tail_dac, which carries 1/24 of the 3 mA.
 xmtail tail tail_g vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=480 nf=48 ad=69.6 as=72.5 pd=493.9 ps=514.5
 
 * varactors
-* Bottom plates of the coupling MIMs face the tank, so their parasitic adds fixed capacitance and does not dilute the tuning range.
+* The coupling MIMs are large against the varactors so the network keeps most of their swing.
+* Their bottom plates face the tank, so that parasitic adds fixed capacitance and not a tuning loss.
 xcc_p vg_p tank_p sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 xcc_n vg_n tank_n sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 xvar_p vtune vg_p vtune vtune sky130_fd_pr__pfet_01v8 l=0.5 w=200 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2
 xvar_n vtune vg_n vtune vtune sky130_fd_pr__pfet_01v8 l=0.5 w=200 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2
+* about 5 kohm, whose noise sets the varactor term of the phase noise
 xrb_p vg_p vbias vss sky130_fd_pr__res_high_po w=1.41 l=20.5
 xrb_n vg_n vbias vss sky130_fd_pr__res_high_po w=1.41 l=20.5
 
 * fixed capacitor
+* sized to centre band 0111 on 2.44 GHz at Vtune 0.9 V at tt
 xcf_p tank_p tank_n sky130_fd_pr__cap_mim_m3_1 w=11.3 l=11.3
 xcf_n tank_n tank_p sky130_fd_pr__cap_mim_m3_1 w=11.3 l=11.3
 
@@ -35,6 +40,7 @@ xinv3a band3 band3_b vdd vss vco_band_inverter
 xinv3b band3_b on3 vdd vss vco_band_inverter
 
 * band bank
+* Each bit repeats the unit cell, so the weights match the LSB to the unit's mismatch.
 xb0 tank_p tank_n on0 vdd vss vco_bank_unit
 xb1a tank_p tank_n on1 vdd vss vco_bank_unit
 xb1b tank_p tank_n on1 vdd vss vco_bank_unit
@@ -71,6 +77,7 @@ xc_n sw_n tank_n sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
 xsw sw_p on sw_n vss sky130_fd_pr__nfet_01v8 l=0.15 w=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 
 * switch node bias
+* Long weak devices hold the switch nodes at vss when on and at vdd when off, so the off switch's junctions stay reverse biased.
 xdn_p sw_p on vss vss sky130_fd_pr__nfet_01v8 l=8 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdn_n sw_n on vss vss sky130_fd_pr__nfet_01v8 l=8 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xup_p sw_p on vdd vdd sky130_fd_pr__pfet_01v8 l=8 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
