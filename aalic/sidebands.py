@@ -10,6 +10,7 @@ from aalic import waveform
 SPAN_S = 0.5e-6
 STEP_S = 5e-12
 HARMONICS = 3
+DRIFT_ORDER = 3
 REFINE_COUNT = 6
 
 
@@ -74,6 +75,11 @@ def fit(times, values, tones, start, span=SPAN_S, step=STEP_S, f0_guess=None):
     tone, so the tones are orthogonal to each other there. A linear ramp on
     the carrier absorbs a residual frequency error and a slow amplitude drift,
     and its phase part refines f0 over a bounded count of passes.
+
+    Slow bias nodes still settle during the span, and a frequency drift of
+    a few hundred kHz puts a phase curve on the carrier whose Fourier terms
+    fall on the low tones. The carrier therefore also carries Legendre terms
+    up to DRIFT_ORDER, fitted jointly with the sidebands.
     """
     stop = start + span
     grid, samples = waveform.resample(times, values, step, start, stop)
@@ -109,8 +115,9 @@ def _solve(grid, center, samples, f0, tones):
         columns += [numpy.cos(angle), numpy.sin(angle)]
         labels.append(f"c{harmonic}")
     angle = 2 * math.pi * f0 * grid
-    columns += [center * numpy.cos(angle), center * numpy.sin(angle)]
-    labels.append("ramp")
+    for order, shape in enumerate(legendre(center, DRIFT_ORDER)[1:], start=1):
+        columns += [shape * numpy.cos(angle), shape * numpy.sin(angle)]
+        labels.append("ramp" if order == 1 else f"drift{order}")
 
     # sidebands of each tone, and the tone itself at baseband
     for tone in tones:
@@ -128,6 +135,14 @@ def _solve(grid, center, samples, f0, tones):
     return solution, labels
 
 
+def legendre(x, order):
+    """Legendre polynomials P0 to P_order at x, by the three-term recurrence."""
+    shapes = [numpy.ones_like(x), x]
+    for degree in range(1, order):
+        shapes.append(((2 * degree + 1) * x * shapes[degree] - degree * shapes[degree - 1]) / (degree + 1))
+    return shapes[:order + 1]
+
+
 def crossing_phase(times, values, tones, start, span=SPAN_S):
     """Phase modulation phasors from zero-crossing times, as a check on the fit."""
-    return dict(zip(tones, waveform.crossing_phasors(times, values, start, start + span, tones)))
+    return dict(zip(tones, waveform.crossing_phasors(times, values, start, start + span, tones, DRIFT_ORDER)))

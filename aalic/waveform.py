@@ -93,11 +93,12 @@ def phase_deviation(times, values, start, stop):
     return crossing, phase, 1.0 / slope
 
 
-def crossing_phasors(times, values, start, stop, tones):
+def crossing_phasors(times, values, start, stop, tones, drift_order=1):
     """Phase modulation phasors at each tone from the rising-crossing times.
 
     The carrier's period and offset are fitted jointly with the tones,
     because a sine over whole periods is not orthogonal to a linear trend.
+    A drift_order above 1 adds curvature terms for a drifting frequency.
     The crossings are taken at the window's mean, so that a constant offset
     does not turn amplitude modulation into timing.
     """
@@ -105,9 +106,11 @@ def crossing_phasors(times, values, start, stop, tones):
     inside = (times >= start) & (times <= stop)
     crossing = rising_crossings(times, values, start, stop, level=float(numpy.mean(values[inside])))
     cycles = numpy.arange(len(crossing), dtype=float)
-    solution = _tone_fit(crossing, crossing, tones, [numpy.ones_like(cycles), cycles])
+    center = 2 * cycles / cycles[-1] - 1
+    trend = [numpy.ones_like(cycles), cycles] + [center ** power for power in range(2, drift_order + 1)]
+    solution = _tone_fit(crossing, crossing, tones, trend)
     period = solution[1]
-    lags = tone_pairs(solution[2:])
+    lags = tone_pairs(solution[len(trend):])
     return [-2 * math.pi * lag / period for lag in lags]
 
 

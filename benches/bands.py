@@ -7,8 +7,10 @@ from aalic.ngspice import SimulationError, progress
 from benches import carrier
 
 LOW_V, MID_V, HIGH_V = 0.4, 0.9, 1.4
+ENDS_V = (LOW_V, MID_V, HIGH_V)
 FINE_V = (0.4, 0.65, 0.9, 1.15, 1.4)
-WIDE_V = (0.0, 0.2) + FINE_V + (1.6, 1.8)
+BELOW_V = (0.0, 0.2)
+ABOVE_V = (1.6, 1.8)
 
 
 def main():
@@ -21,42 +23,50 @@ def main():
 
     # measure each band's ends around that code and across the 0111 to 1000 step
     codes = sorted({code for code in range(nearest - 2, nearest + 3) if 0 <= code <= 15} | {7, 8})
-    runs.frequencies([(code, vtune) for code in codes for vtune in (LOW_V, MID_V, HIGH_V)])
-    pairs = [(code, code + 1) for code in range(nearest - 2, nearest + 2)
-             if 0 <= code and code + 1 <= 15] + [(7, 8)]
+    runs.frequencies([(code, vtune) for code in codes for vtune in ENDS_V])
 
-    # overlap of adjacent bands, as a share of the smaller span
+    # list every band for the datasheet before judging them
+    progress("bands: code, then GHz at Vtune " + ", ".join(f"{vtune:g}" for vtune in ENDS_V) + " V")
+    for code in codes:
+        row = ", ".join(f"{runs.known[(code, vtune)] / 1e9:.4f}" for vtune in ENDS_V)
+        progress(f"band {code:04b}: {row}")
+
+    # take each band's range from its ends
+    bands = {}
+    for code in codes:
+        curve = runs.band(code, ENDS_V)
+        bands[code] = (min(curve), max(curve))
+
+    # compare adjacent bands over the smaller span
+    pairs = {(code, code + 1) for code in range(nearest - 2, nearest + 2)
+             if 0 <= code and code + 1 <= 15} | {(7, 8)}
     overlaps = {}
-    for upper, lower in pairs:
-        top_low, top_high = runs.known[(upper, HIGH_V)], runs.known[(upper, LOW_V)]
-        bottom_low, bottom_high = runs.known[(lower, HIGH_V)], runs.known[(lower, LOW_V)]
-        span = min(top_high - top_low, bottom_high - bottom_low)
-        if span <= 0:
-            raise SimulationError(f"codes {upper} and {lower}: a band does not fall with Vtune")
-        overlaps[f"{upper:04b}_{lower:04b}"] = 100 * (bottom_high - top_low) / span
-        print(f"overlap_{upper:04b}_{lower:04b}_pct = {overlaps[f'{upper:04b}_{lower:04b}']:.3f}")
+    for upper, lower in sorted(pairs):
+        name = f"{upper:04b}_{lower:04b}"
+        overlaps[name] = search.overlap_pct(bands[upper], bands[lower])
+        print(f"overlap_{name}_pct = {overlaps[name]:.3f}")
     name, least = search.worst(overlaps, "min")
     progress(f"bands: least overlap between codes {name}")
     search.report("overlap_pct", least)
 
-    # place 2.44 GHz on the codes that reach it, and keep the Vtune nearest 0.9 V
+    # place 2.44 GHz on the codes beside the nearest one that reach it
+    candidates = range(max(nearest - 1, 0), min(nearest + 1, 15) + 1)
     placed = {}
-    for code in range(max(nearest - 1, 0), min(nearest + 1, 15) + 1):
-        curve = runs.frequencies([(code, vtune) for vtune in FINE_V])
+    for code in candidates:
+        curve = runs.band(code, FINE_V)
         if min(curve) <= carrier.TARGET_HZ <= max(curve):
-            placed[code] = search.crossing(FINE_V, curve, carrier.TARGET_HZ)
+            placed[code] = search.smooth_crossing(FINE_V, curve, carrier.TARGET_HZ)
+
+    # widen the sweep on the side the target lies when no code reaches it, so the miss is measured
     if not placed:
-        # widen the sweep on the nearest code so the miss is measured, not assumed
-        curve = runs.frequencies([(nearest, vtune) for vtune in WIDE_V])
-        placed[nearest] = search.crossing(WIDE_V, curve, carrier.TARGET_HZ)
+        progress("bands: no code places 2.44 GHz within 0.4 to 1.4 V; widening the sweep")
+        for code in candidates:
+            above = runs.frequency(code, LOW_V) < carrier.TARGET_HZ
+            wide = BELOW_V + FINE_V if above else FINE_V + ABOVE_V
+            placed[code] = search.smooth_crossing(wide, runs.band(code, wide), carrier.TARGET_HZ)
     code = min(placed, key=lambda key: abs(placed[key] - MID_V))
     print(f"cover_code = {code}")
     search.report("cover_vtune_v", placed[code])
-
-    # list every band's ends for the datasheet
-    for code in codes:
-        low, high = runs.known[(code, HIGH_V)], runs.known[(code, LOW_V)]
-        progress(f"band {code:04b}: {low / 1e9:.4f} to {high / 1e9:.4f} GHz over Vtune 1.4 to 0.4 V")
 
 
 if __name__ == "__main__":

@@ -3,8 +3,9 @@
 import concurrent.futures
 import os
 import pathlib
+import re
 
-from aalic import ngspice, waveform
+from aalic import ngspice, search, waveform
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 TARGET_HZ = 2.44e9
@@ -15,6 +16,17 @@ WORKERS = 2
 STOP_S = 30e-9
 MEASURE_FROM_S = 22e-9
 
+# A kick that dies away still leaves ringing at the tank frequency, so a run
+# counts as oscillating only with a steady swing at the divider input.
+MIN_SWING_V = 0.1
+SETTLED_SWING = 0.05
+SETTLED_FREQUENCY = 5e-4
+
+# The bench lists the core alone as its cell, so the other leaf blocks come from
+# their schematics unless the sign-off netlist already holds them.
+CORE = "vco_core"
+OTHER_BLOCKS = ("coil", "tail_dac", "cml_buffer")
+
 
 def bits(code):
     return [(code >> bit) & 1 for bit in (3, 2, 1, 0)]
@@ -24,6 +36,7 @@ def deck(code, vtune, temp=None, vdd=None):
     band3, band2, band1, band0 = bits(code)
     lines = ["AALIC carrier run"]
     lines += ngspice.model_header(temp=temp, vdd=vdd)
+    lines += block_includes()
     lines += [
         f".include {ROOT / 'circuits' / 'aalic.spice'}",
         f".include {ROOT / 'benches' / 'fixtures.spice'}",
@@ -46,6 +59,41 @@ def deck(code, vtune, temp=None, vdd=None):
     return "\n".join(lines) + "\n"
 
 
+def block_includes():
+    """Includes of the leaf blocks that the sign-off netlist does not define."""
+    netlist = pathlib.Path(os.environ.get("SIGNOFF_NETLIST", ""))
+    if not netlist.is_file():
+        raise ngspice.SimulationError("SIGNOFF_NETLIST names no file; run this bench through signoff")
+    text = netlist.read_text(errors="replace")
+    defined = {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", text, re.I | re.M)}
+    if CORE not in defined:
+        raise ngspice.SimulationError(f"{netlist} defines no {CORE}")
+    return [f".include {ROOT / 'circuits' / f'{block}.spice'}"
+            for block in OTHER_BLOCKS if block not in defined]
+
+
+class CarrierError(ngspice.SimulationError):
+    pass
+
+
+def measure(times, values, start=MEASURE_FROM_S, stop=STOP_S):
+    """Carrier frequency and swing over the window, refused unless the oscillation is steady."""
+    middle = 0.5 * (start + stop)
+
+    # compare the two halves of the window
+    early = waveform.peak_amplitude(times, values, start, middle)
+    late = waveform.peak_amplitude(times, values, middle, stop)
+    if late < MIN_SWING_V:
+        raise CarrierError(f"no oscillation: {late * 1e3:.1f} mV peak at the divider input")
+    if abs(late - early) > SETTLED_SWING * late:
+        raise CarrierError(f"swing not settled: {early:.3f} V, then {late:.3f} V peak")
+    first = waveform.frequency(times, values, start, middle)
+    second = waveform.frequency(times, values, middle, stop)
+    if abs(second - first) > SETTLED_FREQUENCY * second:
+        raise CarrierError(f"frequency not settled: {first / 1e6:.2f}, then {second / 1e6:.2f} MHz")
+    return waveform.frequency(times, values, start, stop), late
+
+
 class Carrier:
     """Frequency of the whole circuit at a code and Vtune, cached by point."""
 
@@ -54,6 +102,12 @@ class Carrier:
         self.temp = temp
         self.vdd = vdd
         self.known = {}
+        self.failed = {}
+
+    def condition(self):
+        temp = "the corner's temperature" if self.temp is None else f"{self.temp:g} C"
+        vdd = "the corner's supply" if self.vdd is None else f"{self.vdd:g} V"
+        return f"{temp}, {vdd}"
 
     def label(self, code, vtune):
         temp = "corner" if self.temp is None else f"{self.temp:g}C"
@@ -64,43 +118,60 @@ class Carrier:
         folder = self.folder / self.label(code, vtune)
         ngspice.run_deck(deck(code, vtune, self.temp, self.vdd), folder, outputs=["carrier.txt"])
         (times, values), = ngspice.read_wrdata(folder / "carrier.txt", 1)
-        freq = waveform.frequency(times, values, MEASURE_FROM_S, STOP_S)
-        ngspice.progress(f"{self.label(code, vtune)}: {freq / 1e6:.2f} MHz")
+        try:
+            freq, swing = measure(times, values)
+        except (CarrierError, waveform.WaveformError) as error:
+            raise CarrierError(f"code {code:04b}, Vtune {vtune:g} V, {self.condition()}: {error}") from None
+        ngspice.progress(f"{self.label(code, vtune)}: {freq / 1e6:.2f} MHz, {swing:.3f} V peak")
         return freq
 
     def frequencies(self, points):
         """Frequencies at (code, vtune) points, two simulations at a time."""
-        missing = sorted({point for point in points if point not in self.known})
-        with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-            results = pool.map(lambda point: self._run(*point), missing)
-            for point, freq in zip(missing, results):
-                self.known[point] = freq
+        run_all([(self, point) for point in points])
+        for point in points:
+            if point in self.failed:
+                raise self.failed[point]
         return [self.known[point] for point in points]
 
     def frequency(self, code, vtune):
         return self.frequencies([(code, vtune)])[0]
 
+    def band(self, code, vtunes):
+        """Frequencies of code over vtunes, which must fall as Vtune rises.
+
+        A band that folds back inside the swept range fails, because a PLL
+        there would see the sign of its gain reverse.
+        """
+        curve = self.frequencies([(code, vtune) for vtune in vtunes])
+        search.falling(vtunes, curve, f"band {code:04b} at {self.condition()}")
+        return curve
+
+
+def run_all(jobs):
+    """Run the (carrier, point) jobs not yet known in two workers, keeping each failure."""
+    missing = []
+    for carrier, point in jobs:
+        if point not in carrier.known and point not in carrier.failed and (carrier, point) not in missing:
+            missing.append((carrier, point))
+
+    def attempt(job):
+        carrier, point = job
+        try:
+            return carrier._run(*point), None
+        except (ngspice.SimulationError, ValueError) as error:
+            return None, error
+
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        for (carrier, point), (freq, error) in zip(missing, pool.map(attempt, missing)):
+            if error is None:
+                carrier.known[point] = freq
+            else:
+                carrier.failed[point] = error
+
 
 def nearest_code(carrier, vtune=0.9, target=TARGET_HZ):
-    """Binary search of the band code whose carrier lies nearest target at vtune.
-
-    Raising the code lowers the frequency. The search finds the lowest code at
-    or below target, then keeps it or its upper neighbour, whichever is nearer.
-    """
-    low, high = 0, 15
-    for _ in range(5):
-        if low == high:
-            break
-        middle = (low + high) // 2
-        if carrier.frequency(middle, vtune) <= target:
-            high = middle
-        else:
-            low = middle + 1
-    code = low
-    candidates = [code] + ([code - 1] if code > 0 else [])
-    freqs = carrier.frequencies([(candidate, vtune) for candidate in candidates])
-    errors = [abs(freq - target) for freq in freqs]
-    return candidates[errors.index(min(errors))]
+    """Band code whose carrier lies nearest target at vtune, by the binary search."""
+    return search.nearest_code(lambda code: carrier.frequency(code, vtune), target)
 
 
 def signoff_folder():

@@ -11,7 +11,7 @@ import sys
 import numpy
 
 from aalic import leeson, ngspice, sidebands, waveform
-from aalic.search import report
+from aalic.search import SearchError, report
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 OFFSET_HZ = 1e6
@@ -19,35 +19,50 @@ SETTLE_S = 170e-9
 STOP_S = SETTLE_S + sidebands.SPAN_S + 2e-9
 MAX_STEP_S = 2e-12
 GAMMA_HZ = 200e6
+HARMONICS = 3
+TAIL_CHECK_PCT = 10.0
+MAX_DRIVE_A = 20e-6
 
 
 @dataclasses.dataclass
 class Node:
     name: str
     node: str
-    tone_hz: float
-    run: int
     drive: str
-    amplitude: float
-    sides: int = 1
+    tone_hz: float = 0.0
+    run: int = 0
+    amplitude: float = 0.0
+    twin: str = ""
+
+    @property
+    def injected(self):
+        return not self.twin
 
 
 # Currents at the tank and tail are fixed. A bias node gets the current that
-# puts `amplitude` volts of its own tone on it at this corner.
+# puts `amplitude` volts of its own tone on it at this corner. A twin is the
+# mirror node of an injected one, so it takes that node's K and adds its own
+# noise.
 NODES = [
-    Node("tank", "xdut.tank_p", 10e6, 1, "current", 3e-6, sides=2),
-    Node("vg", "xdut.xcore.vg_p", 6e6, 1, "voltage", 0.2e-3, sides=2),
-    Node("vbias", "xdut.vbias", 8e6, 1, "voltage", 0.2e-3),
-    Node("tail_g", "xdut.tail_g", 12e6, 1, "voltage", 1e-3),
-    Node("vtune", "vtune", 14e6, 1, "voltage", 0.2e-3),
-    Node("tail", "xdut.xcore.tail", 10e6, 2, "current", 5e-6),
+    Node("tank", "xdut.tank_p", "current", 10e6, 1, 3e-6),
+    Node("vg", "xdut.xcore.vg_p", "voltage", 6e6, 1, 0.2e-3),
+    Node("vbias", "xdut.vbias", "voltage", 8e6, 1, 0.2e-3),
+    Node("tail_g", "xdut.tail_g", "voltage", 12e6, 1, 1e-3),
+    Node("vtune", "vtune", "voltage", 14e6, 1, 0.2e-3),
+    Node("tail", "xdut.xcore.tail", "current", 10e6, 2, 5e-6),
+    Node("tank_n", "xdut.tank_n", "current", twin="tank"),
+    Node("vg_n", "xdut.xcore.vg_n", "voltage", twin="vg"),
 ]
-TAIL_CHECK = Node("tail_6m", "xdut.xcore.tail", 6e6, 2, "current", 5e-6)
+TAIL_CHECK = Node("tail_6m", "xdut.xcore.tail", "current", 6e6, 2, 5e-6)
 PAIR_MODELS = ("sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt")
 
 
-def fixture(title, header):
-    return [title, *header,
+def injected(run):
+    return [node for node in NODES + [TAIL_CHECK] if node.injected and node.run == run]
+
+
+def fixture(title, header, netlist):
+    return [title, *header, *sibling_cells(netlist),
             f".include {ROOT / 'circuits' / 'aalic.spice'}",
             f".include {ROOT / 'benches' / 'fixtures.spice'}",
             ".param band3=0 band2=1 band1=1 band0=1",
@@ -58,28 +73,61 @@ def fixture(title, header):
             "ren en_src en 1k"]
 
 
+def sibling_cells(netlist):
+    """Includes for the blocks of the top level that the bench netlist leaves out.
+
+    The bench netlist holds vco_core alone, so the other blocks come from
+    their schematics.
+    """
+    defined = {name.lower() for name in re.findall(r"^\.subckt\s+(\S+)", pathlib.Path(netlist).read_text(),
+                                                    re.MULTILINE | re.IGNORECASE)}
+    _, top_body = subckt((ROOT / "circuits" / "aalic.spice").read_text(), "aalic")
+    used = [line.split()[-1].lower() for line in top_body if line.lower().startswith("x")]
+    lines = []
+    for cell in dict.fromkeys(used):
+        if cell in defined:
+            continue
+        schematic = ROOT / "circuits" / f"{cell}.spice"
+        if not schematic.is_file():
+            raise ngspice.SimulationError(f"no netlist and no schematic for block {cell}")
+        lines.append(f".include {schematic}")
+    return lines
+
+
+def device_vector(device, quantity):
+    return f"@m.xdut.xcore.{device['name']}.m{device['model']}[{quantity}]"
+
+
 # operating point, node noise and node impedance
-def bias_deck(header, pair_nodes):
-    lines = fixture("AALIC bias point and node noise", header)
+def bias_deck(header, netlist, pair, pair_nodes):
+    lines = fixture("AALIC bias point and node noise", header, netlist)
     for node in NODES:
         lines.append(f"iprobe_{node.name} 0 {node.node} dc 0 ac 1")
-    lines += [".control", "op"]
-    saved = " ".join(f"v({name})" for name in pair_nodes)
-    lines.append(f"wrdata op.txt {saved}")
+    lines += [".control", "set filetype=ascii", "op"]
+    for device in pair:
+        lines.append(f"let gm_{device['name']} = {device_vector(device, 'gm')}")
+    saved = [f"v({name})" for name in pair_nodes] + [f"gm_{device['name']}" for device in pair]
+    lines.append("wrdata op.txt " + " ".join(saved))
+
+    # every generator at the offset, and the node impedance at the tone
     for node in NODES:
-        for label, frequency in (("offset", OFFSET_HZ), ("tone", node.tone_hz)):
-            lines.append(f"noise v({node.node}) iprobe_{node.name} lin 1 {frequency:.6e} {frequency:.6e}")
-            lines.append(f"wrdata noise_{node.name}_{label}.txt onoise_spectrum inoise_spectrum")
+        lines += [f"noise v({node.node}) iprobe_{node.name} lin 1 {OFFSET_HZ:.6e} {OFFSET_HZ:.6e} 1",
+                  f"write noise_{node.name}.raw all",
+                  "destroy all"]
+        if node.injected:
+            lines += [f"noise v({node.node}) iprobe_{node.name} lin 1 {node.tone_hz:.6e} {node.tone_hz:.6e}",
+                      f"wrdata tone_{node.name}.txt onoise_spectrum inoise_spectrum",
+                      "destroy all"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 # injection transient
-def injection_deck(header, run, currents):
-    lines = fixture(f"AALIC sideband injection, run {run}", header)
-    lines.append("* kick of thermal size, about 50 uV across the tank")
-    lines.append("ikick xdut.tank_n xdut.tank_p pulse(0 100n 1n 20p 20p 1n 1)")
-    nodes = [node for node in NODES + [TAIL_CHECK] if node.run == run]
+def injection_deck(header, netlist, run, currents):
+    lines = fixture(f"AALIC sideband injection, run {run}", header, netlist)
+    lines.append("* a large kick, because this bench does not judge start-up")
+    lines.append("ikick xdut.tank_n xdut.tank_p pulse(0 1m 1n 20p 20p 200p 1)")
+    nodes = injected(run)
     for index, node in enumerate(nodes):
         lines.append(f"iinj{index} 0 {node.node} sin(0 {currents[node.name]:.6e} {node.tone_hz:.6e})")
     voltages = [node for node in nodes if node.drive == "voltage"]
@@ -93,10 +141,10 @@ def injection_deck(header, run, currents):
     return "\n".join(lines) + "\n", voltages
 
 
-# passive tank with the pair gates held at their operating point
-def tank_deck(header, netlist, op_voltages, pair):
-    cells = rewrite_pair(netlist, pair, op_voltages)
-    lines = fixture("AALIC passive tank", header[:-1] + [f".include {cells}"])
+# passive tank: the pair with its small-signal gm taken out
+def tank_deck(header, netlist, pair, op_voltages, gm):
+    cells = cancel_pair(netlist, pair, op_voltages, gm)
+    lines = fixture("AALIC passive tank", header[:-1] + [f".include {cells}"], netlist)
     lines += ["iac xdut.tank_n xdut.tank_p dc 0 ac 1",
               ".control",
               "ac lin 1401 1.8e9 3.2e9",
@@ -163,22 +211,33 @@ def find_pair(netlist_text):
     return pair
 
 
-def rewrite_pair(netlist, pair, op_voltages):
-    """Copy of the cell netlist with each pair gate on a held node."""
+def cancel_pair(netlist, pair, op_voltages, gm):
+    """Copy of the cell netlist with a current beside each pair device that undoes its gm.
+
+    Each current is driven by the gate and source voltages against copies
+    held at the operating point, so it is zero at DC and leaves the bias
+    alone. The devices keep their capacitance and output conductance, so
+    the tank resonates near the carrier.
+    """
     text = pathlib.Path(netlist).read_text()
     ports, body = subckt(text, "vco_core")
     names = {device["name"]: device for device in pair}
     new_body = []
     for line in body:
+        new_body.append(line)
         fields = line.split()
-        if fields and fields[0] in names:
-            device = names[fields[0]]
-            held = f"hold_{fields[0]}"
-            level = op_voltages[device["global"]["g"]]
-            fields[2] = held
-            new_body += [" ".join(fields), f"vhold_{fields[0]} {held} vss dc {level:.6f}"]
-        else:
-            new_body.append(line)
+        if not fields or fields[0] not in names:
+            continue
+        device = names[fields[0]]
+        drain, gate, source = (device["local"][role] for role in "dgs")
+        value = gm[device["name"]]
+        held_gate, held_source = f"held_g_{fields[0]}", f"held_s_{fields[0]}"
+        new_body += [
+            f"vheld_g_{fields[0]} {held_gate} vss dc {op_voltages[device['global']['g']]:.9f}",
+            f"vheld_s_{fields[0]} {held_source} vss dc {op_voltages[device['global']['s']]:.9f}",
+            f"gcancel_g_{fields[0]} {source} {drain} {gate} {held_gate} {value:.9e}",
+            f"gcancel_s_{fields[0]} {drain} {source} {source} {held_source} {value:.9e}",
+        ]
     old = "\n".join(body)
     if old not in text:
         raise ngspice.SimulationError("vco_core body could not be located for the passive tank")
@@ -187,14 +246,23 @@ def rewrite_pair(netlist, pair, op_voltages):
     return target
 
 
-def read_noise(folder, name):
-    (frequency, output), (_, inputs) = ngspice.read_wrdata(folder / f"{name}.txt", 2, min_rows=1)
+def read_tone(folder, name):
+    (_, output), (_, inputs) = ngspice.read_wrdata(folder / f"{name}.txt", 2, min_rows=1)
     return float(output[0]), float(inputs[0])
+
+
+def node_tone(times, values, node, run_tones, f0):
+    """Phasor of a bias node's own tone, fitted with the carrier and the other tones."""
+    grid, samples = waveform.resample(times, values, sidebands.STEP_S, SETTLE_S, SETTLE_S + sidebands.SPAN_S)
+    frequencies = [node.tone_hz] + [tone for tone in run_tones if tone != node.tone_hz]
+    frequencies += [harmonic * f0 for harmonic in range(1, HARMONICS + 1)]
+    frequencies += [f0 + sign * tone for tone in run_tones for sign in (1, -1)]
+    return waveform.tone_phasors(grid, samples, frequencies)[0]
 
 
 def main():
     folder = signoff_folder()
-    temp_k = float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15
+    temp_k = float(os.environ["SIGNOFF_TEMP"]) + 273.15
     header = ngspice.model_header()
     netlist = os.environ["SIGNOFF_NETLIST"]
     pair = find_pair(pathlib.Path(netlist).read_text())
@@ -202,34 +270,46 @@ def main():
 
     # bias point, node noise and impedance
     bias_folder = folder / "bias"
-    outputs = ["op.txt"] + [f"noise_{node.name}_{label}.txt" for node in NODES for label in ("offset", "tone")]
-    ngspice.run_deck(bias_deck(header, pair_nodes), bias_folder, outputs=outputs)
-    columns = ngspice.read_wrdata(bias_folder / "op.txt", len(pair_nodes), min_rows=1)
-    op_voltages = {name: float(values[0]) for name, (_, values) in zip(pair_nodes, columns)}
+    outputs = ["op.txt"] + [f"noise_{node.name}.raw" for node in NODES]
+    outputs += [f"tone_{node.name}.txt" for node in NODES if node.injected]
+    ngspice.run_deck(bias_deck(header, netlist, pair, pair_nodes), bias_folder, outputs=outputs)
+    columns = ngspice.read_wrdata(bias_folder / "op.txt", len(pair_nodes) + len(pair), min_rows=1)
+    values = [float(vector[0]) for _, vector in columns]
+    op_voltages = dict(zip(pair_nodes, values))
     op_voltages["0"] = 0.0
-    ngspice.progress("operating point: " + ", ".join(f"{k} {v:.3f} V" for k, v in op_voltages.items()))
+    gm = {device["name"]: value for device, value in zip(pair, values[len(pair_nodes):])}
+    ngspice.progress("operating point: " + ", ".join(f"{key} {value:.3f} V" for key, value in op_voltages.items()))
+    if min(gm.values()) <= 0:
+        raise ngspice.SimulationError(f"a pair device has no gain at the operating point: {gm}")
 
-    density, currents = {}, {}
+    sources, scale, currents = {}, {}, {}
     for node in NODES:
-        output, inputs = read_noise(bias_folder, f"noise_{node.name}_offset")
-        density[node.name] = (inputs if node.drive == "current" else output) ** 2
-        tone_output, tone_input = read_noise(bias_folder, f"noise_{node.name}_tone")
-        impedance = tone_output / tone_input
-        if node.drive == "current":
-            currents[node.name] = node.amplitude
-        else:
-            currents[node.name] = min(node.amplitude / impedance, 20e-6)
-        ngspice.progress(f"{node.name}: |Z| {impedance:.4g} ohm at {node.tone_hz / 1e6:g} MHz, "
-                         f"drive {currents[node.name] * 1e6:.4g} uA, noise {math.sqrt(density[node.name]):.4g} per rtHz")
+        frequency, output, inputs, generators = leeson.read_noise_summary(bias_folder / f"noise_{node.name}.raw")
+        if abs(frequency / OFFSET_HZ - 1) > 1e-6 or inputs <= 0:
+            raise ngspice.SimulationError(f"noise at {node.name}: frequency {frequency:.6g} Hz, input {inputs:.4g}")
+        scale[node.name] = output / inputs if node.drive == "current" else 1.0
+        sources[node.name] = {name: value / scale[node.name] for name, value in generators.items()}
+        unit = "A" if node.drive == "current" else "V"
+        message = f"{node.name}: {output / scale[node.name]:.4g} {unit}/rtHz at 1 MHz"
+        if node.injected:
+            tone_output, tone_input = read_tone(bias_folder, f"tone_{node.name}")
+            impedance = tone_output / tone_input
+            if node.drive == "current":
+                currents[node.name] = node.amplitude
+            else:
+                currents[node.name] = min(node.amplitude / impedance, MAX_DRIVE_A)
+            message += (f", |Z| {impedance:.4g} ohm at {node.tone_hz / 1e6:g} MHz, "
+                        f"drive {currents[node.name] * 1e6:.4g} uA")
+        ngspice.progress(message)
     currents[TAIL_CHECK.name] = TAIL_CHECK.amplitude
 
     # injection runs and the small-signal decks, two at a time
     jobs = {}
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
         for run in (1, 2):
-            text, voltages = injection_deck(header, run, currents)
+            text, voltages = injection_deck(header, netlist, run, currents)
             jobs[run] = (pool.submit(ngspice.run_deck, text, folder / f"run{run}", ["tank.txt"]), voltages)
-        tank = pool.submit(ngspice.run_deck, tank_deck(header, netlist, op_voltages, pair),
+        tank = pool.submit(ngspice.run_deck, tank_deck(header, netlist, pair, op_voltages, gm),
                            folder / "tank", ["tank_ac.txt"])
         gamma = pool.submit(ngspice.run_deck, gamma_deck(header, pair, op_voltages),
                             folder / "gamma", [f"gamma{index}.txt" for index in range(len(pair))])
@@ -244,17 +324,18 @@ def main():
     # pair thermal noise factor
     noise_sum = gm_sum = 0.0
     for index, device in enumerate(pair):
-        output, inputs = read_noise(folder / "gamma", f"gamma{index}")
-        gm = output / inputs
-        ngspice.progress(f"{device['name']}: gm {gm * 1e3:.2f} mS, gamma {output ** 2 / (4 * leeson.BOLTZMANN * temp_k * gm):.3f}")
+        output, inputs = read_tone(folder / "gamma", f"gamma{index}")
+        device_gm = output / inputs
+        ngspice.progress(f"{device['name']}: gm {device_gm * 1e3:.2f} mS, "
+                         f"gamma {output ** 2 / (4 * leeson.BOLTZMANN * temp_k * device_gm):.3f}")
         noise_sum += output ** 2
-        gm_sum += gm
+        gm_sum += device_gm
     gamma_eff = noise_sum / (4 * leeson.BOLTZMANN * temp_k * gm_sum)
 
     # sidebands of each run
     sensitivity, results = {}, {}
     for run, (_, voltages) in jobs.items():
-        nodes = [node for node in NODES + [TAIL_CHECK] if node.run == run]
+        nodes = injected(run)
         vectors = ngspice.read_wrdata(folder / f"run{run}" / "tank.txt", 1 + len(voltages), min_rows=1000)
         times, values = vectors[0]
         tones = [node.tone_hz for node in nodes]
@@ -270,16 +351,15 @@ def main():
             if node.drive == "current":
                 drive = -1j * currents[node.name]
             else:
-                index = voltages.index(node)
-                node_times, node_values = vectors[1 + index]
-                grid, samples = waveform.resample(node_times, node_values, 20e-12, SETTLE_S, SETTLE_S + sidebands.SPAN_S)
-                drive = waveform.tone_phasors(grid, samples, [node.tone_hz])[0]
+                node_times, node_values = vectors[1 + voltages.index(node)]
+                drive = node_tone(node_times, node_values, node, tones, fit.f0_hz)
             k = band.sensitivity(drive)
             sensitivity[node.name] = k
-            agreement = abs(check[node.tone_hz]) / band.beta - 1 if band.beta > 0 else float("nan")
+            agreement = abs(check[node.tone_hz]) / band.beta - 1
+            unit = "Hz/A" if node.drive == "current" else "Hz/V"
             ngspice.progress(f"{node.name} at {node.tone_hz / 1e6:g} MHz: ratio {band.ratio_db:.1f} dB, "
-                             f"beta {band.beta:.4g}, m {band.m:.4g}, drive {abs(drive):.4g}, K {k:.4g}, "
-                             f"crossing beta off by {100 * agreement:.1f} %")
+                             f"beta {band.beta:.4g}, m {band.m:.4g}, drive {abs(drive):.4g}, K {k:.4g} {unit}, "
+                             f"crossing beta off by {100 * agreement:+.1f} %")
             report(f"ratio_{node.name}_db", band.ratio_db)
             report(f"beta_{node.name}", band.beta)
             report(f"m_{node.name}", band.m)
@@ -287,24 +367,39 @@ def main():
 
     # tail check at two offsets
     tail_error = 100 * (sensitivity[TAIL_CHECK.name] / sensitivity["tail"] - 1)
-    print(f"tail check: K at 6 MHz differs from 10 MHz by {tail_error:+.1f} % (limit 10 %)", flush=True)
+    print(f"tail check: K at {TAIL_CHECK.tone_hz / 1e6:g} MHz differs from {10:g} MHz by {tail_error:+.1f} % "
+          f"(limit {TAIL_CHECK_PCT:g} %)", flush=True)
     report("tail_check_pct", tail_error)
+    if abs(tail_error) > TAIL_CHECK_PCT:
+        raise ngspice.SimulationError(f"tail K changes by {tail_error:+.1f} % between the two offsets")
+
+    # node noise, each generator counted once
+    for node in NODES:
+        if not node.injected:
+            sensitivity[node.name] = sensitivity[node.twin]
+    node_density, owner = leeson.assign_sources(sources, {node.name: sensitivity[node.name] for node in NODES})
+    for node in NODES:
+        own = sorted((generator for generator, place in owner.items() if place == node.name),
+                     key=lambda generator: -sources[node.name][generator])
+        ngspice.progress(f"{node.name}: {math.sqrt(node_density[node.name]):.4g} per rtHz of its own, "
+                         f"mostly {', '.join(own[:3]) or 'none'}")
 
     # Leeson estimate
     f0 = results[1].f0_hz
     amplitude = abs(results[1].carrier)
     p_signal = leeson.signal_power(amplitude, rp_ohm)
-    nodes = {}
+    terms_in = {node.name: (sensitivity[node.name], node_density[node.name]) for node in NODES}
+    excess, terms = leeson.excess_noise(gamma_eff, terms_in, p_signal, q_loaded, f0, temp_k)
     for node in NODES:
-        for side in range(node.sides):
-            nodes[f"{node.name}{side}"] = (sensitivity[node.name], density[node.name])
-    excess, terms = leeson.excess_noise(gamma_eff, nodes, p_signal, q_loaded, f0, temp_k)
-    for node in NODES:
-        own = leeson.node_dbc(sensitivity[node.name], density[node.name], OFFSET_HZ)
-        ngspice.progress(f"{node.name}: A share {node.sides * terms[node.name + '0']:.4g}, "
-                         f"own term {own:.1f} dBc/Hz per side")
-        report(f"term_{node.name}_dbc", own + 10 * math.log10(node.sides))
+        if node_density[node.name] > 0:
+            own = leeson.node_dbc(sensitivity[node.name], node_density[node.name], OFFSET_HZ)
+            ngspice.progress(f"{node.name}: A share {terms[node.name]:.4g}, own term {own:.1f} dBc/Hz")
+            report(f"term_{node.name}_dbc", own)
+        else:
+            ngspice.progress(f"{node.name}: no generator is counted here")
     estimate = leeson.leeson_dbc(f0, q_loaded, p_signal, excess, OFFSET_HZ, temp_k)
+    tank_only = leeson.leeson_dbc(f0, q_loaded, p_signal, 0.0, OFFSET_HZ, temp_k)
+    ngspice.progress(f"tank alone {tank_only:.1f} dBc/Hz, with the pair {tank_only + 10 * math.log10(1 + gamma_eff):.1f}")
 
     print("phase noise below is a model estimate (Leeson with injected sensitivities), "
           "because ngspice devices are silent in transient", flush=True)
@@ -314,6 +409,7 @@ def main():
     report("rp_ohm", rp_ohm)
     report("q_loaded", q_loaded)
     report("p_sig_mw", p_signal * 1e3)
+    report("f_tank_ghz", f_tank / 1e9)
     report("f0_ghz", f0 / 1e9)
     report("amplitude_v", amplitude)
 
@@ -330,6 +426,8 @@ def tank_figures(frequency, impedance):
     rp = float(numpy.interp(f_zero, frequency, impedance.real))
     slope = numpy.gradient(phase, frequency)
     q_loaded = -0.5 * f_zero * float(numpy.interp(f_zero, frequency, slope))
+    if rp <= 0 or q_loaded <= 0:
+        raise ngspice.SimulationError(f"passive tank is not passive: Rp {rp:.4g} ohm, Q_L {q_loaded:.4g}")
     return rp, q_loaded, f_zero
 
 
@@ -343,6 +441,6 @@ def signoff_folder():
 if __name__ == "__main__":
     try:
         main()
-    except (ngspice.SimulationError, waveform.WaveformError, ValueError) as error:
+    except (ngspice.SimulationError, waveform.WaveformError, SearchError, ValueError, KeyError) as error:
         print(f"noise bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -29,34 +29,34 @@ echo "iref_enlow_v = $&iref_enlow_v"
 alter @ven[pwl] = [ 0 $enable_high 1 $enable_high ]
 op
 let tail_final = @m.xdut.xcore.xmtail.msky130_fd_pr__nfet_01v8[id]
+let tail_final_ma = tail_final * 1e3
 let tail_level = 0.9 * tail_final
-echo "tail_final_ma = $&tail_final"
+set tail_level = "$&tail_level"
+echo "tail_final_ma = $&tail_final_ma"
 
 * time the tail's rise with no kick
 alter @ven[pwl] = [ 0 0 10n 0 10.1n $enable_high ]
-tran 10p 110n 0 20p
+tran 20p 100n 0 50p
 let itail = @m.xdut.xcore.xmtail.msky130_fd_pr__nfet_01v8[id]
-let tank = v(xdut.tank_p) - v(xdut.tank_n)
-let tank_abs = abs(tank)
-meas tran tail90 when itail=$&tail_level rise=1
-meas tran tail_g_100ns find v(xdut.tail_g) at=110n
-meas tran tank_early max tank_abs from=10n to=15n
+meas tran tail90 when itail=$tail_level rise=1
 let tail90_ns = (tail90 - 10n) * 1e9
-let tank_early_mv = tank_early * 1e3
+let kick_time = tail90 + 1n
+let kick_ns = tail90_ns + 1
+set kick_at = "$&kick_time"
 echo "tail90_ns = $&tail90_ns"
-echo "tail_g_100ns_v = $&tail_g_100ns"
-echo "tank_early_mv = $&tank_early_mv"
+echo "kick_ns = $&kick_ns"
 
 * kick once the tail is within 10 % of final, then judge 200 ns after enable
-let kick_time = tail90 + 1n
-set kick_at = "$&kick_time"
 alter @ikick[pulse] = [ 0 1u $kick_at 10p 10p 100p 1 ]
 tran 5p 212n 0 5p
 let tank = v(xdut.tank_p) - v(xdut.tank_n)
 let tank_abs = abs(tank)
+meas tran tank_early max tank_abs from=10n to=15n
+meas tran tail_g_100ns find v(xdut.tail_g) at=110n
 meas tran amplitude_v max tank_abs from=200n to=210n
-let kick_ns = (kick_time - 10n) * 1e9
-echo "kick_ns = $&kick_ns"
+let tank_early_mv = tank_early * 1e3
+echo "tank_early_mv = $&tank_early_mv"
+echo "tail_g_100ns_v = $&tail_g_100ns"
 echo "amplitude_v = $&amplitude_v"
 .endc
 .end

@@ -6,57 +6,80 @@ from aalic import search
 from aalic.ngspice import SimulationError, progress
 from benches import carrier
 
-TRIM_TEMP, TRIM_VDD = 27.0, 1.8
+TRIM_TEMP, TRIM_VDD, TRIM_VTUNE = 27.0, 1.8, 0.9
 CROSSINGS = ((-40.0, 1.62), (-40.0, 1.98), (105.0, 1.62), (105.0, 1.98))
-SWEEP_V = (0.25, 0.55, 0.85, 1.15, 1.45)
-WIDE_V = (0.0, 0.1) + SWEEP_V + (1.65, 1.8)
+SWEEP_V = (0.25, 0.55, 0.9, 1.2, 1.45)
+BELOW_V = (0.0, 0.1)
+ABOVE_V = (1.65, 1.8)
 
 
-def needed_vtune(runs, code, target):
-    """Vtune that places target on code, from a sweep widened only when needed."""
-    curve = runs.frequencies([(code, vtune) for vtune in SWEEP_V])
-    if min(curve) <= target <= max(curve):
-        return search.crossing(SWEEP_V, curve, target)
-    curve = runs.frequencies([(code, vtune) for vtune in WIDE_V])
-    return search.crossing(WIDE_V, curve, target)
+def tag(temp, vdd):
+    return f"{'m' if temp < 0 else ''}{abs(temp):g}c_{round(vdd * 100)}"
+
+
+def needed_vtunes(runs, code, targets):
+    """Vtune that places each target on code, widening the sweep only on the side it misses."""
+    curve = runs.band(code, SWEEP_V)
+    vtunes = SWEEP_V
+    if max(targets.values()) > max(curve):
+        vtunes = BELOW_V + vtunes
+    if min(targets.values()) < min(curve):
+        vtunes = vtunes + ABOVE_V
+    if vtunes != SWEEP_V:
+        progress(f"trim: a target lies outside band {code:04b} over {SWEEP_V[0]} to {SWEEP_V[-1]} V"
+                 f" at {runs.condition()}; widening the sweep")
+        curve = runs.band(code, vtunes)
+    return {name: search.smooth_crossing(vtunes, curve, target) for name, target in targets.items()}
 
 
 def main():
     folder = carrier.signoff_folder() / "runs"
+    conditions = ((TRIM_TEMP, TRIM_VDD),) + CROSSINGS
+    runs = {condition: carrier.Carrier(folder, *condition) for condition in conditions}
+    trim = runs[(TRIM_TEMP, TRIM_VDD)]
 
     # trim on the tester's conditions
     progress("trim: searching the code at 27 C and 1.8 V")
-    trim = carrier.Carrier(folder, temp=TRIM_TEMP, vdd=TRIM_VDD)
-    code = carrier.nearest_code(trim)
+    code = carrier.nearest_code(trim, TRIM_VTUNE)
     print(f"trim_code = {code}")
 
-    # take the search's decision edges as the part-to-part trimming error
-    here = trim.frequency(code, 0.9)
-    neighbours = [other for other in (code - 1, code + 1) if 0 <= other <= 15]
-    edges = [(here + trim.frequency(other, 0.9)) / 2 for other in neighbours]
-    targets = {"nominal": carrier.TARGET_HZ}
-    targets.update({f"edge{index}": edge for index, edge in enumerate(edges)})
-    for name, target in targets.items():
-        progress(f"trim: target {name} {target / 1e9:.5f} GHz")
+    # measure the neighbours and every crossing's sweep in one batch
+    neighbours = [other for other in (code - 1, code, code + 1) if 0 <= other <= 15]
+    carrier.run_all([(trim, (other, TRIM_VTUNE)) for other in neighbours]
+                    + [(runs[condition], (code, vtune)) for condition in conditions for vtune in SWEEP_V])
+
+    # Other parts trim with an error of up to half a step either way, so the
+    # search's decision edges stand beside 2.44 GHz as targets.
+    at_trim = dict(zip(neighbours, trim.frequencies([(other, TRIM_VTUNE) for other in neighbours])))
+    edges = search.decision_edges(at_trim, code)
+    targets = {"nominal": carrier.TARGET_HZ, "upper": edges["upper"], "lower": edges["lower"]}
+    print(f"trim_error_mhz = {(at_trim[code] - carrier.TARGET_HZ) / 1e6:.3f}")
+    for name in ("upper", "lower"):
+        print(f"edge_{name}_ghz = {targets[name] / 1e9:.5f}")
 
     # hold the code over the crossings of temperature and supply
     needed = {}
-    for temp, vdd in ((TRIM_TEMP, TRIM_VDD),) + CROSSINGS:
-        runs = carrier.Carrier(folder, temp=temp, vdd=vdd)
-        for name, target in targets.items():
-            vtune = needed_vtune(runs, code, target)
-            needed[f"{name}_{temp:g}C_{vdd:g}V"] = vtune
-            progress(f"trim: {name} at {temp:g} C, {vdd:g} V needs Vtune {vtune:.3f} V")
-        nominal = needed[f"nominal_{temp:g}C_{vdd:g}V"]
-        tag = f"{'m' if temp < 0 else ''}{abs(temp):g}c_{round(vdd * 100)}"
-        print(f"vtune_{tag}_v = {nominal:.4f}")
+    failures = []
+    for condition in conditions:
+        try:
+            found = needed_vtunes(runs[condition], code, targets)
+        except (SimulationError, search.SearchError) as error:
+            progress(f"trim: {error}")
+            failures.append(str(error))
+            continue
+        for name, vtune in found.items():
+            needed[f"{name}_{tag(*condition)}"] = vtune
+            progress(f"trim: {name} target at {runs[condition].condition()} needs Vtune {vtune:.3f} V")
+        print(f"vtune_{tag(*condition)}_v = {found['nominal']:.4f}")
+    if failures:
+        raise search.SearchError("; ".join(failures))
 
     # report the extremes over every target and crossing
     name, lowest = search.worst(needed, "min")
-    progress(f"trim: lowest Vtune at {name}")
+    progress(f"trim: lowest Vtune for the {name} target")
     search.report("vtune_min_v", lowest)
     name, highest = search.worst(needed, "max")
-    progress(f"trim: highest Vtune at {name}")
+    progress(f"trim: highest Vtune for the {name} target")
     search.report("vtune_max_v", highest)
 
 

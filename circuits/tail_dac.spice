@@ -52,8 +52,8 @@ xpulse_nand en_on delay_b pulse_b vdd vss tail_dac_nand
 xpulse_inv pulse_b pulse vdd vss tail_dac_inverter
 
 * filter bypass
-xbypass_n tail_ref pulse tail_g vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbypass_p tail_ref pulse_b tail_g vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbypass_n tail_ref pulse tail_g vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbypass_p tail_ref pulse_b tail_g vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * fixed mirror
 xfixed_leg fixed_leg iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16

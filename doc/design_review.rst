@@ -1,0 +1,100 @@
+Design review
+=============
+
+The plan was read against the specification before any circuit was drawn, with one aim: to find cases that break it. Each finding below was worked by hand at the corner where it fails. The plan was changed for every finding, and no limit of the specification was eased. The table gives the failing case, its severity, the fix and the test or run that now covers it. Findings whose test belongs to a part not yet built are on the pending list (signoff/pending) until that part lands.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A standard-threshold complementary stack needs about 1.9 V at ss, -40 C and 1.62 V, so the pair sits near threshold and gm falls below the tank loss.
+     - high
+     - Low-threshold pairs, wide; the tail keeps VDSAT below 0.15 V; the buffer input is low-threshold.
+     - bias bench (common mode, tail headroom, pair overdrive at each corner and at -40 C, 1.62 V); startup at ss_cold
+   * - R2
+     - A tail-gate filter slow enough to attenuate at 1 MHz leaves the tail off 200 ns after enable at ss_cold.
+     - high
+     - A one-shot of kit devices bypasses the filter resistor for tens of ns after enable; the filter corner is then chosen for noise alone.
+     - startup bench (tail_g at 100 ns, 90 % tail time) at every corner; bias bench (filter attenuation at 1 MHz)
+   * - R3
+     - The sideband-to-sensitivity formula had the wrong sign, read tail AM as FM and let the carrier leak onto the sidebands.
+     - high
+     - Complex sidebands against the fitted carrier, beta and m separated, K = beta f_m / I, zero-crossing phase as a check.
+     - tests/test_sidebands.py; the noise bench's tail check at two offsets
+   * - R4
+     - Hz/A measured at 10 MHz at a high-impedance bias node understates the 1 MHz transfer by 8 to 12 dB.
+     - medium
+     - Hz/V at bias nodes from the node's own tone, with each node's noise voltage from .noise at 1 MHz; Hz/A only at the tank and tail.
+     - the noise bench; a gate injection at 1 and 10 MHz outside CI (pending until run)
+   * - R5
+     - A frequency model from capacitance alone misses the coil's series loss (0.5 %) and the harmonic shift (0.13 %).
+     - high
+     - Zero-phase frequency of the tank admittance with the coil's resistance at the corner, plus the Groszkowski term.
+     - the model and its bench, not built yet (pending)
+   * - R6
+     - The first CI plan took about 245 CPU-minutes.
+     - high
+     - Two injection runs per corner, two workers per command bench, band codes found by search.
+     - the first whole sign-off run, whose time is recorded in the README
+   * - R7
+     - A bank MSB of seven units fails no row, so it is no use as a planted fault.
+     - high
+     - Faults chosen so that each fails a row (band bits 2 and 3 swapped, varactor bias resistors returned to vdd).
+     - planted faults, not built yet (pending)
+   * - R8
+     - The bias-resistor noise term used the average Kvco, while the slope at 0.9 V is 1.6 to 1.9 times higher.
+     - medium
+     - Each noise term taken at the local slope, from injection; 5 kohm bias resistors; vbias filtered below 200 kHz.
+     - the noise bench, which prints each node's K and term
+   * - R9
+     - The trim budget used 1 mV/K for the pfet threshold where the kit gives 1.7 to 2.8 mV/K.
+     - medium
+     - vbias from a pfet replica of the varactor.
+     - the trim bench at all three processes
+   * - R10
+     - With enable low and no reference path, iref rises to junction breakdown, and a kick given at enable decays before the tail is on.
+     - medium
+     - The reference diode stays on in power-down; the kick is given once the tail current is within 10 % of final.
+     - bias bench (every node with enable low within -0.3 V and vdd + 0.3 V); startup bench (iref with enable low, early tank peak, tail and kick times)
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The rows defined on the extracted core run on the schematic core, so a layout that adds 70 fF to the MSB group would cut the 0111 to 1000 overlap to 16 % unseen.
+     - high
+     - Extract the drawn core before the whole-circuit benches and have them include it; until then those rows stay pending as schematic figures.
+     - not built yet (pending, with the drawn core)
+   * - S2
+     - A windowed spectrum over one 2 MHz period cannot separate tones 2 MHz apart or the carrier's leakage, so each K is a mixture.
+     - high
+     - Demodulate against the fitted carrier and fit every known tone jointly by least squares over exactly 0.5 us with no window; tail check at 6 and 10 MHz.
+     - tests/test_sidebands.py (adjacent tones); the noise bench's tail_check_pct
+   * - S3
+     - Trimming one nominal circuit per process sees only its accidental trimming error, not the half step that a part can have.
+     - medium
+     - The trim bench also solves, at every crossing, for the targets at the search's decision edges (half a step either side at 27 C) and reports the extremes.
+     - the trim bench
+   * - S4
+     - Centring the varactor C-V at Vtune 0.9 V needs vbias slightly below ground at 27 C and lower at -40 C, where the replica can only clamp at vss.
+     - medium
+     - Open. The required vbias is tabulated against the delivered one below; returning the gates to vss with a small temperature-compensating varactor pair is the candidate fix.
+     - bias bench (vbias) and the trim bench; listed on the pending list

@@ -1,0 +1,4 @@
+* Corner header
+.option seed=1
+.temp 27
+.param vdd=1.8
