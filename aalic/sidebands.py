@@ -11,7 +11,7 @@ SPAN_S = 0.5e-6
 STEP_S = 5e-12
 HARMONICS = 3
 DRIFT_ORDER = 3
-REFINE_COUNT = 6
+REFINE_COUNT = 10
 
 
 @dataclasses.dataclass
@@ -77,52 +77,55 @@ def fit(times, values, tones, start, span=SPAN_S, step=STEP_S, f0_guess=None):
     and its phase part refines f0 over a bounded count of passes.
 
     Slow bias nodes still settle during the span, and a frequency drift of
-    a few hundred kHz puts a phase curve on the carrier whose Fourier terms
-    fall on the low tones. The carrier therefore also carries Legendre terms
-    up to DRIFT_ORDER, fitted jointly with the sidebands.
+    a few hundred kHz bends the carrier phase by about 0.1 rad, whose
+    Fourier terms fall on the low tones. The carrier phase therefore carries
+    Legendre terms up to DRIFT_ORDER, refined in the same passes, and the
+    harmonics and sidebands ride on that phase. The f0 returned is the mean
+    frequency over the span.
     """
     stop = start + span
     grid, samples = waveform.resample(times, values, step, start, stop)
     f0 = f0_guess or waveform.frequency(times, values, start, stop)
     half = 0.5 * span
-    center = (grid - start - half) / half
+    shapes = legendre((grid - start - half) / half, DRIFT_ORDER)
+    bend = numpy.zeros(DRIFT_ORDER + 1)
 
-    # refine the carrier frequency
+    # refine the carrier frequency and the bend of its phase
     for _ in range(REFINE_COUNT):
-        solution, labels = _solve(grid, center, samples, f0, tones)
-        carrier = solution["c1"]
-        ramp = solution["ramp"]
-        error = (ramp / carrier).imag / (2 * math.pi * half)
-        f0 += error
-        if abs(error) < 1e-3:
+        phase = 2 * math.pi * f0 * grid + sum(bend[order] * shapes[order] for order in range(2, DRIFT_ORDER + 1))
+        solution = _solve(grid, shapes, samples, phase, tones)
+        steps = [(solution[("drift", order)] / solution["c1"]).imag for order in range(1, DRIFT_ORDER + 1)]
+        f0 += steps[0] / (2 * math.pi * half)
+        bend[2:] += steps[1:]
+        if abs(steps[0]) / (2 * math.pi * half) < 1e-3 and max(map(abs, steps), default=0) < 1e-9:
             break
     else:
-        raise waveform.WaveformError(f"carrier frequency did not settle (last step {error:.3g} Hz)")
+        raise waveform.WaveformError(f"carrier phase did not settle (last steps {steps})")
 
-    solution, labels = _solve(grid, center, samples, f0, tones)
+    phase = 2 * math.pi * f0 * grid + sum(bend[order] * shapes[order] for order in range(2, DRIFT_ORDER + 1))
+    solution = _solve(grid, shapes, samples, phase, tones)
+    mean_hz = f0 + sum(bend[order] for order in range(3, DRIFT_ORDER + 1, 2)) / (math.pi * span)
     sidebands = {tone: Sideband(tone, solution["c1"], solution[("u", tone)], solution[("l", tone)])
                  for tone in tones}
     baseband = {tone: solution[("b", tone)] for tone in tones}
-    return Fit(f0, solution["c1"], sidebands, baseband, solution["residual"])
+    return Fit(mean_hz, solution["c1"], sidebands, baseband, solution["residual"])
 
 
-def _solve(grid, center, samples, f0, tones):
+def _solve(grid, shapes, samples, phase, tones):
     columns, labels = [numpy.ones_like(grid)], ["dc"]
 
-    # carrier, harmonics and the carrier ramp
+    # carrier, harmonics and the drift of the carrier
     for harmonic in range(1, HARMONICS + 1):
-        angle = 2 * math.pi * harmonic * f0 * grid
-        columns += [numpy.cos(angle), numpy.sin(angle)]
+        columns += [numpy.cos(harmonic * phase), numpy.sin(harmonic * phase)]
         labels.append(f"c{harmonic}")
-    angle = 2 * math.pi * f0 * grid
-    for order, shape in enumerate(legendre(center, DRIFT_ORDER)[1:], start=1):
-        columns += [shape * numpy.cos(angle), shape * numpy.sin(angle)]
-        labels.append("ramp" if order == 1 else f"drift{order}")
+    for order in range(1, DRIFT_ORDER + 1):
+        columns += [shapes[order] * numpy.cos(phase), shapes[order] * numpy.sin(phase)]
+        labels.append(("drift", order))
 
     # sidebands of each tone, and the tone itself at baseband
     for tone in tones:
-        for kind, frequency in (("u", f0 + tone), ("l", f0 - tone), ("b", tone)):
-            angle = 2 * math.pi * frequency * grid
+        offset = 2 * math.pi * tone * grid
+        for kind, angle in (("u", phase + offset), ("l", phase - offset), ("b", offset)):
             columns += [numpy.cos(angle), numpy.sin(angle)]
             labels.append((kind, tone))
 
@@ -132,7 +135,7 @@ def _solve(grid, center, samples, f0, tones):
     solution = {"dc": coefficients[0], "residual": float(numpy.sqrt(numpy.mean(residual ** 2)))}
     for index, label in enumerate(labels[1:]):
         solution[label] = coefficients[1 + 2 * index] - 1j * coefficients[2 + 2 * index]
-    return solution, labels
+    return solution
 
 
 def legendre(x, order):

@@ -114,11 +114,17 @@ def crossing_phasors(times, values, start, stop, tones, drift_order=1):
     return [-2 * math.pi * lag / period for lag in lags]
 
 
-def tone_phasors(times, values, frequencies):
-    """Least-squares phasors X with values = Re{X exp(j 2 pi f t)} plus a constant."""
+def tone_phasors(times, values, frequencies, trend_order=0):
+    """Least-squares phasors X with values = Re{X exp(j 2 pi f t)} plus a trend.
+
+    The trend is a polynomial of trend_order over the record, which takes up
+    a node that is still settling.
+    """
     times = numpy.asarray(times, dtype=float)
-    solution = _tone_fit(times, values, frequencies, [numpy.ones_like(times)])
-    return tone_pairs(solution[1:])
+    center = 2 * (times - times[0]) / (times[-1] - times[0]) - 1
+    trend = [center ** power for power in range(trend_order + 1)]
+    solution = _tone_fit(times, values, frequencies, trend)
+    return tone_pairs(solution[len(trend):])
 
 
 def tone_pairs(coefficients):

@@ -12,7 +12,8 @@ AALIC bias points and power-down levels
 ven en_src 0 {enable*vdd}
 ren en_src en 1k
 
-* small-signal probe of the tail-gate filter; zero at dc, so it does not move any bias
+* tail-gate filter probe
+* The probe carries no dc current, so every bias point is left as it is.
 ifilter 0 xdut.xdac.tail_ref dc 0 ac 1u
 
 .control
@@ -30,17 +31,18 @@ let xmp_p_overdrive_v = abs(@m.xdut.xcore.xmp_p.msky130_fd_pr__pfet_01v8_lvt[vgs
 let xmp_n_overdrive_v = abs(@m.xdut.xcore.xmp_n.msky130_fd_pr__pfet_01v8_lvt[vgs]) - abs(@m.xdut.xcore.xmp_n.msky130_fd_pr__pfet_01v8_lvt[vth])
 let xmn_p_overdrive_v = @m.xdut.xcore.xmn_p.msky130_fd_pr__nfet_01v8_lvt[vgs] - @m.xdut.xcore.xmn_p.msky130_fd_pr__nfet_01v8_lvt[vth]
 let xmn_n_overdrive_v = @m.xdut.xcore.xmn_n.msky130_fd_pr__nfet_01v8_lvt[vgs] - @m.xdut.xcore.xmn_n.msky130_fd_pr__nfet_01v8_lvt[vth]
-compose pair_overdrive_min_v_set values $&xmp_p_overdrive_v $&xmp_n_overdrive_v $&xmn_p_overdrive_v $&xmn_n_overdrive_v
-let pair_overdrive_min_v = vecmin(pair_overdrive_min_v_set)
+compose pair_overdrives values $&xmp_p_overdrive_v $&xmp_n_overdrive_v $&xmn_p_overdrive_v $&xmn_n_overdrive_v
+let pair_overdrive_min_v = vecmin(pair_overdrives)
 
 * The printed threshold is poor in these models, so the overdrive is also read
-* from current as 2 id / gm, which is 2 to 3 kT/q in weak inversion.
+* from current as 2 id / gm, which falls to about 70 mV in weak inversion at 27 C.
 let xmp_p_current_overdrive_v = 2 * abs(@m.xdut.xcore.xmp_p.msky130_fd_pr__pfet_01v8_lvt[id]) / @m.xdut.xcore.xmp_p.msky130_fd_pr__pfet_01v8_lvt[gm]
 let xmp_n_current_overdrive_v = 2 * abs(@m.xdut.xcore.xmp_n.msky130_fd_pr__pfet_01v8_lvt[id]) / @m.xdut.xcore.xmp_n.msky130_fd_pr__pfet_01v8_lvt[gm]
 let xmn_p_current_overdrive_v = 2 * @m.xdut.xcore.xmn_p.msky130_fd_pr__nfet_01v8_lvt[id] / @m.xdut.xcore.xmn_p.msky130_fd_pr__nfet_01v8_lvt[gm]
 let xmn_n_current_overdrive_v = 2 * @m.xdut.xcore.xmn_n.msky130_fd_pr__nfet_01v8_lvt[id] / @m.xdut.xcore.xmn_n.msky130_fd_pr__nfet_01v8_lvt[gm]
-compose pair_current_overdrive_min_v_set values $&xmp_p_current_overdrive_v $&xmp_n_current_overdrive_v $&xmn_p_current_overdrive_v $&xmn_n_current_overdrive_v
-let pair_current_overdrive_min_v = vecmin(pair_current_overdrive_min_v_set)
+compose pair_current_overdrives values $&xmp_p_current_overdrive_v $&xmp_n_current_overdrive_v $&xmn_p_current_overdrive_v $&xmn_n_current_overdrive_v
+let pair_current_overdrive_min_v = vecmin(pair_current_overdrives)
+let buffer_tail_ma = @m.xdut.xbuf.xtail.msky130_fd_pr__nfet_01v8[id] * 1e3
 let supply_ma = -i(vdd) * 1e3
 echo "cm_v = $&cm_v"
 echo "tail_ma = $&tail_ma"
@@ -58,6 +60,7 @@ echo "xmp_n_current_overdrive_v = $&xmp_n_current_overdrive_v"
 echo "xmn_p_current_overdrive_v = $&xmn_p_current_overdrive_v"
 echo "xmn_n_current_overdrive_v = $&xmn_n_current_overdrive_v"
 echo "pair_current_overdrive_min_v = $&pair_current_overdrive_min_v"
+echo "buffer_tail_ma = $&buffer_tail_ma"
 echo "supply_ma = $&supply_ma"
 
 * tail-gate filter from the replica node to the tail gate
@@ -101,14 +104,14 @@ let cold_xmp_p_overdrive_v = abs(@m.xdut.xcore.xmp_p.msky130_fd_pr__pfet_01v8_lv
 let cold_xmp_n_overdrive_v = abs(@m.xdut.xcore.xmp_n.msky130_fd_pr__pfet_01v8_lvt[vgs]) - abs(@m.xdut.xcore.xmp_n.msky130_fd_pr__pfet_01v8_lvt[vth])
 let cold_xmn_p_overdrive_v = @m.xdut.xcore.xmn_p.msky130_fd_pr__nfet_01v8_lvt[vgs] - @m.xdut.xcore.xmn_p.msky130_fd_pr__nfet_01v8_lvt[vth]
 let cold_xmn_n_overdrive_v = @m.xdut.xcore.xmn_n.msky130_fd_pr__nfet_01v8_lvt[vgs] - @m.xdut.xcore.xmn_n.msky130_fd_pr__nfet_01v8_lvt[vth]
-compose cold_pair_overdrive_min_v_set values $&cold_xmp_p_overdrive_v $&cold_xmp_n_overdrive_v $&cold_xmn_p_overdrive_v $&cold_xmn_n_overdrive_v
-let cold_pair_overdrive_min_v = vecmin(cold_pair_overdrive_min_v_set)
+compose cold_pair_overdrives values $&cold_xmp_p_overdrive_v $&cold_xmp_n_overdrive_v $&cold_xmn_p_overdrive_v $&cold_xmn_n_overdrive_v
+let cold_pair_overdrive_min_v = vecmin(cold_pair_overdrives)
 let cold_xmp_p_current_overdrive_v = 2 * abs(@m.xdut.xcore.xmp_p.msky130_fd_pr__pfet_01v8_lvt[id]) / @m.xdut.xcore.xmp_p.msky130_fd_pr__pfet_01v8_lvt[gm]
 let cold_xmp_n_current_overdrive_v = 2 * abs(@m.xdut.xcore.xmp_n.msky130_fd_pr__pfet_01v8_lvt[id]) / @m.xdut.xcore.xmp_n.msky130_fd_pr__pfet_01v8_lvt[gm]
 let cold_xmn_p_current_overdrive_v = 2 * @m.xdut.xcore.xmn_p.msky130_fd_pr__nfet_01v8_lvt[id] / @m.xdut.xcore.xmn_p.msky130_fd_pr__nfet_01v8_lvt[gm]
 let cold_xmn_n_current_overdrive_v = 2 * @m.xdut.xcore.xmn_n.msky130_fd_pr__nfet_01v8_lvt[id] / @m.xdut.xcore.xmn_n.msky130_fd_pr__nfet_01v8_lvt[gm]
-compose cold_pair_current_overdrive_min_v_set values $&cold_xmp_p_current_overdrive_v $&cold_xmp_n_current_overdrive_v $&cold_xmn_p_current_overdrive_v $&cold_xmn_n_current_overdrive_v
-let cold_pair_current_overdrive_min_v = vecmin(cold_pair_current_overdrive_min_v_set)
+compose cold_pair_current_overdrives values $&cold_xmp_p_current_overdrive_v $&cold_xmp_n_current_overdrive_v $&cold_xmn_p_current_overdrive_v $&cold_xmn_n_current_overdrive_v
+let cold_pair_current_overdrive_min_v = vecmin(cold_pair_current_overdrives)
 echo "cold_cm_v = $&cold_cm_v"
 echo "cold_tail_ma = $&cold_tail_ma"
 echo "cold_tail_headroom_v = $&cold_tail_headroom_v"

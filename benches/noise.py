@@ -47,7 +47,7 @@ NODES = [
     Node("tank", "xdut.tank_p", "current", 10e6, 1, 3e-6),
     Node("vg", "xdut.xcore.vg_p", "voltage", 6e6, 1, 0.2e-3),
     Node("vbias", "xdut.vbias", "voltage", 8e6, 1, 0.2e-3),
-    Node("tail_g", "xdut.tail_g", "voltage", 12e6, 1, 1e-3),
+    Node("tail_g", "xdut.tail_g", "voltage", 12e6, 1, 50e-6),
     Node("vtune", "vtune", "voltage", 14e6, 1, 0.2e-3),
     Node("tail", "xdut.xcore.tail", "current", 10e6, 2, 5e-6),
     Node("tank_n", "xdut.tank_n", "current", twin="tank"),
@@ -142,11 +142,13 @@ def injection_deck(header, netlist, run, currents):
 
 
 # passive tank: the pair with its small-signal gm taken out
-def tank_deck(header, netlist, pair, op_voltages, gm):
-    cells = cancel_pair(netlist, pair, op_voltages, gm)
+def tank_deck(header, netlist, pair, pair_nodes, gm):
+    cells = cancel_pair(netlist, pair, gm)
     lines = fixture("AALIC passive tank", header[:-1] + [f".include {cells}"], netlist)
     lines += ["iac xdut.tank_n xdut.tank_p dc 0 ac 1",
               ".control",
+              "op",
+              "wrdata tank_op.txt " + " ".join(f"v({name})" for name in pair_nodes),
               "ac lin 1401 1.8e9 3.2e9",
               "let tank = v(xdut.tank_p) - v(xdut.tank_n)",
               "wrdata tank_ac.txt tank",
@@ -211,13 +213,14 @@ def find_pair(netlist_text):
     return pair
 
 
-def cancel_pair(netlist, pair, op_voltages, gm):
+def cancel_pair(netlist, pair, gm):
     """Copy of the cell netlist with a current beside each pair device that undoes its gm.
 
     Each current is driven by the gate and source voltages against copies
-    held at the operating point, so it is zero at DC and leaves the bias
-    alone. The devices keep their capacitance and output conductance, so
-    the tank resonates near the carrier.
+    that follow them at DC only (1 Gohm into 1 F), so it is zero at any
+    bias point and can't move the solver to another one. The devices keep
+    their capacitance and output conductance, so the tank resonates near the
+    carrier.
     """
     text = pathlib.Path(netlist).read_text()
     ports, body = subckt(text, "vco_core")
@@ -233,8 +236,10 @@ def cancel_pair(netlist, pair, op_voltages, gm):
         value = gm[device["name"]]
         held_gate, held_source = f"held_g_{fields[0]}", f"held_s_{fields[0]}"
         new_body += [
-            f"vheld_g_{fields[0]} {held_gate} vss dc {op_voltages[device['global']['g']]:.9f}",
-            f"vheld_s_{fields[0]} {held_source} vss dc {op_voltages[device['global']['s']]:.9f}",
+            f"rheld_g_{fields[0]} {held_gate} {gate} 1e9",
+            f"cheld_g_{fields[0]} {held_gate} vss 1",
+            f"rheld_s_{fields[0]} {held_source} {source} 1e9",
+            f"cheld_s_{fields[0]} {held_source} vss 1",
             f"gcancel_g_{fields[0]} {source} {drain} {gate} {held_gate} {value:.9e}",
             f"gcancel_s_{fields[0]} {drain} {source} {source} {held_source} {value:.9e}",
         ]
@@ -257,7 +262,7 @@ def node_tone(times, values, node, run_tones, f0):
     frequencies = [node.tone_hz] + [tone for tone in run_tones if tone != node.tone_hz]
     frequencies += [harmonic * f0 for harmonic in range(1, HARMONICS + 1)]
     frequencies += [f0 + sign * tone for tone in run_tones for sign in (1, -1)]
-    return waveform.tone_phasors(grid, samples, frequencies)[0]
+    return waveform.tone_phasors(grid, samples, frequencies, sidebands.DRIFT_ORDER)[0]
 
 
 def main():
@@ -309,14 +314,19 @@ def main():
         for run in (1, 2):
             text, voltages = injection_deck(header, netlist, run, currents)
             jobs[run] = (pool.submit(ngspice.run_deck, text, folder / f"run{run}", ["tank.txt"]), voltages)
-        tank = pool.submit(ngspice.run_deck, tank_deck(header, netlist, pair, op_voltages, gm),
-                           folder / "tank", ["tank_ac.txt"])
+        tank = pool.submit(ngspice.run_deck, tank_deck(header, netlist, pair, pair_nodes, gm),
+                           folder / "tank", ["tank_op.txt", "tank_ac.txt"])
         gamma = pool.submit(ngspice.run_deck, gamma_deck(header, pair, op_voltages),
                             folder / "gamma", [f"gamma{index}.txt" for index in range(len(pair))])
         for future in [tank, gamma] + [job for job, _ in jobs.values()]:
             future.result()
 
-    # passive tank
+    # passive tank, which must keep the bias point that its gm came from
+    columns = ngspice.read_wrdata(folder / "tank" / "tank_op.txt", len(pair_nodes), min_rows=1)
+    for name, (_, vector) in zip(pair_nodes, columns):
+        if abs(vector[0] - op_voltages[name]) > 1e-3:
+            raise ngspice.SimulationError(f"passive tank moved {name} from {op_voltages[name]:.4f} "
+                                          f"to {vector[0]:.4f} V")
     (frequency, impedance), = ngspice.read_wrdata(folder / "tank" / "tank_ac.txt", 1, complex_values=True, min_rows=100)
     rp_ohm, q_loaded, f_tank = tank_figures(frequency, impedance)
     ngspice.progress(f"passive tank: {f_tank / 1e9:.4f} GHz, Rp {rp_ohm:.1f} ohm, Q_L {q_loaded:.2f}")

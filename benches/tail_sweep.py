@@ -2,152 +2,222 @@
 
 import concurrent.futures
 import csv
-import os
+import math
 import pathlib
 import re
+import subprocess
 import sys
-
-import numpy
 
 from aalic import ngspice, sidebands
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 OUT = ROOT / "build" / "tail_sweep"
 DOC = ROOT / "doc"
-LIBRARY = pathlib.Path(os.environ.get("PDK_ROOT", "")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+HEADER_CONFIG = OUT / "tail_sweep_header.toml"
+CORNERS = ("tt", "ss_cold")
 
 TAIL_A = 3e-3
-REPLICA_RATIO = 20
+TAIL_TOLERANCE = 0.005
+SERVO_COUNT = 4
+FINGER_UM = 10.0
+DIFFUSION_UM = 0.29
 INJECT_HZ = 10e6
 INJECT_A = 5e-6
-SETTLE_S = 0.2e-6
-HEADROOM_MIN_V = 0.0
+SETTLE_S = 170e-9
+STEP_S = 2e-12
+VDSAT_MAX_V = 0.15
+WORKERS = 2
 
-# width and length of the tail, at the same 3 mA
-POINTS = ((120, 0.5), (240, 0.5), (480, 0.5), (960, 0.5), (480, 1.0), (960, 1.0), (1920, 1.0))
+# tail width and length (um) at the same 3 mA, from weak to strong overdrive
+POINTS = ((1920, 0.5), (960, 0.5), (480, 0.5), (240, 0.5), (120, 0.5), (1920, 1.0), (960, 1.0), (480, 1.0))
 
-TAIL_LINE = re.compile(r"^xmtail .*$", re.MULTILINE)
+TAIL_LINE = re.compile(r"^xmtail\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+).*$", re.MULTILINE)
+TAIL_DEVICE = "@m.xdut.xcore.xmtail.msky130_fd_pr__nfet_01v8"
 
 
-def tail_device(name, drain, gate, width, length):
-    fingers = max(int(round(width / 10)), 1)
+def device(name, drain, gate, source, width, length):
+    """An nfet_01v8 of 10 um fingers with its junction areas."""
+    fingers = max(int(round(width / FINGER_UM)), 1)
     finger = width / fingers
-    diffusion = 0.29 * width
-    perimeter = 2 * (width + 0.29 * fingers)
-    return (f"{name} {drain} {gate} vss vss sky130_fd_pr__nfet_01v8 l={length} w={width:g} "
-            f"nf={fingers} ad={diffusion:.4g} as={diffusion:.4g} pd={perimeter:.4g} ps={perimeter:.4g}")
+    drains = fingers // 2 if fingers % 2 == 0 else (fingers + 1) // 2
+    sources = fingers - drains + 1 if fingers % 2 == 0 else drains
+    return (f"{name} {drain} {gate} {source} {source} sky130_fd_pr__nfet_01v8 l={length:g} w={width:g} nf={fingers} "
+            f"ad={drains * finger * DIFFUSION_UM:.4g} as={sources * finger * DIFFUSION_UM:.4g} "
+            f"pd={drains * 2 * (finger + DIFFUSION_UM):.4g} ps={sources * 2 * (finger + DIFFUSION_UM):.4g}")
 
 
 def core_variant(width, length):
-    """The core's netlist with its tail line replaced."""
+    """vco_core with its tail resized and its gate moved to a fixture node."""
     text = (ROOT / "circuits" / "vco_core.spice").read_text()
-    if len(TAIL_LINE.findall(text)) != 1:
-        raise ngspice.SimulationError("vco_core has no single xmtail line to vary")
-    return TAIL_LINE.sub(tail_device("xmtail", "tail", "tail_g", width, length), text)
+    found = TAIL_LINE.findall(text)
+    if len(found) != 1 or found[0][4] != "sky130_fd_pr__nfet_01v8":
+        raise ngspice.SimulationError("vco_core has no single nfet_01v8 xmtail line to vary")
+    drain, _, source, _, _ = found[0]
+    return TAIL_LINE.sub(device("xmtail", drain, "tail_fixture", source, width, length), text)
 
 
-def deck(width, length, corner, temp, vdd, inject):
-    replica = tail_device("xreplica", "tail_g", "tail_g", width / REPLICA_RATIO, length)
+def headers():
+    """Corner headers from the sign-off tool, so the decks match the benches."""
+    folder = OUT / "hdr"
+    HEADER_CONFIG.write_text(
+        'include = "signoff/aalic.toml"\n\n'
+        "[[bench]]\n"
+        'name = "header"\n'
+        f"command = \"sh -c 'cat $SIGNOFF_NETLIST > /dev/null; mkdir -p {folder.relative_to(ROOT)}; "
+        f"cp $SIGNOFF_HEADER {folder.relative_to(ROOT)}/$SIGNOFF_CORNER.spice; echo done = 1'\"\n"
+        'cell = "vco_core"\n')
+    paths = {}
+    for corner in CORNERS:
+        target = folder / f"{corner}.spice"
+        if target.exists():
+            target.unlink()
+        ngspice.progress(f"tail sweep: {corner} header from signoff")
+        result = subprocess.run(["signoff", "sim", str(HEADER_CONFIG.relative_to(ROOT)), "header", "--corner", corner],
+                                cwd=ROOT, capture_output=True, text=True, timeout=300)
+        if result.returncode != 0 or not target.is_file():
+            raise ngspice.SimulationError(f"no {corner} header: {result.stdout[-400:]} {result.stderr[-400:]}")
+        paths[corner] = target
+    return paths
+
+
+def deck(header, width, length, fixture_a, inject):
+    """The whole circuit with the tail gate on a replica fixture, and an .op of the tail."""
+    folder = OUT / "cells"
+    folder.mkdir(parents=True, exist_ok=True)
+    cells = folder / f"vco_core_w{width:g}_l{length:g}.spice"
+    cells.write_text(core_variant(width, length))
     lines = [
         "AALIC tail sweep point",
-        f".lib {LIBRARY} {corner}",
-        f".temp {temp}",
-        f".param vdd={vdd}",
-        core_variant(width, length),
-        (ROOT / "circuits" / "coil.spice").read_text(),
-        "xcore tank_p tank_n vtune vbias 0 vdd vdd vdd tail_g vdd vss vco_core",
-        "xcoil tank_p tank_n coil",
-        "vsupply vdd 0 {vdd}",
-        "vground vss 0 0",
-        "vtune tune_src 0 0.9",
-        "rtune tune_src vtune 1k",
-        "vbias vbias 0 0",
-        "* fixture bias: the tail current divided by the replica ratio",
-        f"ibias vdd tail_g {TAIL_A / REPLICA_RATIO:g}",
-        replica,
-        "* buffer input estimate",
-        "cload_p tank_p 0 60f",
-        "cload_n tank_n 0 60f",
-        "ikick tank_n tank_p pulse(0 1m 1n 20p 20p 400p 1)",
+        f".include {header}",
+        f".include {cells}",
+        *(f".include {ROOT / 'circuits' / name}.spice" for name in ("coil", "tail_dac", "cml_buffer")),
+        f".include {ROOT / 'circuits' / 'aalic.spice'}",
+        f".include {ROOT / 'benches' / 'fixtures.spice'}",
+        ".param band3=0 band2=1 band1=1 band0=1",
+        ".param tail2=1 tail1=0 tail0=0",
+        ".param vtune_v=0.9",
+        f".include {ROOT / 'benches' / 'harness.spice'}",
+        "ven en_src 0 {vdd}",
+        "ren en_src en 1k",
+        "* tail gate fixture: one finger of the tail as a diode, behind the tail_dac filter parts",
+        f"ifixture vdd fixture_d dc {fixture_a:.6e}",
+        device("xreplica", "fixture_d", "fixture_d", "0", FINGER_UM, length),
+        "xfixture_res fixture_d xdut.xcore.tail_fixture 0 sky130_fd_pr__res_high_po w=0.35 l=1000",
+        "xfixture_cap xdut.xcore.tail_fixture 0 sky130_fd_pr__cap_mim_m3_1 w=45 l=45",
     ]
     if inject:
-        lines.append(f"iinject 0 xcore.tail sin(0 {INJECT_A:g} {INJECT_HZ:g})")
-    stop = SETTLE_S + sidebands.SPAN_S if inject else 1e-9
-    lines += [
-        ".control",
-        "set num_threads=1",
-        "save v(tank_p) v(tank_n) v(xcore.tail)",
-        "op",
-        "let headroom = v(xcore.tail) - @m.xcore.xmtail.msky130_fd_pr__nfet_01v8[vdsat]",
-        "let overdrive = @m.xcore.xmtail.msky130_fd_pr__nfet_01v8[vgs] - @m.xcore.xmtail.msky130_fd_pr__nfet_01v8[vth]",
-        "let current = @m.xcore.xmtail.msky130_fd_pr__nfet_01v8[id]",
-        "echo \"op $&headroom $&overdrive $&current\" > op.txt",
-    ]
+        lines += ["* large kick, because this run does not judge start-up",
+                  "ikick xdut.tank_n xdut.tank_p pulse(0 1m 1n 20p 20p 200p 1)",
+                  f"iinject 0 xdut.xcore.tail sin(0 {INJECT_A:g} {INJECT_HZ:g})"]
+    quantities = ("id", "vgs", "vth", "vds", "vdsat", "gm")
+    lines += [".control", "op"]
+    lines += [f"let tail_{quantity} = {TAIL_DEVICE}[{quantity}]" for quantity in quantities]
+    lines.append("echo \"op " + " ".join(f"$&tail_{quantity}" for quantity in quantities) + "\" > op.txt")
     if inject:
-        lines += [f"tran 5p {stop:.4g} 0 5p", "let tank = v(tank_p) - v(tank_n)", "wrdata tank.txt tank"]
+        stop = SETTLE_S + sidebands.SPAN_S + 2e-9
+        lines += ["save v(xdut.tank_p) v(xdut.tank_n)",
+                  f"tran {STEP_S:g} {stop:.6e} {SETTLE_S - 5e-9:.6e} {STEP_S:g}",
+                  "let tank = v(xdut.tank_p) - v(xdut.tank_n)",
+                  "wrdata tank.txt tank"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def read_op(folder):
     fields = (folder / "op.txt").read_text().split()
-    if len(fields) != 4 or fields[0] != "op":
+    if len(fields) != 7 or fields[0] != "op":
         raise ngspice.SimulationError(f"{folder}: garbled op.txt")
-    return [float(field) for field in fields[1:]]
+    values = dict(zip(("id", "vgs", "vth", "vds", "vdsat", "gm"), map(float, fields[1:])))
+    if not all(math.isfinite(value) for value in values.values()):
+        raise ngspice.SimulationError(f"{folder}: op.txt holds a value that is not finite")
+    return values
 
 
-def run_point(point):
+def servo(header, width, length, folder):
+    """Fixture current that puts 3 mA in the tail, by a bounded count of .op runs."""
+    fixture_a = TAIL_A / max(int(round(width / FINGER_UM)), 1)
+    for count in range(SERVO_COUNT):
+        run = folder / f"op{count}"
+        ngspice.run_deck(deck(header, width, length, fixture_a, False), run, outputs=["op.txt"])
+        values = read_op(run)
+        if abs(values["id"] / TAIL_A - 1) < TAIL_TOLERANCE:
+            return fixture_a, values
+        fixture_a *= TAIL_A / values["id"]
+    raise ngspice.SimulationError(f"tail current {values['id'] * 1e3:.3f} mA after {SERVO_COUNT} .op runs")
+
+
+def run_point(point, paths):
     width, length = point
     label = f"w{width:g}_l{length:g}"
     row = {"width_um": width, "length_um": length}
     try:
         # headroom at ss, -40 C, 1.62 V
-        cold = OUT / f"{label}_ss_cold"
-        ngspice.run_deck(deck(width, length, "ss", -40, 1.62, False), cold, outputs=["op.txt"])
-        row["headroom_ss_cold_v"], row["overdrive_ss_cold_v"], _ = read_op(cold)
+        _, cold = servo(paths["ss_cold"], width, length, OUT / label / "ss_cold")
+        row.update({"vdsat_ss_cold_v": cold["vdsat"], "headroom_ss_cold_v": cold["vds"] - cold["vdsat"],
+                    "overdrive_ss_cold_v": cold["vgs"] - cold["vth"]})
 
-        # tail-node injection at tt
-        typical = OUT / f"{label}_tt"
-        ngspice.run_deck(deck(width, length, "tt", 27, 1.8, True), typical, outputs=["op.txt", "tank.txt"])
-        _, row["overdrive_tt_v"], row["tail_ma"] = read_op(typical)
-        row["tail_ma"] *= 1e3
-        (times, values), = ngspice.read_wrdata(typical / "tank.txt", 1)
+        # bias and tail-node injection at tt
+        fixture_a, typical = servo(paths["tt"], width, length, OUT / label / "tt")
+        row.update({"tail_ma": typical["id"] * 1e3, "overdrive_tt_v": typical["vgs"] - typical["vth"],
+                    "vdsat_tt_v": typical["vdsat"], "headroom_tt_v": typical["vds"] - typical["vdsat"],
+                    "gm_ms": typical["gm"] * 1e3})
+        folder = OUT / label / "inject"
+        ngspice.run_deck(deck(paths["tt"], width, length, fixture_a, True), folder, outputs=["op.txt", "tank.txt"])
+        (times, values), = ngspice.read_wrdata(folder / "tank.txt", 1, min_rows=1000)
         result = sidebands.fit(times, values, [INJECT_HZ], SETTLE_S)
         band = result.sidebands[INJECT_HZ]
-        row["ratio_db"] = band.ratio_db
-        row["beta"] = band.beta
-        row["m"] = band.m
-        row["k_hz_per_a"] = band.beta * INJECT_HZ / INJECT_A
-        row["status"] = "ok" if row["headroom_ss_cold_v"] > HEADROOM_MIN_V else "fails headroom"
+        row.update({"f0_ghz": result.f0_hz / 1e9, "amplitude_v": abs(result.carrier), "ratio_db": band.ratio_db,
+                    "beta": band.beta, "m": band.m, "k_hz_per_a": band.sensitivity(-1j * INJECT_A)})
+
+        # judge the headroom budget
+        faults = []
+        if row["vdsat_ss_cold_v"] >= VDSAT_MAX_V:
+            faults.append(f"VDSAT {row['vdsat_ss_cold_v']:.3f} V at ss_cold")
+        if row["headroom_ss_cold_v"] <= 0:
+            faults.append(f"out of saturation at ss_cold by {-row['headroom_ss_cold_v']:.3f} V")
+        row["status"] = "ok" if not faults else "fails: " + ", ".join(faults)
     except (ngspice.SimulationError, ValueError) as error:
-        row["status"] = f"failed: {error}"
+        row["status"] = f"run failed: {error}"
     ngspice.progress(f"tail sweep {label}: {row['status']}")
     return row
 
 
 def main():
     OUT.mkdir(parents=True, exist_ok=True)
-    with concurrent.futures.ThreadPoolExecutor(2) as pool:
-        rows = list(pool.map(run_point, POINTS))
+    DOC.mkdir(exist_ok=True)
+    paths = headers()
+
+    # simulate every point, two at a time
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        rows = list(pool.map(lambda point: run_point(point, paths), POINTS))
 
     # record the table, failures included
-    columns = ["width_um", "length_um", "tail_ma", "overdrive_tt_v", "overdrive_ss_cold_v",
-               "headroom_ss_cold_v", "ratio_db", "beta", "m", "k_hz_per_a", "status"]
+    columns = ["width_um", "length_um", "tail_ma", "gm_ms", "overdrive_tt_v", "vdsat_tt_v", "headroom_tt_v",
+               "overdrive_ss_cold_v", "vdsat_ss_cold_v", "headroom_ss_cold_v", "f0_ghz", "amplitude_v",
+               "ratio_db", "beta", "m", "k_hz_per_a", "status"]
     with open(DOC / "tail_sweep.csv", "w", newline="") as handle:
         handle.write("# Generated by benches/tail_sweep.py (make tail-sweep); do not edit.\n")
         writer = csv.DictWriter(handle, columns, restval="")
         writer.writeheader()
-        writer.writerows(rows)
+        for row in rows:
+            writer.writerow({key: f"{value:.6g}" if isinstance(value, float) else value for key, value in row.items()})
+    for row in rows:
+        print(f"w={row['width_um']:g} l={row['length_um']:g}: " + ", ".join(
+            f"{key} {row[key]:.4g}" for key in ("overdrive_tt_v", "vdsat_ss_cold_v", "ratio_db", "k_hz_per_a")
+            if key in row) + f", {row['status']}", flush=True)
 
     # keep the best tail-node ratio that meets the headroom budget
     good = [row for row in rows if row["status"] == "ok"]
+    plot(rows, max(good, key=lambda row: row["ratio_db"]) if good else None)
     if not good:
         print("tail sweep: no point met the headroom budget", file=sys.stderr)
         return 1
     best = max(good, key=lambda row: row["ratio_db"])
-    print(f"tail sweep: best w={best['width_um']} l={best['length_um']} at {best['ratio_db']:.2f} dB")
-    plot(rows, best)
-    return 0
+    print(f"tail sweep: chosen w={best['width_um']:g} l={best['length_um']:g} um, "
+          f"ratio {best['ratio_db']:.2f} dB, K {best['k_hz_per_a']:.4g} Hz/A, "
+          f"VDSAT {best['vdsat_ss_cold_v']:.3f} V at ss_cold", flush=True)
+    failed = [row for row in rows if row["status"].startswith("run failed")]
+    return 1 if failed else 0
 
 
 def plot(rows, best):
@@ -157,13 +227,19 @@ def plot(rows, best):
 
     figure, axis = pyplot.subplots(figsize=(6, 3.6), dpi=100)
     for length in sorted({row["length_um"] for row in rows}):
-        points = [row for row in rows if row["length_um"] == length and "ratio_db" in row]
+        points = sorted((row for row in rows if row["length_um"] == length and "ratio_db" in row),
+                        key=lambda row: row["overdrive_tt_v"])
         axis.plot([row["overdrive_tt_v"] for row in points], [row["ratio_db"] for row in points],
                   "o-", label=f"L = {length:g} um")
-    axis.plot(best["overdrive_tt_v"], best["ratio_db"], "k*", markersize=12, label="chosen")
+        for row in points:
+            if row["status"] != "ok":
+                axis.plot(row["overdrive_tt_v"], row["ratio_db"], "rx", markersize=9)
+    if best:
+        axis.plot(best["overdrive_tt_v"], best["ratio_db"], "k*", markersize=12, label="chosen")
+    axis.plot([], [], "rx", label="fails headroom")
     axis.set_xlabel("tail VGS - VT at tt (V)")
     axis.set_ylabel("carrier to 10 MHz sideband (dB)")
-    axis.set_title("Tail-node injection, 5 uA, tail 3 mA")
+    axis.set_title("Tail-node injection, 5 uA at 10 MHz, tail 3 mA")
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=8)
     figure.tight_layout()

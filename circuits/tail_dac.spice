@@ -28,8 +28,9 @@ xsw1 code_sum leg1_on leg1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.5
 xsw2 code_sum leg2_on leg2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * tail replica mirror
-xcode_diode code_sum code_sum vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcode_out tail_ref code_sum vdd vdd sky130_fd_pr__pfet_01v8 w=16.3 l=1 nf=4 ad=2.3635 as=3.5453 pd=17.46 ps=26.19
+* Low-threshold pfets, because a pfet_01v8 diode at 32 uA takes 1.5 V at ss_cold and leaves the binary legs in triode.
+xcode_diode code_sum code_sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xcode_out tail_ref code_sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=59 l=1 nf=16 ad=8.555 as=9.6244 pd=63.64 ps=71.595
 xcode_off code_sum en_on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * tail replica
@@ -43,7 +44,8 @@ xfilter_cap tail_g vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 xtail_g_off tail_g en_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * start-up one-shot
-* The pulse lasts until the delayed enable crosses the inverter threshold, about 70 ns at tt.
+* The pulse lasts until the delayed enable crosses the inverter threshold, about 90 ns at tt
+* (78 ns at ff_hot, 106 ns at ss_cold), so the tail gate settles before the filter takes over.
 xdelay_res en_on delay vss sky130_fd_pr__res_high_po w=0.35 l=200
 xdelay_cap delay vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 xdelay_reset delay en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -52,25 +54,27 @@ xpulse_nand en_on delay_b pulse_b vdd vss tail_dac_nand
 xpulse_inv pulse_b pulse vdd vss tail_dac_inverter
 
 * filter bypass
+* Low-threshold devices, because a standard transmission gate is nearly off at 0.8 V with a 1.62 V supply at ss_cold.
 xbypass_n tail_ref pulse tail_g vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbypass_p tail_ref pulse_b tail_g vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * fixed mirror
+* low-threshold pfets, as in the tail mirror
 xfixed_leg fixed_leg iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xfixed_sw fixed_sum en_on fixed_leg vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfixed_diode fixed_sum fixed_sum vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xfixed_diode fixed_sum fixed_sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xfixed_off fixed_sum en_on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * buffer tail replica
 * One finger of the buffer tail (w=100 nf=20) carries 100 uA for a 2 mA tail.
-xbuf_out buf_bias fixed_sum vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
+xbuf_out buf_bias fixed_sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=1 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
 xbuf_ref buf_bias buf_bias vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xbuf_off buf_bias en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * varactor replica
 * The replica matches one varactor finger (w=5 l=0.5) with its well on its source, so vbias
 * follows V0 minus the varactor threshold. The sink falls into triode near vss, which clamps vbias there.
-xv0_out v0 fixed_sum vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xv0_out v0 fixed_sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15.4 l=1 nf=4 ad=2.233 as=3.3495 pd=16.56 ps=24.84
 xv0_res v0 vss vss sky130_fd_pr__res_high_po w=1.41 l=300
 xvar_ref vbias_raw vbias_raw v0 v0 sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xvar_sink vbias_raw iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
