@@ -114,7 +114,7 @@ def fit(times, values, tones, start, span=SPAN_S, step=STEP_S, f0_guess=None):
 def _solve(grid, shapes, samples, phase, tones):
     columns, labels = [numpy.ones_like(grid)], ["dc"]
 
-    # carrier, harmonics and the drift of the carrier
+    # model the carrier, its harmonics and its drift
     for harmonic in range(1, HARMONICS + 1):
         columns += [numpy.cos(harmonic * phase), numpy.sin(harmonic * phase)]
         labels.append(f"c{harmonic}")
@@ -122,7 +122,7 @@ def _solve(grid, shapes, samples, phase, tones):
         columns += [shapes[order] * numpy.cos(phase), shapes[order] * numpy.sin(phase)]
         labels.append(("drift", order))
 
-    # sidebands of each tone, and the tone itself at baseband
+    # add each tone's sidebands, and the tone itself at baseband
     for tone in tones:
         offset = 2 * math.pi * tone * grid
         for kind, angle in (("u", phase + offset), ("l", phase - offset), ("b", offset)):

@@ -109,7 +109,7 @@ def bias_deck(header, netlist, pair, pair_nodes):
     saved = [f"v({name})" for name in pair_nodes] + [f"gm_{device['name']}" for device in pair]
     lines.append("wrdata op.txt " + " ".join(saved))
 
-    # every generator at the offset, and the node impedance at the tone
+    # save every generator at the offset, and the node impedance at the tone
     for node in NODES:
         lines += [f"noise v({node.node}) iprobe_{node.name} lin 1 {OFFSET_HZ:.6e} {OFFSET_HZ:.6e} 1",
                   f"write noise_{node.name}.raw all",
@@ -273,7 +273,7 @@ def main():
     pair = find_pair(pathlib.Path(netlist).read_text())
     pair_nodes = sorted({node for device in pair for node in device["global"].values()} - {"0"})
 
-    # bias point, node noise and impedance
+    # find the bias point, node noise and impedance
     bias_folder = folder / "bias"
     outputs = ["op.txt"] + [f"noise_{node.name}.raw" for node in NODES]
     outputs += [f"tone_{node.name}.txt" for node in NODES if node.injected]
@@ -308,7 +308,7 @@ def main():
         ngspice.progress(message)
     currents[TAIL_CHECK.name] = TAIL_CHECK.amplitude
 
-    # injection runs and the small-signal decks, two at a time
+    # run the injections and the small-signal decks, two at a time
     jobs = {}
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
         for run in (1, 2):
@@ -321,7 +321,7 @@ def main():
         for future in [tank, gamma] + [job for job, _ in jobs.values()]:
             future.result()
 
-    # passive tank, which must keep the bias point that its gm came from
+    # check that the passive tank kept the bias point of its gm
     columns = ngspice.read_wrdata(folder / "tank" / "tank_op.txt", len(pair_nodes), min_rows=1)
     for name, (_, vector) in zip(pair_nodes, columns):
         if abs(vector[0] - op_voltages[name]) > 1e-3:
@@ -331,7 +331,7 @@ def main():
     rp_ohm, q_loaded, f_tank = tank_figures(frequency, impedance)
     ngspice.progress(f"passive tank: {f_tank / 1e9:.4f} GHz, Rp {rp_ohm:.1f} ohm, Q_L {q_loaded:.2f}")
 
-    # pair thermal noise factor
+    # find the pair thermal noise factor
     noise_sum = gm_sum = 0.0
     for index, device in enumerate(pair):
         output, inputs = read_tone(folder / "gamma", f"gamma{index}")
@@ -342,7 +342,7 @@ def main():
         gm_sum += device_gm
     gamma_eff = noise_sum / (4 * leeson.BOLTZMANN * temp_k * gm_sum)
 
-    # sidebands of each run
+    # fit the sidebands of each run
     sensitivity, results = {}, {}
     for run, (_, voltages) in jobs.items():
         nodes = injected(run)
@@ -375,7 +375,7 @@ def main():
             report(f"m_{node.name}", band.m)
             report(f"k_{node.name}", k)
 
-    # tail check at two offsets
+    # compare the tail at two offsets
     tail_error = 100 * (sensitivity[TAIL_CHECK.name] / sensitivity["tail"] - 1)
     print(f"tail check: K at {TAIL_CHECK.tone_hz / 1e6:g} MHz differs from {10:g} MHz by {tail_error:+.1f} % "
           f"(limit {TAIL_CHECK_PCT:g} %)", flush=True)
@@ -383,7 +383,7 @@ def main():
     if abs(tail_error) > TAIL_CHECK_PCT:
         raise ngspice.SimulationError(f"tail K changes by {tail_error:+.1f} % between the two offsets")
 
-    # node noise, each generator counted once
+    # count each generator once, at one node
     for node in NODES:
         if not node.injected:
             sensitivity[node.name] = sensitivity[node.twin]
@@ -394,7 +394,7 @@ def main():
         ngspice.progress(f"{node.name}: {math.sqrt(node_density[node.name]):.4g} per rtHz of its own, "
                          f"mostly {', '.join(own[:3]) or 'none'}")
 
-    # Leeson estimate
+    # estimate by Leeson's formula
     f0 = results[1].f0_hz
     amplitude = abs(results[1].carrier)
     p_signal = leeson.signal_power(amplitude, rp_ohm)

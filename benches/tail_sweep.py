@@ -13,12 +13,11 @@ from aalic import ngspice, sidebands
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 OUT = ROOT / "build" / "tail_sweep"
 DOC = ROOT / "doc"
-HEADER_CONFIG = OUT / "tail_sweep_header.toml"
 CORNERS = ("tt", "ss_cold")
 
 TAIL_A = 3e-3
 TAIL_TOLERANCE = 0.005
-SERVO_COUNT = 4
+SERVO_COUNT = 6
 FINGER_UM = 10.0
 DIFFUSION_UM = 0.29
 INJECT_HZ = 10e6
@@ -28,8 +27,8 @@ STEP_S = 2e-12
 VDSAT_MAX_V = 0.15
 WORKERS = 2
 
-# tail width and length (um) at the same 3 mA, from weak to strong overdrive
-POINTS = ((1920, 0.5), (960, 0.5), (480, 0.5), (240, 0.5), (120, 0.5), (1920, 1.0), (960, 1.0), (480, 1.0))
+# tail width and length (um) at the same 3 mA, around the VDSAT budget at ss_cold
+POINTS = ((240, 0.5), (480, 0.5), (960, 0.5), (1920, 0.5), (480, 1.0), (960, 1.0), (1920, 1.0), (1920, 2.0))
 
 TAIL_LINE = re.compile(r"^xmtail\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+).*$", re.MULTILINE)
 TAIL_DEVICE = "@m.xdut.xcore.xmtail.msky130_fd_pr__nfet_01v8"
@@ -56,10 +55,12 @@ def core_variant(width, length):
     return TAIL_LINE.sub(device("xmtail", drain, "tail_fixture", source, width, length), text)
 
 
-def headers():
+def headers(out=None, corners=CORNERS):
     """Corner headers from the sign-off tool, so the decks match the benches."""
-    folder = OUT / "hdr"
-    HEADER_CONFIG.write_text(
+    out = out or OUT
+    folder = out / "hdr"
+    config = out / f"{out.name}_header.toml"
+    config.write_text(
         'include = "signoff/aalic.toml"\n\n'
         "[[bench]]\n"
         'name = "header"\n'
@@ -67,12 +68,12 @@ def headers():
         f"cp $SIGNOFF_HEADER {folder.relative_to(ROOT)}/$SIGNOFF_CORNER.spice; echo done = 1'\"\n"
         'cell = "vco_core"\n')
     paths = {}
-    for corner in CORNERS:
+    for corner in corners:
         target = folder / f"{corner}.spice"
         if target.exists():
             target.unlink()
-        ngspice.progress(f"tail sweep: {corner} header from signoff")
-        result = subprocess.run(["signoff", "sim", str(HEADER_CONFIG.relative_to(ROOT)), "header", "--corner", corner],
+        ngspice.progress(f"{out.name}: {corner} header from signoff")
+        result = subprocess.run(["signoff", "sim", str(config.relative_to(ROOT)), "header", "--corner", corner],
                                 cwd=ROOT, capture_output=True, text=True, timeout=300)
         if result.returncode != 0 or not target.is_file():
             raise ngspice.SimulationError(f"no {corner} header: {result.stdout[-400:]} {result.stderr[-400:]}")
@@ -136,13 +137,20 @@ def read_op(folder):
 def servo(header, width, length, folder):
     """Fixture current that puts 3 mA in the tail, by a bounded count of .op runs."""
     fixture_a = TAIL_A / max(int(round(width / FINGER_UM)), 1)
+    previous = None
     for count in range(SERVO_COUNT):
         run = folder / f"op{count}"
         ngspice.run_deck(deck(header, width, length, fixture_a, False), run, outputs=["op.txt"])
         values = read_op(run)
         if abs(values["id"] / TAIL_A - 1) < TAIL_TOLERANCE:
             return fixture_a, values
-        fixture_a *= TAIL_A / values["id"]
+
+        # step by the secant once two points are known
+        if previous and values["id"] != previous[1]:
+            slope = (values["id"] - previous[1]) / (fixture_a - previous[0])
+            previous, fixture_a = (fixture_a, values["id"]), fixture_a + (TAIL_A - values["id"]) / slope
+        else:
+            previous, fixture_a = (fixture_a, values["id"]), fixture_a * TAIL_A / values["id"]
     raise ngspice.SimulationError(f"tail current {values['id'] * 1e3:.3f} mA after {SERVO_COUNT} .op runs")
 
 
@@ -151,14 +159,15 @@ def run_point(point, paths):
     label = f"w{width:g}_l{length:g}"
     row = {"width_um": width, "length_um": length}
     try:
-        # headroom at ss, -40 C, 1.62 V
+        # measure the headroom at ss, -40 C, 1.62 V
         _, cold = servo(paths["ss_cold"], width, length, OUT / label / "ss_cold")
         row.update({"vdsat_ss_cold_v": cold["vdsat"], "headroom_ss_cold_v": cold["vds"] - cold["vdsat"],
                     "overdrive_ss_cold_v": cold["vgs"] - cold["vth"]})
 
-        # bias and tail-node injection at tt
+        # bias and inject at the tail node at tt
         fixture_a, typical = servo(paths["tt"], width, length, OUT / label / "tt")
         row.update({"tail_ma": typical["id"] * 1e3, "overdrive_tt_v": typical["vgs"] - typical["vth"],
+                    "gm_overdrive_tt_v": 2 * typical["id"] / typical["gm"],
                     "vdsat_tt_v": typical["vdsat"], "headroom_tt_v": typical["vds"] - typical["vdsat"],
                     "gm_ms": typical["gm"] * 1e3})
         folder = OUT / label / "inject"
@@ -192,7 +201,8 @@ def main():
         rows = list(pool.map(lambda point: run_point(point, paths), POINTS))
 
     # record the table, failures included
-    columns = ["width_um", "length_um", "tail_ma", "gm_ms", "overdrive_tt_v", "vdsat_tt_v", "headroom_tt_v",
+    columns = ["width_um", "length_um", "tail_ma", "gm_ms", "overdrive_tt_v", "gm_overdrive_tt_v",
+               "vdsat_tt_v", "headroom_tt_v",
                "overdrive_ss_cold_v", "vdsat_ss_cold_v", "headroom_ss_cold_v", "f0_ghz", "amplitude_v",
                "ratio_db", "beta", "m", "k_hz_per_a", "status"]
     with open(DOC / "tail_sweep.csv", "w", newline="") as handle:

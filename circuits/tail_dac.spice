@@ -29,13 +29,23 @@ xsw2 code_sum leg2_on leg2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.1
 
 * tail replica mirror
 * Low-threshold pfets, because a pfet_01v8 diode at 32 uA takes 1.5 V at ss_cold and leaves the binary legs in triode.
-xcode_diode code_sum code_sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xcode_out tail_ref code_sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=59 l=1 nf=16 ad=8.555 as=9.6244 pd=63.64 ps=71.595
+* The low-voltage cascode holds the output's VSD fixed against vdd, so the tail current does not push the carrier.
+xcode_diode code_mid_in code_sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xcode_casc_in code_sum code_casc code_mid_in vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xcode_out code_mid code_sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=61 l=1 nf=16 ad=8.845 as=9.95 pd=65.6 ps=73.8
+xcode_casc tail_ref code_casc code_mid vdd sky130_fd_pr__pfet_01v8_lvt w=61 l=1 nf=16 ad=8.845 as=9.95 pd=65.6 ps=73.8
 xcode_off code_sum en_on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* cascode bias
+* A narrow long diode at 8 uA sits about 0.35 V below the mirror gate, which leaves each mirror device 0.3 V.
+xcasc_leg casc_leg iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcasc_sw code_casc en_on casc_leg vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcasc_diode code_casc code_casc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcasc_off code_casc en_on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * tail replica
-* One finger pair of the core tail (w=480 nf=48), so the ratio is 24 with matched fingers.
-xtail_ref tail_ref tail_ref vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+* Four fingers of the core tail (w=960 l=1 nf=96), so the ratio is 24 with matched fingers.
+xtail_ref tail_ref tail_ref vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=62.06
 xtail_ref_off tail_ref en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * tail gate filter
@@ -71,23 +81,16 @@ xbuf_out buf_bias fixed_sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=1 nf=12 a
 xbuf_ref buf_bias buf_bias vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xbuf_off buf_bias en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* varactor replica
-* The replica matches one varactor finger (w=5 l=0.5) with its well on its source, so vbias
-* follows V0 minus the varactor threshold. The sink falls into triode near vss, which clamps vbias there.
-xv0_out v0 fixed_sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15.4 l=1 nf=4 ad=2.233 as=3.3495 pd=16.56 ps=24.84
-xv0_res v0 vss vss sky130_fd_pr__res_high_po w=1.41 l=300
-xvar_ref vbias_raw vbias_raw v0 v0 sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xvar_sink vbias_raw iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-
-* vbias filter
-xvbias_res vbias_raw vbias vss sky130_fd_pr__res_high_po w=0.35 l=600
+* varactor gate return
+* The gates are returned to vss, because the pfet_01v8 C-V would need vbias slightly below vss to centre at Vtune 0.9 V.
+* The RC keeps vss bounce off the varactor gates.
+xvbias_res vss vbias vss sky130_fd_pr__res_high_po w=0.35 l=600
 xvbias_cap vbias vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 
 * wire load estimate
 * 1 mm of res_high_po meander and 100 um of met1 on each filter node
 cw_tail_ref tail_ref vss 10f
 cw_tail_g tail_g vss 10f
-cw_vbias_raw vbias_raw vss 5f
 cw_vbias vbias vss 10f
 * 100 um of met1 on each mirror gate line
 cw_iref iref vss 10f

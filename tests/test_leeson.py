@@ -50,3 +50,16 @@ def test_excess_adds_every_node():
     excess, terms = leeson.excess_noise(1.5, nodes, 1.8e-3, 8.0, 2.44e9)
     assert excess == pytest.approx(1.5 + terms["vbias"] + terms["tail"])
     assert terms["vbias"] != terms["tail"]
+
+
+def test_excess_term_by_hand():
+    # K 1e10 Hz/A on 1e-20 A^2/Hz, 1 mW, Q_L 5, 2.5 GHz, 300 K:
+    # 1 x 1e-3 x 100 / (1.6567788e-20 x 6.25e18) = 0.96573
+    value = leeson.excess_term(1e10, 1e-20, 1e-3, 5.0, 2.5e9, temp=300.0)
+    assert value == pytest.approx(0.96573, rel=1e-4)
+    assert leeson.excess_term(-1e10, 1e-20, 1e-3, 5.0, 2.5e9, temp=300.0) == value
+
+
+def test_node_term_by_hand():
+    # K 6e7 Hz/V on (8 nV)^2/Hz at 1 MHz: 3.6e15 x 6.4e-17 / 2e12 = 1.152e-13
+    assert leeson.node_dbc(6e7, 6.4e-17, 1e6) == pytest.approx(10 * math.log10(1.152e-13), abs=1e-9)
