@@ -118,6 +118,22 @@ def falling(xs, ys, name):
     return float(ys[-1]), float(ys[0])
 
 
+def falling_branch(xs, ys):
+    """Index where the strictly falling part that ends at the highest x begins.
+
+    A varactor band can fold at low Vtune, where the tank swing drives the gate
+    towards accumulation. Only the branch above the fold can hold a lock, so a
+    target is placed on that branch alone.
+    """
+    xs, ys = _samples(xs, ys)
+    start = len(ys) - 1
+    while start > 0 and ys[start - 1] > ys[start]:
+        start -= 1
+    if start == len(ys) - 1:
+        raise SearchError(f"band does not fall between its last two samples at {xs[-2]:g} and {xs[-1]:g} V")
+    return start
+
+
 def overlap_pct(first, second):
     """Overlap of two (lowest, highest) ranges as a share of the smaller span.
 

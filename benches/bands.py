@@ -34,7 +34,7 @@ def main():
     # take each band's range from its ends
     bands = {}
     for code in codes:
-        curve = runs.band(code, ENDS_V)
+        _, curve = runs.band(code, ENDS_V)
         bands[code] = (min(curve), max(curve))
 
     # compare adjacent bands over the smaller span
@@ -53,9 +53,9 @@ def main():
     candidates = range(max(nearest - 1, 0), min(nearest + 1, 15) + 1)
     placed = {}
     for code in candidates:
-        curve = runs.band(code, FINE_V)
+        vtunes, curve = runs.band(code, FINE_V)
         if min(curve) <= carrier.TARGET_HZ <= max(curve):
-            placed[code] = search.smooth_crossing(FINE_V, curve, carrier.TARGET_HZ)
+            placed[code] = search.smooth_crossing(vtunes, curve, carrier.TARGET_HZ)
 
     # widen the sweep on the side the target lies when no code reaches it, so the miss is measured
     if not placed:
@@ -63,8 +63,10 @@ def main():
         for code in candidates:
             above = runs.frequency(code, LOW_V) < carrier.TARGET_HZ
             wide = BELOW_V + FINE_V if above else FINE_V + ABOVE_V
-            placed[code] = search.smooth_crossing(wide, runs.band(code, wide), carrier.TARGET_HZ)
+            placed[code] = search.smooth_crossing(*runs.band(code, wide), carrier.TARGET_HZ)
     code = min(placed, key=lambda key: abs(placed[key] - MID_V))
+    folds = list(runs.folds.values())
+    print(f"fold_vtune_v = {max(folds) if folds else FINE_V[0]:.3f}")
     print(f"cover_code = {code}")
     search.report("cover_vtune_v", placed[code])
 

@@ -103,6 +103,7 @@ class Carrier:
         self.vdd = vdd
         self.known = {}
         self.failed = {}
+        self.folds = {}
 
     def condition(self):
         temp = "the corner's temperature" if self.temp is None else f"{self.temp:g} C"
@@ -137,14 +138,17 @@ class Carrier:
         return self.frequencies([(code, vtune)])[0]
 
     def band(self, code, vtunes):
-        """Frequencies of code over vtunes, which must fall as Vtune rises.
+        """Vtunes and frequencies of the branch of code that falls as Vtune rises.
 
-        A band that folds back inside the swept range fails, because a PLL
-        there would see the sign of its gain reverse.
+        Samples below a fold are dropped and the fold is kept in self.folds,
+        because a lock can only hold where the gain keeps its sign.
         """
         curve = self.frequencies([(code, vtune) for vtune in vtunes])
-        search.falling(vtunes, curve, f"band {code:04b} at {self.condition()}")
-        return curve
+        start = search.falling_branch(vtunes, curve)
+        if start > 0:
+            self.folds[code] = max(self.folds.get(code, -1.0), vtunes[start])
+            ngspice.progress(f"band {code:04b} at {self.condition()} folds at or below Vtune {vtunes[start]:g} V")
+        return tuple(vtunes[start:]), curve[start:]
 
 
 def run_all(jobs):

@@ -18,17 +18,17 @@ def tag(temp, vdd):
 
 
 def needed_vtunes(runs, code, targets):
-    """Vtune that places each target on code, widening the sweep only on the side it misses."""
-    curve = runs.band(code, SWEEP_V)
-    vtunes = SWEEP_V
-    if max(targets.values()) > max(curve):
-        vtunes = BELOW_V + vtunes
+    """Vtune that places each target on code's falling branch, widening the sweep only where it misses."""
+    vtunes, curve = runs.band(code, SWEEP_V)
+    wider = SWEEP_V
+    if max(targets.values()) > max(curve) and vtunes[0] == SWEEP_V[0]:
+        wider = BELOW_V + wider
     if min(targets.values()) < min(curve):
-        vtunes = vtunes + ABOVE_V
-    if vtunes != SWEEP_V:
+        wider = wider + ABOVE_V
+    if wider != SWEEP_V:
         progress(f"trim: a target lies outside band {code:04b} over {SWEEP_V[0]} to {SWEEP_V[-1]} V"
                  f" at {runs.condition()}; widening the sweep")
-        curve = runs.band(code, vtunes)
+        vtunes, curve = runs.band(code, wider)
     return {name: search.smooth_crossing(vtunes, curve, target) for name, target in targets.items()}
 
 
@@ -73,6 +73,10 @@ def main():
         print(f"vtune_{tag(*condition)}_v = {found['nominal']:.4f}")
     if failures:
         raise search.SearchError("; ".join(failures))
+
+    # report where the band folds, for the datasheet
+    folds = [fold for runner in runs.values() for fold in runner.folds.values()]
+    print(f"fold_vtune_v = {max(folds) if folds else SWEEP_V[0]:.3f}")
 
     # report the extremes over every target and crossing
     name, lowest = search.worst(needed, "min")

@@ -219,3 +219,17 @@ def test_decision_edges_refuse_bad_tables():
         search.decision_edges({6: 2.42e9, 7: 2.44e9, 8: 2.41e9}, 7)
     with pytest.raises(KeyError):
         search.decision_edges({6: 2.46e9, 8: 2.41e9}, 7)
+
+
+def test_falling_branch_starts_above_a_fold():
+    vtunes = [0.25, 0.55, 0.9, 1.2, 1.45]
+    curve = [2.469e9, 2.472e9, 2.449e9, 2.414e9, 2.393e9]
+    assert search.falling_branch(vtunes, curve) == 1
+    assert search.falling_branch(vtunes, sorted(curve, reverse=True)) == 0
+
+
+def test_falling_branch_refuses_a_rising_end():
+    with pytest.raises(search.SearchError):
+        search.falling_branch([0.4, 0.9, 1.4], [2.40e9, 2.42e9, 2.44e9])
+    with pytest.raises(search.SearchError):
+        search.falling_branch([0.4, 0.9], [2.40e9])

@@ -25,8 +25,8 @@ class FakeBand:
     def band(self, code, vtunes):
         self.swept.append(tuple(vtunes))
         curve = [self.frequency(vtune) for vtune in vtunes]
-        search.falling(vtunes, curve, f"band {code:04b}")
-        return curve
+        start = search.falling_branch(vtunes, curve)
+        return tuple(vtunes[start:]), curve[start:]
 
 
 def test_needed_vtunes_inside_the_sweep():
@@ -51,9 +51,15 @@ def test_needed_vtunes_widens_on_the_missing_side(shift, side):
     assert (found["edge"] < trim.SWEEP_V[0]) == (side == "below")
 
 
-def test_needed_vtunes_refuses_a_folded_band():
-    with pytest.raises(search.SearchError, match="does not fall"):
-        trim.needed_vtunes(FakeBand(peak_v=0.45), 7, {"nominal": 2.44e9})
+def test_needed_vtunes_uses_the_branch_above_a_fold():
+    found = trim.needed_vtunes(FakeBand(peak_v=0.45), 7, {"nominal": 2.44e9})
+    assert found["nominal"] == pytest.approx(0.9, abs=0.01)
+
+
+def test_needed_vtunes_refuses_a_target_above_the_fold():
+    runs = FakeBand(shift=-30e6, peak_v=0.6)
+    with pytest.raises(search.SearchError):
+        trim.needed_vtunes(runs, 7, {"nominal": 2.44e9})
 
 
 def test_tags_name_each_crossing():
