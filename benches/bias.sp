@@ -84,11 +84,13 @@ let enlow_min_v = vecmin(node_levels)
 let enlow_iref_v = v(iref)
 let enlow_supply_ua = -i(vdd) * 1e6
 let enlow_nodes = length(node_levels)
+let enlow_margin_v = min(v(vdd) + 0.3 - enlow_max_v, enlow_min_v + 0.3)
 echo "enlow_max_v = $&enlow_max_v"
 echo "enlow_min_v = $&enlow_min_v"
 echo "enlow_iref_v = $&enlow_iref_v"
 echo "enlow_supply_ua = $&enlow_supply_ua"
 echo "enlow_nodes = $&enlow_nodes"
+echo "enlow_margin_v = $&enlow_margin_v"
 
 * bias at -40 C and 1.62 V with the corner's process
 alterparam enable=1
