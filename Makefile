@@ -12,7 +12,8 @@ setup:
 
 typical:
 	signoff sim $(CONFIG) lo --corner tt
-	signoff sim $(CONFIG) startup --corner tt
+	signoff sim $(CONFIG) startup --corner tt --samples 0
+	signoff sim $(CONFIG) bias --corner tt
 
 test:
 	$(PYTHON) -m pytest -q tests

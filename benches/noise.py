@@ -20,45 +20,65 @@ STOP_S = SETTLE_S + sidebands.SPAN_S + 2e-9
 MAX_STEP_S = 2e-12
 GAMMA_HZ = 200e6
 HARMONICS = 3
-TAIL_CHECK_PCT = 10.0
+CHECK_PCT = 10.0
 MAX_DRIVE_A = 20e-6
+VARACTOR_DRIVE = "v(xdut.xcore.vg_p) + v(xdut.xcore.vg_n) - 2 * v(vtune)"
 
 
 @dataclasses.dataclass
-class Node:
+class Injection:
     name: str
     node: str
     drive: str
-    tone_hz: float = 0.0
-    run: int = 0
-    amplitude: float = 0.0
-    twin: str = ""
+    tone_hz: float
+    run: int
+    amplitude: float
+    varactor: bool = False
 
-    @property
-    def injected(self):
-        return not self.twin
+
+@dataclasses.dataclass
+class Source:
+    name: str
+    node: str
+    drive: str
+    sensitivity: str
 
 
 # Currents at the tank and tail are fixed. A bias node gets the current that
-# puts `amplitude` volts of its own tone on it at this corner. A twin is the
-# mirror node of an injected one, so it takes that node's K and adds its own
-# noise.
-NODES = [
-    Node("tank", "xdut.tank_p", "current", 10e6, 1, 3e-6),
-    Node("vg", "xdut.xcore.vg_p", "voltage", 6e6, 1, 0.2e-3),
-    Node("vbias", "xdut.vbias", "voltage", 8e6, 1, 0.2e-3),
-    Node("tail_g", "xdut.tail_g", "voltage", 12e6, 1, 50e-6),
-    Node("vtune", "vtune", "voltage", 14e6, 1, 0.2e-3),
-    Node("tail", "xdut.xcore.tail", "current", 10e6, 2, 5e-6),
-    Node("tank_n", "xdut.tank_n", "current", twin="tank"),
-    Node("vg_n", "xdut.xcore.vg_n", "voltage", twin="vg"),
+# puts `amplitude` volts of its own tone on it at this corner.
+INJECTIONS = [
+    Injection("tank", "xdut.tank_p", "current", 10e6, 1, 3e-6),
+    Injection("vg", "xdut.xcore.vg_p", "voltage", 6e6, 1, 0.2e-3, varactor=True),
+    Injection("vbias", "xdut.vbias", "voltage", 8e6, 1, 0.2e-3, varactor=True),
+    Injection("tail_g", "xdut.tail_g", "voltage", 12e6, 1, 50e-6),
+    Injection("vtune", "vtune", "voltage", 14e6, 1, 0.2e-3, varactor=True),
+    Injection("tail", "xdut.xcore.tail", "current", 10e6, 2, 5e-6),
+    Injection("tail_6m", "xdut.xcore.tail", "current", 6e6, 2, 5e-6),
 ]
-TAIL_CHECK = Node("tail_6m", "xdut.xcore.tail", "current", 6e6, 2, 5e-6)
+
+# Noise is read where it acts. The gates, vbias and vtune all act through the
+# varactors, whose drive (both gates against vtune) is one node with one K.
+# vbias is soft at 1 MHz, so a gate's own noise also moves the other gate,
+# and Hz/V at a single node would depend on the offset.
+SOURCES = [
+    Source("tank", "xdut.tank_p", "current", "tank"),
+    Source("tank_n", "xdut.tank_n", "current", "tank"),
+    Source("tail", "xdut.xcore.tail", "current", "tail"),
+    Source("tail_g", "xdut.tail_g", "voltage", "tail_g"),
+    Source("varactor", "varactor_drive", "voltage", "varactor"),
+]
 PAIR_MODELS = ("sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt")
 
 
 def injected(run):
-    return [node for node in NODES + [TAIL_CHECK] if node.injected and node.run == run]
+    return [node for node in INJECTIONS if node.run == run]
+
+
+def probes():
+    """Nodes that get an .ac and .noise probe, each named once."""
+    nodes = {node.node: node.name for node in INJECTIONS if node.name != "tail_6m"}
+    nodes.update({source.node: source.name for source in SOURCES if source.drive == "current"})
+    return {name: node for node, name in nodes.items()}
 
 
 def fixture(title, header, netlist):
@@ -101,8 +121,9 @@ def device_vector(device, quantity):
 # operating point, node noise and node impedance
 def bias_deck(header, netlist, pair, pair_nodes):
     lines = fixture("AALIC bias point and node noise", header, netlist)
-    for node in NODES:
-        lines.append(f"iprobe_{node.name} 0 {node.node} dc 0 ac 1")
+    for name, node in probes().items():
+        lines.append(f"iprobe_{name} 0 {node} dc 0 ac 1")
+    lines.append(f"bvaractor varactor_drive 0 v = {VARACTOR_DRIVE}")
     lines += [".control", "set filetype=ascii", "op"]
     for device in pair:
         lines.append(f"let gm_{device['name']} = {device_vector(device, 'gm')}")
@@ -110,11 +131,13 @@ def bias_deck(header, netlist, pair, pair_nodes):
     lines.append("wrdata op.txt " + " ".join(saved))
 
     # save every generator at the offset, and the node impedance at the tone
-    for node in NODES:
-        lines += [f"noise v({node.node}) iprobe_{node.name} lin 1 {OFFSET_HZ:.6e} {OFFSET_HZ:.6e} 1",
-                  f"write noise_{node.name}.raw all",
+    for source in SOURCES:
+        probe = source.name if source.drive == "current" else "tank"
+        lines += [f"noise v({source.node}) iprobe_{probe} lin 1 {OFFSET_HZ:.6e} {OFFSET_HZ:.6e} 1",
+                  f"write noise_{source.name}.raw all",
                   "destroy all"]
-        if node.injected:
+    for node in INJECTIONS:
+        if node.name in probes():
             lines += [f"noise v({node.node}) iprobe_{node.name} lin 1 {node.tone_hz:.6e} {node.tone_hz:.6e}",
                       f"wrdata tone_{node.name}.txt onoise_spectrum inoise_spectrum",
                       "destroy all"]
@@ -131,12 +154,18 @@ def injection_deck(header, netlist, run, currents):
     for index, node in enumerate(nodes):
         lines.append(f"iinj{index} 0 {node.node} sin(0 {currents[node.name]:.6e} {node.tone_hz:.6e})")
     voltages = [node for node in nodes if node.drive == "voltage"]
-    saves = ["v(xdut.tank_p)", "v(xdut.tank_n)"] + [f"v({node.node})" for node in voltages]
+    saves = {"v(xdut.tank_p)", "v(xdut.tank_n)"} | {f"v({node.node})" for node in voltages}
+    lets = ["let tank = v(xdut.tank_p) - v(xdut.tank_n)"]
+    written = ["tank"] + [f"v({node.node})" for node in voltages]
+    if any(node.varactor for node in nodes):
+        saves |= {"v(xdut.xcore.vg_p)", "v(xdut.xcore.vg_n)", "v(vtune)"}
+        lets.append(f"let varactor = {VARACTOR_DRIVE}")
+        written.append("varactor")
     lines += [".control",
-              "save " + " ".join(saves),
+              "save " + " ".join(sorted(saves)),
               f"tran {MAX_STEP_S:.3e} {STOP_S:.6e} {SETTLE_S - 5e-9:.6e} {MAX_STEP_S:.3e}",
-              "let tank = v(xdut.tank_p) - v(xdut.tank_n)",
-              "wrdata tank.txt tank " + " ".join(f"v({node.node})" for node in voltages),
+              *lets,
+              "wrdata tank.txt " + " ".join(written),
               ".endc", ".end"]
     return "\n".join(lines) + "\n", voltages
 
@@ -256,10 +285,10 @@ def read_tone(folder, name):
     return float(output[0]), float(inputs[0])
 
 
-def node_tone(times, values, node, run_tones, f0):
-    """Phasor of a bias node's own tone, fitted with the carrier and the other tones."""
+def node_tone(times, values, tone_hz, run_tones, f0):
+    """Phasor of one tone on a node, fitted with the carrier, the other tones and a trend."""
     grid, samples = waveform.resample(times, values, sidebands.STEP_S, SETTLE_S, SETTLE_S + sidebands.SPAN_S)
-    frequencies = [node.tone_hz] + [tone for tone in run_tones if tone != node.tone_hz]
+    frequencies = [tone_hz] + [tone for tone in run_tones if tone != tone_hz]
     frequencies += [harmonic * f0 for harmonic in range(1, HARMONICS + 1)]
     frequencies += [f0 + sign * tone for tone in run_tones for sign in (1, -1)]
     return waveform.tone_phasors(grid, samples, frequencies, sidebands.DRIFT_ORDER)[0]
@@ -275,8 +304,8 @@ def main():
 
     # find the bias point, node noise and impedance
     bias_folder = folder / "bias"
-    outputs = ["op.txt"] + [f"noise_{node.name}.raw" for node in NODES]
-    outputs += [f"tone_{node.name}.txt" for node in NODES if node.injected]
+    outputs = ["op.txt"] + [f"noise_{source.name}.raw" for source in SOURCES]
+    outputs += [f"tone_{node.name}.txt" for node in INJECTIONS if node.name in probes()]
     ngspice.run_deck(bias_deck(header, netlist, pair, pair_nodes), bias_folder, outputs=outputs)
     columns = ngspice.read_wrdata(bias_folder / "op.txt", len(pair_nodes) + len(pair), min_rows=1)
     values = [float(vector[0]) for _, vector in columns]
@@ -287,26 +316,26 @@ def main():
     if min(gm.values()) <= 0:
         raise ngspice.SimulationError(f"a pair device has no gain at the operating point: {gm}")
 
-    sources, scale, currents = {}, {}, {}
-    for node in NODES:
-        frequency, output, inputs, generators = leeson.read_noise_summary(bias_folder / f"noise_{node.name}.raw")
+    sources = {}
+    for source in SOURCES:
+        frequency, output, inputs, generators = leeson.read_noise_summary(bias_folder / f"noise_{source.name}.raw")
         if abs(frequency / OFFSET_HZ - 1) > 1e-6 or inputs <= 0:
-            raise ngspice.SimulationError(f"noise at {node.name}: frequency {frequency:.6g} Hz, input {inputs:.4g}")
-        scale[node.name] = output / inputs if node.drive == "current" else 1.0
-        sources[node.name] = {name: value / scale[node.name] for name, value in generators.items()}
-        unit = "A" if node.drive == "current" else "V"
-        message = f"{node.name}: {output / scale[node.name]:.4g} {unit}/rtHz at 1 MHz"
-        if node.injected:
-            tone_output, tone_input = read_tone(bias_folder, f"tone_{node.name}")
-            impedance = tone_output / tone_input
-            if node.drive == "current":
-                currents[node.name] = node.amplitude
-            else:
-                currents[node.name] = min(node.amplitude / impedance, MAX_DRIVE_A)
-            message += (f", |Z| {impedance:.4g} ohm at {node.tone_hz / 1e6:g} MHz, "
-                        f"drive {currents[node.name] * 1e6:.4g} uA")
-        ngspice.progress(message)
-    currents[TAIL_CHECK.name] = TAIL_CHECK.amplitude
+            raise ngspice.SimulationError(f"noise at {source.name}: frequency {frequency:.6g} Hz, input {inputs:.4g}")
+        scale = output / inputs if source.drive == "current" else 1.0
+        sources[source.name] = {name: value / scale for name, value in generators.items()}
+        unit = "A" if source.drive == "current" else "V"
+        ngspice.progress(f"{source.name}: {output / scale:.4g} {unit}/rtHz at 1 MHz")
+
+    currents = {}
+    for node in INJECTIONS:
+        if node.drive == "current":
+            currents[node.name] = node.amplitude
+            continue
+        tone_output, tone_input = read_tone(bias_folder, f"tone_{node.name}")
+        impedance = tone_output / tone_input
+        currents[node.name] = min(node.amplitude / impedance, MAX_DRIVE_A)
+        ngspice.progress(f"{node.name}: |Z| {impedance:.4g} ohm at {node.tone_hz / 1e6:g} MHz, "
+                         f"drive {currents[node.name] * 1e6:.4g} uA")
 
     # run the injections and the small-signal decks, two at a time
     jobs = {}
@@ -343,10 +372,11 @@ def main():
     gamma_eff = noise_sum / (4 * leeson.BOLTZMANN * temp_k * gm_sum)
 
     # fit the sidebands of each run
-    sensitivity, results = {}, {}
+    sensitivity, varactor, results = {}, {}, {}
     for run, (_, voltages) in jobs.items():
         nodes = injected(run)
-        vectors = ngspice.read_wrdata(folder / f"run{run}" / "tank.txt", 1 + len(voltages), min_rows=1000)
+        count = 1 + len(voltages) + any(node.varactor for node in nodes)
+        vectors = ngspice.read_wrdata(folder / f"run{run}" / "tank.txt", count, min_rows=1000)
         times, values = vectors[0]
         tones = [node.tone_hz for node in nodes]
         if len(set(tones)) != len(tones):
@@ -362,9 +392,13 @@ def main():
                 drive = -1j * currents[node.name]
             else:
                 node_times, node_values = vectors[1 + voltages.index(node)]
-                drive = node_tone(node_times, node_values, node, tones, fit.f0_hz)
+                drive = node_tone(node_times, node_values, node.tone_hz, tones, fit.f0_hz)
             k = band.sensitivity(drive)
             sensitivity[node.name] = k
+            if node.varactor:
+                drive_times, drive_values = vectors[-1]
+                varactor[node.name] = band.sensitivity(node_tone(drive_times, drive_values, node.tone_hz,
+                                                                 tones, fit.f0_hz))
             agreement = abs(check[node.tone_hz]) / band.beta - 1
             unit = "Hz/A" if node.drive == "current" else "Hz/V"
             ngspice.progress(f"{node.name} at {node.tone_hz / 1e6:g} MHz: ratio {band.ratio_db:.1f} dB, "
@@ -376,37 +410,46 @@ def main():
             report(f"k_{node.name}", k)
 
     # compare the tail at two offsets
-    tail_error = 100 * (sensitivity[TAIL_CHECK.name] / sensitivity["tail"] - 1)
-    print(f"tail check: K at {TAIL_CHECK.tone_hz / 1e6:g} MHz differs from {10:g} MHz by {tail_error:+.1f} % "
-          f"(limit {TAIL_CHECK_PCT:g} %)", flush=True)
+    tail_error = 100 * (sensitivity["tail_6m"] / sensitivity["tail"] - 1)
+    print(f"tail check: K at 6 MHz differs from 10 MHz by {tail_error:+.1f} % (limit {CHECK_PCT:g} %)", flush=True)
     report("tail_check_pct", tail_error)
-    if abs(tail_error) > TAIL_CHECK_PCT:
+    if abs(tail_error) > CHECK_PCT:
         raise ngspice.SimulationError(f"tail K changes by {tail_error:+.1f} % between the two offsets")
 
+    # compare the three varactor injections, per volt of varactor drive
+    for name, k in varactor.items():
+        ngspice.progress(f"{name}: K {k:.4g} Hz/V of varactor drive")
+    sensitivity["varactor"] = sum(varactor.values()) / len(varactor)
+    spread = 100 * (max(varactor.values()) - min(varactor.values())) / abs(sensitivity["varactor"])
+    print(f"varactor check: the gate, vbias and vtune injections span {spread:.1f} % (limit {CHECK_PCT:g} %)",
+          flush=True)
+    report("k_varactor", sensitivity["varactor"])
+    report("varactor_check_pct", spread)
+    if spread > CHECK_PCT:
+        raise ngspice.SimulationError(f"varactor K spans {spread:.1f} % over the three injections")
+
     # count each generator once, at one node
-    for node in NODES:
-        if not node.injected:
-            sensitivity[node.name] = sensitivity[node.twin]
-    node_density, owner = leeson.assign_sources(sources, {node.name: sensitivity[node.name] for node in NODES})
-    for node in NODES:
-        own = sorted((generator for generator, place in owner.items() if place == node.name),
-                     key=lambda generator: -sources[node.name][generator])
-        ngspice.progress(f"{node.name}: {math.sqrt(node_density[node.name]):.4g} per rtHz of its own, "
+    weights = {source.name: sensitivity[source.sensitivity] for source in SOURCES}
+    node_density, owner = leeson.assign_sources(sources, weights)
+    for source in SOURCES:
+        own = sorted((generator for generator, place in owner.items() if place == source.name),
+                     key=lambda generator: -sources[source.name][generator])
+        ngspice.progress(f"{source.name}: {math.sqrt(node_density[source.name]):.4g} per rtHz of its own, "
                          f"mostly {', '.join(own[:3]) or 'none'}")
 
     # estimate by Leeson's formula
     f0 = results[1].f0_hz
     amplitude = abs(results[1].carrier)
     p_signal = leeson.signal_power(amplitude, rp_ohm)
-    terms_in = {node.name: (sensitivity[node.name], node_density[node.name]) for node in NODES}
+    terms_in = {name: (weights[name], node_density[name]) for name in weights}
     excess, terms = leeson.excess_noise(gamma_eff, terms_in, p_signal, q_loaded, f0, temp_k)
-    for node in NODES:
-        if node_density[node.name] > 0:
-            own = leeson.node_dbc(sensitivity[node.name], node_density[node.name], OFFSET_HZ)
-            ngspice.progress(f"{node.name}: A share {terms[node.name]:.4g}, own term {own:.1f} dBc/Hz")
-            report(f"term_{node.name}_dbc", own)
+    for name in weights:
+        if node_density[name] > 0:
+            own = leeson.node_dbc(weights[name], node_density[name], OFFSET_HZ)
+            ngspice.progress(f"{name}: A share {terms[name]:.4g}, own term {own:.1f} dBc/Hz")
+            report(f"term_{name}_dbc", own)
         else:
-            ngspice.progress(f"{node.name}: no generator is counted here")
+            ngspice.progress(f"{name}: no generator is counted here")
     estimate = leeson.leeson_dbc(f0, q_loaded, p_signal, excess, OFFSET_HZ, temp_k)
     tank_only = leeson.leeson_dbc(f0, q_loaded, p_signal, 0.0, OFFSET_HZ, temp_k)
     ngspice.progress(f"tank alone {tank_only:.1f} dBc/Hz, with the pair {tank_only + 10 * math.log10(1 + gamma_eff):.1f}")

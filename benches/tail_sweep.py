@@ -58,6 +58,7 @@ def core_variant(width, length):
 def headers(out=None, corners=CORNERS):
     """Corner headers from the sign-off tool, so the decks match the benches."""
     out = out or OUT
+    out.mkdir(parents=True, exist_ok=True)
     folder = out / "hdr"
     config = out / f"{out.name}_header.toml"
     config.write_text(

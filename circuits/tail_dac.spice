@@ -49,7 +49,8 @@ xtail_ref tail_ref tail_ref vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8
 xtail_ref_off tail_ref en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * tail gate filter
-xfilter_res tail_ref tail_g vss sky130_fd_pr__res_high_po w=0.35 l=1000
+* 4 mm of 0.35 um poly, because the filter corner sets the tail-gate noise term of the phase noise
+xfilter_res tail_ref tail_g vss sky130_fd_pr__res_high_po w=0.35 l=4000
 xfilter_cap tail_g vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 xtail_g_off tail_g en_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -63,10 +64,22 @@ xdelay_inv delay delay_b vdd vss tail_dac_inverter
 xpulse_nand en_on delay_b pulse_b vdd vss tail_dac_nand
 xpulse_inv pulse_b pulse vdd vss tail_dac_inverter
 
+* start-up boost
+* For the first 40 ns or so a second mirror output adds twice the replica current, because the 12 pF on
+* the tail gate would otherwise slew for 70 ns. The bypass stays on after the boost ends, so the replica
+* diode pulls the overshoot back within about 10 ns.
+xboost_res en_on boost_delay vss sky130_fd_pr__res_high_po w=0.35 l=80
+xboost_cap boost_delay vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+xboost_reset boost_delay en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xboost_inv boost_delay boost_delay_b vdd vss tail_dac_inverter
+xboost_nand en_on boost_delay_b boost_b vdd vss tail_dac_nand
+xboost_src boost_mid code_sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=122 l=1 nf=32 ad=17.69 as=18.24 pd=131.2 ps=135.3
+xboost_sw tail_ref boost_b boost_mid vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+
 * filter bypass
 * Low-threshold devices, because a standard transmission gate is nearly off at 0.8 V with a 1.62 V supply at ss_cold.
-xbypass_n tail_ref pulse tail_g vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbypass_p tail_ref pulse_b tail_g vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xbypass_n tail_ref pulse tail_g vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xbypass_p tail_ref pulse_b tail_g vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 
 * fixed mirror
 * low-threshold pfets, as in the tail mirror
@@ -100,6 +113,8 @@ cw_buf_bias buf_bias vss 5f
 cw_pulse pulse vss 5f
 cw_pulse_b pulse_b vss 5f
 cw_delay delay vss 3f
+cw_boost_delay boost_delay vss 3f
+cw_boost_mid boost_mid vss 5f
 
 .ends tail_dac
 
