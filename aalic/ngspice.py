@@ -38,8 +38,8 @@ def run_deck(text, folder, outputs=(), name="deck", limit_s=RUN_LIMIT_S):
     (folder / ".spiceinit").write_text("\n".join(INIT_LINES) + "\n")
 
     # remove stale outputs so an old file can't pass for a new one
-    for name in outputs:
-        target = folder / name
+    for output in outputs:
+        target = folder / output
         if target.exists():
             target.unlink()
 
@@ -56,9 +56,9 @@ def run_deck(text, folder, outputs=(), name="deck", limit_s=RUN_LIMIT_S):
             raise SimulationError(f"ngspice ran past {limit_s} s in {folder}") from error
 
     check_log(log_path, result.returncode)
-    for name in outputs:
-        if not (folder / name).is_file():
-            raise SimulationError(f"ngspice wrote no {name} in {folder}")
+    for output in outputs:
+        if not (folder / output).is_file():
+            raise SimulationError(f"ngspice wrote no {output} in {folder}")
     progress(f"ngspice: done in {folder}")
     return log_path
 

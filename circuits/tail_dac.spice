@@ -44,8 +44,8 @@ xcasc_diode code_casc code_casc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0
 xcasc_off code_casc en_on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * tail replica
-* Four fingers of the core tail (w=960 l=1 nf=96), so the ratio is 24 with matched fingers.
-xtail_ref tail_ref tail_ref vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=62.06
+* Eight fingers of the core tail (w=1920 l=1 nf=192), so the ratio is 24 with matched fingers.
+xtail_ref tail_ref tail_ref vss vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.3 ps=102.9
 xtail_ref_off tail_ref en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * tail gate filter
@@ -65,16 +65,16 @@ xpulse_nand en_on delay_b pulse_b vdd vss tail_dac_nand
 xpulse_inv pulse_b pulse vdd vss tail_dac_inverter
 
 * start-up boost
-* For the first 40 ns or so a second mirror output adds twice the replica current, because the 12 pF on
-* the tail gate would otherwise slew for 70 ns. The bypass stays on after the boost ends, so the replica
+* For the first 45 ns or so a second mirror output adds four times the replica current, because the
+* 20 pF on the tail gate would otherwise slew for over 100 ns. The bypass stays on after the boost ends, so the replica
 * diode pulls the overshoot back within about 10 ns.
-xboost_res en_on boost_delay vss sky130_fd_pr__res_high_po w=0.35 l=80
+xboost_res en_on boost_delay vss sky130_fd_pr__res_high_po w=0.35 l=100
 xboost_cap boost_delay vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 xboost_reset boost_delay en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xboost_inv boost_delay boost_delay_b vdd vss tail_dac_inverter
 xboost_nand en_on boost_delay_b boost_b vdd vss tail_dac_nand
-xboost_src boost_mid code_sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=122 l=1 nf=32 ad=17.69 as=18.24 pd=131.2 ps=135.3
-xboost_sw tail_ref boost_b boost_mid vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xboost_src boost_mid code_sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=244 l=1 nf=64 ad=35.38 as=35.93 pd=262.4 ps=266.5
+xboost_sw tail_ref boost_b boost_mid vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 
 * filter bypass
 * Low-threshold devices, because a standard transmission gate is nearly off at 0.8 V with a 1.62 V supply at ss_cold.

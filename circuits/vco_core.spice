@@ -11,8 +11,9 @@ xmn_n tank_n tank_p tail vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=300 nf=30 ad=4
 
 * tail
 * L of 1 um, because the tail's VDS follows vdd and the carrier moves about -40 MHz per mA of tail current.
+* The large area holds the tail's flicker noise, the largest term of the phase noise, down.
 * 10 um fingers match the replica in tail_dac, which carries 1/24 of the 3 mA.
-xmtail tail tail_g vss vss sky130_fd_pr__nfet_01v8 l=1 w=960 nf=96 ad=139.2 as=142.1 pd=987.8 ps=1008.4
+xmtail tail tail_g vss vss sky130_fd_pr__nfet_01v8 l=1 w=1920 nf=192 ad=278.4 as=281.3 pd=1975.7 ps=1996.3
 
 * varactors
 * The coupling MIMs are large against the varactors so the network keeps most of their swing.
@@ -27,8 +28,8 @@ xrb_n vg_n vbias vss sky130_fd_pr__res_high_po w=1.41 l=20.5
 
 * fixed capacitor
 * sized to centre band 0111 on 2.44 GHz at Vtune 0.9 V at tt
-xcf_p tank_p tank_n sky130_fd_pr__cap_mim_m3_1 w=10.97 l=10.97
-xcf_n tank_n tank_p sky130_fd_pr__cap_mim_m3_1 w=10.97 l=10.97
+xcf_p tank_p tank_n sky130_fd_pr__cap_mim_m3_1 w=10.79 l=10.79
+xcf_n tank_n tank_p sky130_fd_pr__cap_mim_m3_1 w=10.79 l=10.79
 
 * band drivers
 xinv0a band0 band0_b vdd vss vco_band_inverter
@@ -66,8 +67,8 @@ cw_vg_p vg_p vss 5f
 cw_vg_n vg_n vss 5f
 cw_cc_p tank_p vss 14.3f
 cw_cc_n tank_n vss 14.3f
-cw_cf_p tank_p vss 3.7f
-cw_cf_n tank_n vss 3.7f
+cw_cf_p tank_p vss 3.6f
+cw_cf_n tank_n vss 3.6f
 
 .ends vco_core
 
