@@ -34,7 +34,7 @@ First review
      - Hz/A measured at 10 MHz at a high-impedance bias node understates the 1 MHz transfer by 8 to 12 dB.
      - medium
      - Hz/V at bias nodes from the node's own tone, with each node's noise voltage from .noise at 1 MHz; Hz/A only at the tank and tail.
-     - the noise bench; a gate injection at 1 and 10 MHz outside CI (pending until run)
+     - the noise bench; ``make gate-check`` outside CI, which injects at a varactor gate at 1 and 10 MHz. Its last run agreed within -0.38 dB for Hz/V of the varactor drive (both gates less twice vtune), which the noise bench uses; Hz/V of the gate's own voltage differed by +5.85 dB, because vbias is soft at 1 MHz
    * - R5
      - A frequency model from capacitance alone misses the coil's series loss (0.5 %) and the harmonic shift (0.13 %).
      - high
@@ -64,7 +64,7 @@ First review
      - With enable low and no reference path, iref rises to junction breakdown, and a kick given at enable decays before the tail is on.
      - medium
      - The reference diode stays on in power-down; the kick is given once the tail current is within 10 % of final.
-     - bias bench (every node with enable low within -0.3 V and vdd + 0.3 V); startup bench (iref with enable low, early tank peak, tail and kick times)
+     - bias bench (every node with enable low within -0.3 V and vdd + 0.3 V); startup bench (iref with enable low, early tank peak, tail and kick times). Note that the enable edge leaves an imbalance of about 1 uV that grows by itself, so the kick does not set the start-up time
 
 Second review
 -------------
@@ -96,5 +96,35 @@ Second review
    * - S4
      - Centring the varactor C-V at Vtune 0.9 V needs vbias slightly below ground at 27 C and lower at -40 C, where the replica can only clamp at vss.
      - medium
-     - Open. The required vbias is tabulated against the delivered one below; returning the gates to vss with a small temperature-compensating varactor pair is the candidate fix.
-     - bias bench (vbias) and the trim bench; listed on the pending list
+     - Partly fixed. The gates now return to vss, which centres the C-V at 27 C and removes the replica's supply term. Temperature is not compensated: a compensating pair would have to be half to the full size of the main pair, driven by a control that falls 3 to 6 mV/K.
+     - the trim bench at all three processes; open on the pending list (trim at the ss process)
+
+The vbias that centres the C-V at Vtune 0.9 V (at its steepest point) was found with a scratch deck of one varactor finger pair and its bias network. The delivered column is the pfet replica that was then in tail_dac.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Steepest point (V)
+     - vbias needed (V)
+     - vbias delivered (V)
+   * - tt, 27 C
+     - 0.908
+     - -0.008
+     - 0.117
+   * - tt, -40 C
+     - 1.012
+     - -0.112
+     - 0.074
+   * - tt, 105 C
+     - 0.788
+     - +0.112
+     - 0.193
+   * - ss_cold
+     - 1.027
+     - -0.127
+     - 0.069
+   * - ff_hot
+     - 0.772
+     - +0.128
+     - 0.175

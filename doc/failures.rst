@@ -1,9 +1,78 @@
 Design failures
 ===============
 
-Each failure met while the design was brought up is kept here with its cause and fix. The run that showed it is named with each entry.
+Each failure met while the design was brought up is kept here with its cause and fix. Each entry names the run that showed it. A run named as ``signoff sim ... BENCH --corner C`` is ``signoff sim signoff/aalic.toml BENCH --corner C`` on the circuit of that time.
 
 Carrier 1.7 % high at typical
 -----------------------------
 
-The first whole-circuit run of the lo bench at tt (``signoff sim signoff/aalic.toml lo --corner tt``) gave 2.4830 GHz at band 0111 and Vtune 0.9 V, outside the specification's 2.40 to 2.48 GHz. The tank had about 75 fF less differential capacitance than the frequency budget assumed, mostly because the buffer input and the divider load are lighter than the 170 fF set aside for them. The fixed MIM pair was raised from 10.4 x 10.4 um to 11.3 x 11.3 um (about 38 fF more per capacitor), and its bottom-plate estimate with it. The same bench then gave 2.4408 GHz, 0.754 V at the divider input and 9.66 mW.
+The first lo run at tt gave 2.4830 GHz at band 0111 and Vtune 0.9 V, outside 2.40 to 2.48 GHz. The buffer input and the divider load are lighter than the 170 fF that the frequency budget set aside for them. The fixed MIM pair was enlarged, and it was resized after each later change to the tail and the varactor bias. The last lo run at tt gave 2.4390 GHz.
+
+Start-up bench measured nothing
+-------------------------------
+
+The start-up bench probed a tail device under an old name, and every measure after the first analysis failed, because values kept as vectors are lost when the next analysis opens a new plot. The probe was renamed and the values are now carried in control variables.
+
+Tail gate slow at ss_cold
+-------------------------
+
+``signoff sim ... startup --corner ss_cold`` showed the tail below 90 % of its final current 100 ns after enable. The filter bypass was a standard-threshold transmission gate, which is nearly off at 0.8 V with a 1.62 V supply at ss_cold, so the tail ran at 1.2 mA of 2.3 mA. Low-threshold bypass devices fixed it (tail at 90 % after 63 ns). A later, larger tail gate (20 pF with the filter MIM) slowed the slew again to over 100 ns at ss_cold. A boost pulse that adds four times the replica current for the first 45 ns, and a wider bypass, brought the 90 % time to 30 ns at tt, 37 ns at ss_cold and 26 ns at ff_hot.
+
+Mirror legs in triode at ss_cold
+--------------------------------
+
+The bias bench at ss_cold showed the binary legs with 0.11 V of VDS, because a pfet_01v8 mirror diode at 32 uA takes 1.5 V there. The tail ran 18 % low. The pfet mirrors were changed to wider pfet_01v8_lvt devices.
+
+Command benches saw only the core
+---------------------------------
+
+The bands and noise benches stopped with an unknown subcircuit, because signoff gives a command bench the netlist of its listed cell alone. The benches now include the other blocks' schematics from circuits/ unless the netlist already defines them.
+
+Supply pushing of -153 MHz/V
+----------------------------
+
+``signoff sim ... pushing --corner tt`` gave -153 MHz/V between 1.62 and 1.71 V. Two causes were found by scratch runs with an ideal tail current. The tail current rose 10 % over the supply range (channel-length modulation in the pfet mirror and in the tail, whose VDS follows vdd), and the carrier moves by about -40 to -70 MHz per mA of tail current. The varactor bias from the pfet replica also moved 92 mV per volt of supply. The varactor gates were returned to vss, the pfet mirror got a low-voltage cascode, and the tail was lengthened. The pushing bench then gave 17.0 MHz/V at tt and 28.5 MHz/V at ss_cold, and with the final tail (1920/1 um) 19.3 MHz/V at tt and 23.4 MHz/V at ss_cold.
+
+Bands fold at low Vtune
+-----------------------
+
+The trim bench at tt failed because band 0111 rose between Vtune 0.25 and 0.55 V instead of falling. At low Vtune the tank swing drives the varactor gate towards accumulation, so the capacitance has a minimum and the gain changes sign below it. Returning the gates to vss moved the fold down by about 0.12 V. The bands and trim benches now place every target on the branch that falls with Vtune, fail when a target lies above the fold, and print the fold as fold_vtune_v. A loop that starts at Vtune 0.9 V stays on that branch.
+
+Trim range at the ss process
+----------------------------
+
+``signoff sim ... trim --corner ss_cold`` places no code at 105 C. Band 0111 trims at 27 C to 2.4296 GHz at 0.9 V and falls to 2.3900 GHz at 105 C, so its highest frequency above the fold (2.4405 GHz at 0.25 V) misses the upper decision-edge target of 2.4448 GHz. The varactor's C-V moves about 0.12 V over 27 to 105 C and is not compensated since the gates return to vss. This row is open on the pending list.
+
+Phase noise
+-----------
+
+The first noise run at tt gave -101.5 dBc/Hz against the specification's -110. The tail current's noise dominates, because the oscillator is voltage-limited and its frequency follows the amplitude (K of 6.2e10 Hz/A at the tail). The attempts so far, each a ``signoff sim ... noise --corner tt`` run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Estimate (dBc/Hz)
+     - Outcome
+   * - First cut (tail 480/0.5 um, varactor bias from the replica)
+     - -101.5
+     - missed
+   * - Gates to vss, cascoded mirror, tail 960/1 um
+     - -106.1
+     - missed
+   * - Tail-gate filter resistor four times longer
+     - -108.4
+     - missed
+   * - Tail 1920/2 um
+     - -111.8
+     - met at tt, but supply pushing rose to 83 MHz/V at ss_cold because the tail entered triode at 1.62 V
+   * - Tail 1920/1 um, with the start-up boost
+     - -110.0
+     - met at tt, kept
+
+The remaining terms are the tail device (-111.3 dBc/Hz) and the tail gate (-117.1 dBc/Hz). Leaving the voltage-limited regime and a larger tail-gate capacitance are the next steps.
+
+Noise bench
+-----------
+
+Four faults were found in the noise bench while it was brought up at tt. Holding the pair's gates for the passive-tank .ac lost their capacitance and moved the tank to 3.02 GHz, so each pair device's gm is now cancelled by an added AC current source and its capacitance stays. The carrier drifted about 250 kHz over the 0.5 us window while the slow bias nodes settled, which put the tail check at -18.5 %, so the fit now tracks the drift (tail check -0.5 %). A 1 mV tone at tail_g gave a phase index of 0.21 and spurious AM on the other tones, so it is now 50 uV. The tail-gate filter resistor was counted both at the tail node and at tank_p, so each noise source is now counted once, at the node where it moves the frequency most.
