@@ -2,7 +2,7 @@
 
 AALIC is a trimmed 2.44 GHz LC voltage-controlled oscillator hard macro in SKY130 for the local oscillator of a 2.4 GHz transceiver. A complementary cross-coupled pair of low-threshold devices with an NMOS tail drives a tank made of a 2 nH coil, a fixed MIM capacitor, two AC-coupled pfet_01v8 varactors and a 4-bit switched MIM bank. A 3-bit DAC mirrors the tail current from a reference current that you supply, and a CML buffer carries the carrier to the divider. The band code is set once, on the tester at 27 C and 1.8 V, and must then hold 2.44 GHz inside the Vtune range over temperature and supply.
 
-The tail was sized by sideband injection. A small current at 10 MHz is injected at the tank and at the tail node, and the phase index of the resulting sidebands gives each node's sensitivity. With each node's noise from `.noise`, this gives the excess noise factor that enters Leeson's formula. Every phase-noise figure below is a model estimate, because ngspice devices are silent in transient.
+The tail was sized by sideband injection: its width from the tail-node carrier-to-sideband ratio (`make tail-sweep`), its length from supply pushing. A small current at 10 MHz is injected at the tank and at the tail node, and the phase index of the resulting sidebands gives each node's sensitivity. With each node's noise from `.noise`, this gives the excess noise factor that enters Leeson's formula. Every phase-noise figure below is a model estimate, because ngspice devices are silent in transient.
 
 ```
                 vdd
@@ -22,7 +22,23 @@ band[3:0]---->|   vco_core   +---+--->| cml_buffer  +---> lo_p, lo_n ---> divide
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from one run, `signoff run signoff/aalic.toml` on commit 18238d5, with the schematic blocks (no layout is extracted yet). Phase noise is a model estimate (Leeson's formula with the injected sensitivities). A dash means that the bench printed no figure at that corner, and the reason is on the pending list.
+
+| Row | Specification's limit | tt | ss_cold | ff_hot | Kind |
+|---|---|---|---|---|---|
+| Carrier at the divider input, band 0111, Vtune 0.9 V | 2.40 to 2.48 GHz at tt | 2.4390 GHz | 2.4302 GHz | 2.4027 GHz | schematic |
+| Swing at the divider input | at least 0.3 V | 0.791 V | 0.855 V | 0.730 V | schematic |
+| Power, core, bias and buffer | at most 15 mW at tt | 10.06 mW | 8.91 mW | 11.89 mW | schematic |
+| Start-up amplitude 200 ns after enable | at least 0.5 V | 1.002 V (20 samples: 0.976 to 1.02 V) | 1.137 V | 0.916 V | schematic |
+| Band coverage, Vtune placing 2.44 GHz | 0.4 to 1.4 V | 0.890 V | 0.789 V | 1.002 V | schematic |
+| Band overlap | at least 20 % | 66.9 % | 61.0 % | 67.5 % | schematic |
+| Trim, lowest Vtune needed | at least 0.25 V | 0.324 V | - (open) | 0.283 V | schematic |
+| Trim, highest Vtune needed | at most 1.45 V | 1.107 V | - (open) | 1.133 V | schematic |
+| Supply pushing | at most 30 MHz/V | 19.6 MHz/V | 23.8 MHz/V | 19.1 MHz/V | schematic |
+| Phase noise at 1 MHz | at most -110 dBc/Hz | -109.97 dBc/Hz (open) | - (open) | -111.24 dBc/Hz | model estimate |
+| Model against transistors | within 0.5 % | not built | not built | not built | model |
+
+The band folds below Vtune 0.55 V (trim bench, tt and ff_hot) and below 0.4 V (bands bench), where the gain changes sign; see Using the band code. The figures of the design review's own rows (tail headroom, power-down levels, tail-gate filter, enable disturbance, injection checks) are printed by the same run.
 
 ## Ports
 
