@@ -9,6 +9,7 @@ import subprocess
 import sys
 
 from aalic import ngspice, sidebands
+from benches import noise
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 OUT = ROOT / "build" / "tail_sweep"
@@ -88,19 +89,8 @@ def deck(header, width, length, fixture_a, inject):
     folder.mkdir(parents=True, exist_ok=True)
     cells = folder / f"vco_core_w{width:g}_l{length:g}.spice"
     cells.write_text(core_variant(width, length))
-    lines = [
-        "AALIC tail sweep point",
-        f".include {header}",
-        f".include {cells}",
-        *(f".include {ROOT / 'circuits' / name}.spice" for name in ("coil", "tail_dac", "cml_buffer")),
-        f".include {ROOT / 'circuits' / 'aalic.spice'}",
-        f".include {ROOT / 'benches' / 'fixtures.spice'}",
-        ".param band3=0 band2=1 band1=1 band0=1",
-        ".param tail2=1 tail1=0 tail0=0",
-        ".param vtune_v=0.9",
-        f".include {ROOT / 'benches' / 'harness.spice'}",
-        "ven en_src 0 {vdd}",
-        "ren en_src en 1k",
+    lines = noise.fixture("AALIC tail sweep point", [f".include {header}", f".include {cells}"], cells)
+    lines += [
         "* tail gate fixture: one finger of the tail as a diode, behind the tail_dac filter parts",
         f"ifixture vdd fixture_d dc {fixture_a:.6e}",
         device("xreplica", "fixture_d", "fixture_d", "0", FINGER_UM, length),
