@@ -68,7 +68,7 @@ Run the tests and the sign-off on every corner:
 
     make setup check
 
-`make tail-sweep` repeats the tail study (doc/tail_sweep.csv and doc/tail_sweep.png), which takes about 20 minutes on two cores.
+`make tail-sweep` repeats the tail study (doc/tail_sweep.csv and doc/tail_sweep.png, last recorded on commit e29358c, before the tail was widened to 1920/1 um), which takes about 20 minutes on two cores. `make gate-check` injects at a varactor gate at 1 and 10 MHz, which takes about 12 minutes.
 
 ## Layout of the project
 
