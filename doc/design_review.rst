@@ -44,7 +44,7 @@ First review
      - The first CI plan took about 245 CPU-minutes.
      - high
      - Two injection runs per corner, two workers per command bench, band codes found by search.
-     - the first whole sign-off run, whose time is recorded in the README
+     - the whole CI run on a clean clone, 836 s on 8 cores (recorded in the README)
    * - R7
      - A bank MSB of seven units fails no row, so it is no use as a planted fault.
      - high
