@@ -1,15 +1,41 @@
-import pathlib
-
 import pytest
 
 from aalic import leeson
 
-CASES = pathlib.Path(__file__).parent / "cases"
-SUMMARY = CASES / "noise_summary.raw"
+# one-point noise summary in ngspice's ascii layout: three generators of 4, 2
+# and 1 nV/rtHz, two of them with their parts, and their total
+VARIABLES = [
+    ("frequency", "frequency", 1e6),
+    ("inoise_spectrum", "current-density", 1e-10),
+    ("onoise.m.xdut.xtail.msky130_fd_pr__nfet_01v8", "voltage-density", 4e-9),
+    ("onoise.m.xdut.xtail.msky130_fd_pr__nfet_01v8.1overf", "voltage-density", 3e-9),
+    ("onoise.m.xdut.xtail.msky130_fd_pr__nfet_01v8.id", "voltage-density", 7 ** 0.5 * 1e-9),
+    ("onoise_r.xdut.xbias.rbody", "voltage-density", 2e-9),
+    ("onoise_r.xdut.xbias.rbody_thermal", "voltage-density", 2e-9),
+    ("onoise_rtune", "voltage-density", 1e-9),
+    ("onoise_rtune_thermal", "voltage-density", 1e-9),
+    ("onoise_spectrum", "voltage-density", 21 ** 0.5 * 1e-9),
+]
 
 
-def test_summary_keeps_generator_totals():
-    frequency, output, inputs, generators = leeson.read_noise_summary(SUMMARY)
+def summary_text():
+    lines = ["Title: noise summary case", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             f"No. Variables: {len(VARIABLES)}", "No. Points: 1", "Variables:"]
+    lines += [f"\t{index}\t{name}\t{kind}" for index, (name, kind, _) in enumerate(VARIABLES)]
+    lines += ["Values:", f" 0\t{VARIABLES[0][2]:.15e}"]
+    lines += [f"\t{value:.15e}" for _, _, value in VARIABLES[1:]]
+    return "\n".join(lines) + "\n"
+
+
+@pytest.fixture
+def summary(tmp_path):
+    path = tmp_path / "noise_summary.txt"
+    path.write_text(summary_text())
+    return path
+
+
+def test_summary_keeps_generator_totals(summary):
+    frequency, output, inputs, generators = leeson.read_noise_summary(summary)
     print(f"{frequency:g} Hz, {output:.4g} V/rtHz, generators {generators}")
     assert frequency == 1e6
     assert output == pytest.approx(4.5826e-9, rel=1e-4)
@@ -20,8 +46,8 @@ def test_summary_keeps_generator_totals():
 
 
 def edited(tmp_path, old, new):
-    path = tmp_path / "edited.raw"
-    text = SUMMARY.read_text()
+    path = tmp_path / "edited.txt"
+    text = summary_text()
     assert old in text
     path.write_text(text.replace(old, new, 1))
     return path
@@ -42,15 +68,15 @@ def test_garbled_summary_fails(tmp_path, old, new):
 
 
 def test_truncated_summary_fails(tmp_path):
-    path = tmp_path / "short.raw"
-    path.write_text("\n".join(SUMMARY.read_text().splitlines()[:-2]) + "\n")
+    path = tmp_path / "short.txt"
+    path.write_text("\n".join(summary_text().splitlines()[:-2]) + "\n")
     with pytest.raises(leeson.NoiseFileError):
         leeson.read_noise_summary(path)
 
 
 def test_missing_summary_fails(tmp_path):
     with pytest.raises(leeson.NoiseFileError):
-        leeson.read_noise_summary(tmp_path / "absent.raw")
+        leeson.read_noise_summary(tmp_path / "absent.txt")
 
 
 @pytest.mark.parametrize("tail_k, owner", [(1e11, "tail"), (4e10, "tail_g")])
