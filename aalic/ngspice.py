@@ -141,6 +141,31 @@ def model_header(temp=None, vdd=None):
     return lines + [f".include {netlist}"]
 
 
+def missing_blocks(netlist, top):
+    """Includes for the blocks that the top level instantiates and the netlist does not define.
+
+    Each missing block comes from its schematic beside the top level, which
+    serves decks built around a variant of one block.
+    """
+    netlist, top = pathlib.Path(netlist), pathlib.Path(top)
+    for path in (netlist, top):
+        if not path.is_file():
+            raise SimulationError(f"no netlist {path}")
+    pattern = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
+    defined = {name.lower() for name in pattern.findall(netlist.read_text(errors="replace"))}
+    defined |= {name.lower() for name in pattern.findall(top.read_text(errors="replace"))}
+    used = re.findall(r"^\s*x\S*\s.*?(\S+)\s*$", top.read_text(errors="replace"), re.IGNORECASE | re.MULTILINE)
+    lines = []
+    for block in dict.fromkeys(name.lower() for name in used):
+        if block in defined:
+            continue
+        schematic = top.parent / f"{block}.spice"
+        if not schematic.is_file():
+            raise SimulationError(f"no netlist and no schematic for block {block}")
+        lines.append(f".include {schematic}")
+    return lines
+
+
 def _environment_file(name):
     value = os.environ.get(name)
     if not value:

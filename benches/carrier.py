@@ -22,10 +22,7 @@ MIN_SWING_V = 0.1
 SETTLED_SWING = 0.05
 SETTLED_FREQUENCY = 5e-4
 
-# The bench lists the core alone as its cell, so the other leaf blocks come from
-# their schematics unless the sign-off netlist already holds them.
 CORE = "vco_core"
-OTHER_BLOCKS = ("coil", "tail_dac", "cml_buffer")
 
 
 def bits(code):
@@ -60,16 +57,13 @@ def deck(code, vtune, temp=None, vdd=None):
 
 
 def block_includes():
-    """Includes of the leaf blocks that the sign-off netlist does not define."""
+    """Includes of the blocks that the sign-off netlist does not define."""
     netlist = pathlib.Path(os.environ.get("SIGNOFF_NETLIST", ""))
     if not netlist.is_file():
         raise ngspice.SimulationError("SIGNOFF_NETLIST names no file; run this bench through signoff")
-    text = netlist.read_text(errors="replace")
-    defined = {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", text, re.I | re.M)}
-    if CORE not in defined:
+    if not re.search(rf"^\s*\.subckt\s+{CORE}\s", netlist.read_text(errors="replace"), re.I | re.M):
         raise ngspice.SimulationError(f"{netlist} defines no {CORE}")
-    return [f".include {ROOT / 'circuits' / f'{block}.spice'}"
-            for block in OTHER_BLOCKS if block not in defined]
+    return ngspice.missing_blocks(netlist, ROOT / "circuits" / "aalic.spice")
 
 
 class CarrierError(ngspice.SimulationError):

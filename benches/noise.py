@@ -82,7 +82,7 @@ def probes():
 
 
 def fixture(title, header, netlist):
-    return [title, *header, *sibling_cells(netlist),
+    return [title, *header, *ngspice.missing_blocks(netlist, ROOT / "circuits" / "aalic.spice"),
             f".include {ROOT / 'circuits' / 'aalic.spice'}",
             f".include {ROOT / 'benches' / 'fixtures.spice'}",
             ".param band3=0 band2=1 band1=1 band0=1",
@@ -91,27 +91,6 @@ def fixture(title, header, netlist):
             f".include {ROOT / 'benches' / 'harness.spice'}",
             "ven en_src 0 {vdd}",
             "ren en_src en 1k"]
-
-
-def sibling_cells(netlist):
-    """Includes for the blocks of the top level that the bench netlist leaves out.
-
-    The bench netlist holds vco_core alone, so the other blocks come from
-    their schematics.
-    """
-    defined = {name.lower() for name in re.findall(r"^\.subckt\s+(\S+)", pathlib.Path(netlist).read_text(),
-                                                    re.MULTILINE | re.IGNORECASE)}
-    _, top_body = subckt((ROOT / "circuits" / "aalic.spice").read_text(), "aalic")
-    used = [line.split()[-1].lower() for line in top_body if line.lower().startswith("x")]
-    lines = []
-    for cell in dict.fromkeys(used):
-        if cell in defined:
-            continue
-        schematic = ROOT / "circuits" / f"{cell}.spice"
-        if not schematic.is_file():
-            raise ngspice.SimulationError(f"no netlist and no schematic for block {cell}")
-        lines.append(f".include {schematic}")
-    return lines
 
 
 def device_vector(device, quantity):

@@ -21,10 +21,15 @@ let supply = vector(5)
 let freq = vector(5)
 let index = 0
 
-* step the supply and measure the carrier at each step
+* step the supply, with the high code and enable levels, and measure the carrier at each step
 foreach level 1.62 1.71 1.80 1.89 1.98
   alter vdd dc = $level
   alter vdd_load dc = $level
+  alter ven dc = $level
+  alter vband2 dc = $level
+  alter vband1 dc = $level
+  alter vband0 dc = $level
+  alter vtail2 dc = $level
   tran 2p 80n 0 2p
   let lo = v(lo_p) - v(lo_n)
   meas tran period40 trig lo val=0 rise=1 td=60n targ lo val=0 rise=41 td=60n

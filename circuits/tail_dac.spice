@@ -37,7 +37,7 @@ xcode_casc tail_ref code_casc code_mid vdd sky130_fd_pr__pfet_01v8_lvt w=61 l=1 
 xcode_off code_sum en_on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * cascode bias
-* A narrow long diode at 8 uA sits about 0.35 V below the mirror gate, which leaves each mirror device 0.3 V.
+* A narrow long diode at 8 uA sits about 0.45 V below the mirror gate, which leaves each mirror device about 0.37 V.
 xcasc_leg casc_leg iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcasc_sw code_casc en_on casc_leg vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcasc_diode code_casc code_casc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -65,7 +65,7 @@ xpulse_nand en_on delay_b pulse_b vdd vss tail_dac_nand
 xpulse_inv pulse_b pulse vdd vss tail_dac_inverter
 
 * start-up boost
-* For the first 45 ns or so a second mirror output adds four times the replica current, because the
+* For about half the one-shot a second mirror output adds four times the replica current, because the
 * 20 pF on the tail gate would otherwise slew for over 100 ns. The bypass stays on after the boost ends, so the replica
 * diode pulls the overshoot back within about 10 ns.
 xboost_res en_on boost_delay vss sky130_fd_pr__res_high_po w=0.35 l=100

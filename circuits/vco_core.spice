@@ -3,20 +3,20 @@
 .subckt vco_core tank_p tank_n vtune vbias band3 band2 band1 band0 tail_g vdd vss
 
 * cross-coupled pairs
-* Low-threshold devices, wide enough for gm of 2.5 times the tank loss at ss_cold with 1.62 V.
+* Low-threshold devices, because a standard-threshold stack does not fit 1.62 V at ss_cold.
 xmp_p tank_p tank_n vdd vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=400 nf=40 ad=58 as=60.9 pd=411.6 ps=432.2
 xmp_n tank_n tank_p vdd vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=400 nf=40 ad=58 as=60.9 pd=411.6 ps=432.2
 xmn_p tank_p tank_n tail vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=300 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.3
 xmn_n tank_n tank_p tail vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=300 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.3
 
 * tail
-* L of 1 um, because the tail's VDS follows vdd and the carrier moves about -40 MHz per mA of tail current.
+* L of 1 um, because the tail's VDS follows vdd and the carrier moves by -40 to -70 MHz per mA of tail current.
 * The large area holds the tail's flicker noise, the largest term of the phase noise, down.
 * 10 um fingers match the replica in tail_dac, which carries 1/24 of the 3 mA.
 xmtail tail tail_g vss vss sky130_fd_pr__nfet_01v8 l=1 w=1920 nf=192 ad=278.4 as=281.3 pd=1975.7 ps=1996.3
 
 * varactors
-* The coupling MIMs are large against the varactors so the network keeps most of their swing.
+* The coupling MIMs are large against the varactors, so the network keeps most of their tuning range.
 * Their bottom plates face the tank, so that parasitic adds fixed capacitance and not a tuning loss.
 xcc_p vg_p tank_p sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 xcc_n vg_n tank_n sky130_fd_pr__cap_mim_m3_1 w=28 l=28

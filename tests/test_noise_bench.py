@@ -54,10 +54,10 @@ def test_pair_missing_fails():
         noise.find_pair(text)
 
 
-def test_sibling_cells_fill_the_top(tmp_path):
+def test_missing_blocks_fill_the_top(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text((ROOT / "circuits" / "vco_core.spice").read_text())
-    lines = noise.sibling_cells(netlist)
+    lines = ngspice.missing_blocks(netlist, ROOT / "circuits" / "aalic.spice")
     print(lines)
     assert sorted(pathlib.Path(line.split()[1]).name for line in lines) == \
         ["cml_buffer.spice", "coil.spice", "tail_dac.spice"]
