@@ -32,6 +32,8 @@ foreach level 1.62 1.71 1.80 1.89 1.98
   alter vtail2 dc = $level
   tran 2p 80n 0 2p
   let lo = v(lo_p) - v(lo_n)
+  * drop the last step's period, so a step whose measure finds nothing stops the run
+  unlet period40
   meas tran period40 trig lo val=0 rise=1 td=60n targ lo val=0 rise=41 td=60n
   let supply[index] = $level
   let freq[index] = 40 / period40

@@ -16,7 +16,7 @@ The start-up bench probed a tail device under an old name, and every measure aft
 Tail gate slow at ss_cold
 -------------------------
 
-``signoff sim ... startup --corner ss_cold`` showed the tail below 90 % of its final current 100 ns after enable. The filter bypass was a standard-threshold transmission gate, which is nearly off at 0.8 V with a 1.62 V supply at ss_cold, so the tail ran at 1.2 mA of 2.3 mA. Low-threshold bypass devices fixed it (tail at 90 % after 63 ns). A later, larger tail gate (20 pF with the filter MIM) slowed the slew again to over 100 ns at ss_cold. A boost pulse that adds four times the replica current for the first 45 ns, and a wider bypass, brought the 90 % time to 30 ns at tt, 37 ns at ss_cold and 26 ns at ff_hot.
+``signoff sim ... startup --corner ss_cold`` showed the tail below 90 % of its final current 100 ns after enable. The filter bypass was a standard-threshold transmission gate, which is nearly off at 0.8 V with a 1.62 V supply at ss_cold, so the tail ran at 1.2 mA of 2.3 mA. Low-threshold bypass devices fixed it (tail at 90 % after 63 ns). A later, larger tail gate (20 pF with the filter MIM) slowed the slew again to over 100 ns at ss_cold. A boost pulse that adds four times the replica current for about half of the one-shot, and a wider bypass, brought the 90 % time to 30 ns at tt, 37 ns at ss_cold and 26 ns at ff_hot.
 
 Mirror legs in triode at ss_cold
 --------------------------------
@@ -26,7 +26,7 @@ The bias bench at ss_cold showed the binary legs with 0.11 V of VDS, because a p
 Command benches saw only the core
 ---------------------------------
 
-The bands and noise benches stopped with an unknown subcircuit, because signoff gives a command bench the netlist of its listed cell alone. The benches now include the other blocks' schematics from circuits/ unless the netlist already defines them.
+The bands and noise benches stopped with an unknown subcircuit, because signoff gives a command bench the netlist of its listed cell alone. The configuration now lists every block as the cell of each command bench, so the sign-off netlist holds the whole circuit.
 
 Supply pushing of -153 MHz/V
 ----------------------------
@@ -71,6 +71,11 @@ The first noise run at tt gave -101.5 dBc/Hz against the specification's -110. T
      - met at tt, kept
 
 The remaining terms are the tail device (-111.3 dBc/Hz) and the tail gate (-117.1 dBc/Hz). Leaving the voltage-limited regime and a larger tail-gate capacitance are the next steps.
+
+Pushing bench could reuse a period
+----------------------------------
+
+A failed measure keeps its old value in ngspice, so a supply step at which the oscillation stopped would have reused the previous step's period. The pushing bench now removes the period before each measure, and a step that finds no period stops the run.
 
 Noise bench
 -----------
