@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/aalic.toml
 
-.PHONY: setup typical test signoff check tail-sweep gate-check clean
+.PHONY: setup typical test signoff check tail-sweep tail-split gate-check clean
 
 setup:
 	@command -v ngspice >/dev/null || (apt-get update && apt-get install -y ngspice)
@@ -29,6 +29,9 @@ check: test signoff
 
 tail-sweep:
 	PYTHONPATH=. $(PYTHON) benches/tail_sweep.py
+
+tail-split:
+	PYTHONPATH=. $(PYTHON) benches/tail_split.py tt
 
 gate-check:
 	PYTHONPATH=. $(PYTHON) benches/gate_check.py

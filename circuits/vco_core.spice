@@ -4,13 +4,16 @@
 
 * cross-coupled pairs
 * Low-threshold devices, because a standard-threshold stack does not fit 1.62 V at ss_cold.
-xmp_p tank_p tank_n vdd vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=400 nf=40 ad=58 as=60.9 pd=411.6 ps=432.2
-xmp_n tank_n tank_p vdd vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=400 nf=40 ad=58 as=60.9 pd=411.6 ps=432.2
-xmn_p tank_p tank_n tail vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=300 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.3
-xmn_n tank_n tank_p tail vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=300 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.3
+* Narrower pairs would leave the tail in triode at ss_cold. The swing drives the pair
+* into triode at its peaks, so its capacitance follows the tail current: wider pairs pulled the
+* carrier by -58 MHz/mA, these by -36 MHz/mA (make tail-split).
+xmp_p tank_p tank_n vdd vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=240 nf=24 ad=34.8 as=37.7 pd=247 ps=267.5
+xmp_n tank_n tank_p vdd vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=240 nf=24 ad=34.8 as=37.7 pd=247 ps=267.5
+xmn_p tank_p tank_n tail vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=160 nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2
+xmn_n tank_n tank_p tail vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=160 nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2
 
 * tail
-* L of 1 um, because the tail's VDS follows vdd and the carrier moves by -40 to -70 MHz per mA of tail current.
+* L of 1 um, because the tail's VDS follows vdd and the tail current pulls the carrier.
 * The large area holds the tail's flicker noise, the largest term of the phase noise, down.
 * 10 um fingers match the replica in tail_dac, which carries 1/24 of the 3 mA.
 xmtail tail tail_g vss vss sky130_fd_pr__nfet_01v8 l=1 w=1920 nf=192 ad=278.4 as=281.3 pd=1975.7 ps=1996.3
@@ -28,8 +31,8 @@ xrb_n vg_n vbias vss sky130_fd_pr__res_high_po w=1.41 l=20.5
 
 * fixed capacitor
 * sized to centre band 0111 on 2.44 GHz at Vtune 0.9 V at tt
-xcf_p tank_p tank_n sky130_fd_pr__cap_mim_m3_1 w=10.79 l=10.79
-xcf_n tank_n tank_p sky130_fd_pr__cap_mim_m3_1 w=10.79 l=10.79
+xcf_p tank_p tank_n sky130_fd_pr__cap_mim_m3_1 w=14.4 l=14.4
+xcf_n tank_n tank_p sky130_fd_pr__cap_mim_m3_1 w=14.4 l=14.4
 
 * band drivers
 xinv0a band0 band0_b vdd vss vco_band_inverter

@@ -128,3 +128,23 @@ The vbias that centres the C-V at Vtune 0.9 V (at its steepest point) was found 
      - 0.772
      - +0.128
      - 0.175
+
+Review of the first circuit
+---------------------------
+
+The first circuit was read against its own benches once it met most rows on the schematic. Each case below was found in a run of that circuit, and the run that now covers it is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The lo bench at tt with tail codes 011, 100 and 101 gave 2.4906, 2.4390 and 2.3968 GHz, so the carrier moved by -56 to -69 MHz per mA of tail current, in line with the injected tail K of 6.2e10 Hz/A. This made the tail term 75 % of the excess noise factor (-110.0 dBc/Hz against -129.3 for the tank alone), added to supply pushing and to the drift of the trimmed band over temperature.
+     - high
+     - ``make tail-split`` showed that the pair's capacitance moves (66 % pfet, 35 % nfet, about 1 % each for varactors, bank and buffer), because the swing drives the pair into triode at its peaks. The pairs were narrowed to pfet 240/0.35 and nfet 160/0.15 um and the fixed MIM enlarged. The conversion fell to -36 MHz/mA at tt and the phase-noise estimate to -113.7 dBc/Hz.
+     - the noise bench's rows tail_slope_check (static slope from two carrier runs with the pair current stepped at the tail node, against the injected K) and gm_margin at every corner; ``make tail-split``

@@ -41,7 +41,7 @@ The trim bench at tt failed because band 0111 rose between Vtune 0.25 and 0.55 V
 Trim range at the ss process
 ----------------------------
 
-``signoff sim ... trim --corner ss_cold`` places no code at 105 C. Band 0111 trims at 27 C to 2.4296 GHz at 0.9 V and falls to 2.3900 GHz at 105 C, so its highest frequency above the fold (2.4405 GHz at 0.25 V) misses the upper decision-edge target of 2.4448 GHz. The varactor's C-V moves about 0.12 V over 27 to 105 C and is not compensated since the gates return to vss. This row is open on the pending list.
+``signoff sim ... trim --corner ss_cold`` places no code at 105 C. Band 0111 trims at 27 C to 2.4296 GHz at 0.9 V and falls to 2.3900 GHz at 105 C, so its highest frequency above the fold (2.4405 GHz at 0.25 V) misses the upper decision-edge target of 2.4448 GHz. The varactor's C-V moves about 0.12 V over 27 to 105 C and is not compensated since the gates return to vss. Part of the drift came through the pair's capacitance, which follows the amplitude and so the tail current and the coil's loss. After the pairs were narrowed (see Tail current pulls the carrier), ``signoff sim ... trim --corner ss_cold`` trims code 0101 at 27 C and needs Vtune from 0.329 V (upper decision edge, 105 C, 1.98 V) to 1.112 V (lower edge, -40 C, 1.98 V), so both trim rows are met at ss_cold.
 
 Phase noise
 -----------
@@ -69,8 +69,11 @@ The first noise run at tt gave -101.5 dBc/Hz against the specification's -110. T
    * - Tail 1920/1 um, with the start-up boost
      - -110.0
      - met at tt, kept
+   * - Pairs narrowed to pfet 240/0.35 and nfet 160/0.15 um, fixed MIM enlarged to 14.4 um
+     - -113.7 (-115.8 at ss_cold)
+     - met at tt and ss_cold, kept; the varactor injection check then missed at ss_cold (31.9 %)
 
-The remaining terms are the tail device (-111.3 dBc/Hz) and the tail gate (-117.1 dBc/Hz). Leaving the voltage-limited regime and a larger tail-gate capacitance are the next steps.
+With the first pairs the remaining terms were the tail device (-111.3 dBc/Hz) and the tail gate (-117.1 dBc/Hz). The narrower pairs moved the tail term to -115.3 dBc/Hz and the tail-gate term to -121.0 dBc/Hz at tt (see Tail current pulls the carrier).
 
 Pushing bench could reuse a period
 ----------------------------------
@@ -81,3 +84,8 @@ Noise bench
 -----------
 
 Four faults were found in the noise bench while it was brought up at tt. Holding the pair's gates for the passive-tank .ac lost their capacitance and moved the tank to 3.02 GHz, so each pair device's gm is now cancelled by an added AC current source and its capacitance stays. The carrier drifted about 250 kHz over the 0.5 us window while the slow bias nodes settled, which put the tail check at -18.5 %, so the fit now tracks the drift (tail check -0.5 %). A 1 mV tone at tail_g gave a phase index of 0.21 and spurious AM on the other tones, so it is now 50 uV. The tail-gate filter resistor was counted both at the tail node and at tank_p, so each noise source is now counted once, at the node where it moves the frequency most.
+
+Tail current pulls the carrier
+------------------------------
+
+The lo bench at tt with tail codes 011, 100 and 101 gave 2.4906, 2.4390 and 2.3968 GHz, so the carrier moved by -56 to -69 MHz per mA of tail current. This is the path by which tail noise dominated the phase noise. ``make tail-split`` puts a 0 V probe in series with every branch on the tank, runs the whole circuit with 150 uA taken from or given to the pair at its tail node, and fits each branch current's fundamental against its node. With the first pairs (pfet 400/0.35, nfet 300/0.15 um) the equivalent capacitance on each tank node grew by 198 fF per mA, and 66 % of that was in the pfet pair and 35 % in the nfet pair. The varactor network, the bank and the buffer gave about 1 % each. The oscillation is current-limited (1.01 V differential peak), and at its peaks the swing drives each pair device into triode, where its gate-drain capacitance rises. The pairs were narrowed to pfet 240/0.35 and nfet 160/0.15 um, and the fixed MIM was enlarged from 10.79 to 14.4 um to keep the carrier. The same bench then gave 124 fF per mA and -36 MHz/mA (2.4387 GHz at tt in the lo bench), and the magnitude of the noise bench's injected tail K fell from 6.2e10 to 3.5e10 Hz/A. The tail headroom at ss_cold fell from 97 to 32 mV, because the narrower pfets need more gate drive.
