@@ -2,7 +2,7 @@
 
 import sys
 
-from aalic import search
+from aalic import harness, search
 from aalic.ngspice import SimulationError, progress
 from benches import carrier
 
@@ -14,7 +14,7 @@ ABOVE_V = (1.6, 1.8)
 
 
 def main():
-    runs = carrier.Carrier(carrier.signoff_folder() / "runs")
+    runs = carrier.Carrier(harness.signoff_folder() / "runs")
 
     # find the code nearest 2.44 GHz at 0.9 V
     progress("bands: searching the code nearest 2.44 GHz at Vtune 0.9 V")

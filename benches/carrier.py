@@ -1,13 +1,10 @@
 """Whole-circuit carrier runs for the search benches."""
 
 import concurrent.futures
-import os
 import pathlib
-import re
 
-from aalic import ngspice, search, waveform
+from aalic import harness, ngspice, search, waveform
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
 TARGET_HZ = 2.44e9
 WORKERS = 2
 
@@ -22,27 +19,11 @@ MIN_SWING_V = 0.1
 SETTLED_SWING = 0.05
 SETTLED_FREQUENCY = 5e-4
 
-CORE = "vco_core"
-
-
-def bits(code):
-    return [(code >> bit) & 1 for bit in (3, 2, 1, 0)]
-
 
 def deck(code, vtune, temp=None, vdd=None):
-    band3, band2, band1, band0 = bits(code)
-    lines = ["AALIC carrier run"]
-    lines += ngspice.model_header(temp=temp, vdd=vdd)
-    lines += block_includes()
+    header = ngspice.model_header(temp=temp, vdd=vdd)
+    lines = harness.whole_circuit("AALIC carrier run", header, harness.signoff_netlist(), band=code, vtune=vtune)
     lines += [
-        f".include {ROOT / 'circuits' / 'aalic.spice'}",
-        f".include {ROOT / 'benches' / 'fixtures.spice'}",
-        f".param band3={band3} band2={band2} band1={band1} band0={band0}",
-        ".param tail2=1 tail1=0 tail0=0",
-        f".param vtune_v={vtune:.4f}",
-        f".include {ROOT / 'benches' / 'harness.spice'}",
-        "ven en_src 0 {vdd}",
-        "ren en_src en 1k",
         "ikick xdut.tank_n xdut.tank_p pulse(0 1m 1n 20p 20p 400p 1)",
         ".control",
         "set num_threads=1",
@@ -54,16 +35,6 @@ def deck(code, vtune, temp=None, vdd=None):
         ".end",
     ]
     return "\n".join(lines) + "\n"
-
-
-def block_includes():
-    """Includes of the blocks that the sign-off netlist does not define."""
-    netlist = pathlib.Path(os.environ.get("SIGNOFF_NETLIST", ""))
-    if not netlist.is_file():
-        raise ngspice.SimulationError("SIGNOFF_NETLIST names no file; run this bench through signoff")
-    if not re.search(rf"^\s*\.subckt\s+{CORE}\s", netlist.read_text(errors="replace"), re.I | re.M):
-        raise ngspice.SimulationError(f"{netlist} defines no {CORE}")
-    return ngspice.missing_blocks(netlist, ROOT / "circuits" / "aalic.spice")
 
 
 class CarrierError(ngspice.SimulationError):
@@ -170,10 +141,3 @@ def run_all(jobs):
 def nearest_code(carrier, vtune=0.9, target=TARGET_HZ):
     """Band code whose carrier lies nearest target at vtune, by the binary search."""
     return search.nearest_code(lambda code: carrier.frequency(code, vtune), target)
-
-
-def signoff_folder():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise ngspice.SimulationError("SIGNOFF_DIR is not set; run this bench through signoff")
-    return pathlib.Path(folder)

@@ -5,8 +5,7 @@ import math
 import pathlib
 import sys
 
-from aalic import ngspice, sidebands, waveform
-from benches import noise, tail_sweep
+from aalic import harness, ngspice, sidebands, waveform
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 OUT = ROOT / "build" / "gate_check"
@@ -22,7 +21,7 @@ TONES = ((1e6, 80e-9, 1e-6), (10e6, 0.3e-6, 0.5e-6))
 
 def deck(header, tone_hz, current, span):
     core = ROOT / "circuits" / "vco_core.spice"
-    lines = noise.fixture("AALIC varactor gate injection", [f".include {header}", f".include {core}"], core)
+    lines = harness.whole_circuit("AALIC varactor gate injection", [f".include {header}", f".include {core}"], core)
     lines += ["* large kick, because this run does not judge start-up",
               "ikick xdut.tank_n xdut.tank_p pulse(0 1m 1n 20p 20p 200p 1)",
               f"iinject 0 {GATE} sin(0 {current:.6e} {tone_hz:.6e})",
@@ -30,7 +29,7 @@ def deck(header, tone_hz, current, span):
               f"save v(xdut.tank_p) v(xdut.tank_n) v({GATE}) v(xdut.xcore.vg_n) v(vtune)",
               f"tran {STEP_S:g} {SETTLE_S + span + 2e-9:.6e} {SETTLE_S - 5e-9:.6e} {STEP_S:g}",
               "let tank = v(xdut.tank_p) - v(xdut.tank_n)",
-              f"let varactor = {noise.VARACTOR_DRIVE}",
+              f"let varactor = {harness.VARACTOR_DRIVE}",
               f"wrdata tank.txt tank v({GATE}) varactor",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -59,7 +58,7 @@ def signed(ratio):
 
 
 def main():
-    header = tail_sweep.headers(OUT, ("tt",))["tt"]
+    header = harness.corner_headers(OUT, ("tt",))["tt"]
 
     # run each tone with both signs, so that the drift of the settling bias cancels
     jobs = [(header, tone_hz, sign * current, span) for tone_hz, current, span in TONES for sign in (1, -1)]

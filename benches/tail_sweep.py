@@ -5,11 +5,9 @@ import csv
 import math
 import pathlib
 import re
-import subprocess
 import sys
 
-from aalic import ngspice, sidebands
-from benches import noise
+from aalic import harness, ngspice, sidebands
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 OUT = ROOT / "build" / "tail_sweep"
@@ -56,40 +54,13 @@ def core_variant(width, length):
     return TAIL_LINE.sub(device("xmtail", drain, "tail_fixture", source, width, length), text)
 
 
-def headers(out=None, corners=CORNERS):
-    """Corner headers from the sign-off tool, so the decks match the benches."""
-    out = out or OUT
-    out.mkdir(parents=True, exist_ok=True)
-    folder = out / "hdr"
-    config = out / f"{out.name}_header.toml"
-    config.write_text(
-        'include = "signoff/aalic.toml"\n\n'
-        "[[bench]]\n"
-        'name = "header"\n'
-        f"command = \"sh -c 'cat $SIGNOFF_NETLIST > /dev/null; mkdir -p {folder.relative_to(ROOT)}; "
-        f"cp $SIGNOFF_HEADER {folder.relative_to(ROOT)}/$SIGNOFF_CORNER.spice; echo done = 1'\"\n"
-        'cell = "vco_core"\n')
-    paths = {}
-    for corner in corners:
-        target = folder / f"{corner}.spice"
-        if target.exists():
-            target.unlink()
-        ngspice.progress(f"{out.name}: {corner} header from signoff")
-        result = subprocess.run(["signoff", "sim", str(config.relative_to(ROOT)), "header", "--corner", corner],
-                                cwd=ROOT, capture_output=True, text=True, timeout=300)
-        if result.returncode != 0 or not target.is_file():
-            raise ngspice.SimulationError(f"no {corner} header: {result.stdout[-400:]} {result.stderr[-400:]}")
-        paths[corner] = target
-    return paths
-
-
 def deck(header, width, length, fixture_a, inject):
     """The whole circuit with the tail gate on a replica fixture, and an .op of the tail."""
     folder = OUT / "cells"
     folder.mkdir(parents=True, exist_ok=True)
     cells = folder / f"vco_core_w{width:g}_l{length:g}.spice"
     cells.write_text(core_variant(width, length))
-    lines = noise.fixture("AALIC tail sweep point", [f".include {header}", f".include {cells}"], cells)
+    lines = harness.whole_circuit("AALIC tail sweep point", [f".include {header}", f".include {cells}"], cells)
     lines += [
         "* tail gate fixture: one finger of the tail as a diode, behind the tail_dac filter parts",
         f"ifixture vdd fixture_d dc {fixture_a:.6e}",
@@ -185,7 +156,7 @@ def run_point(point, paths):
 def main():
     OUT.mkdir(parents=True, exist_ok=True)
     DOC.mkdir(exist_ok=True)
-    paths = headers()
+    paths = harness.corner_headers(OUT, CORNERS)
 
     # simulate every point, two at a time
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:

@@ -2,7 +2,7 @@
 
 import sys
 
-from aalic import search
+from aalic import harness, search
 from aalic.ngspice import SimulationError, progress
 from benches import carrier
 
@@ -33,7 +33,7 @@ def needed_vtunes(runs, code, targets):
 
 
 def main():
-    folder = carrier.signoff_folder() / "runs"
+    folder = harness.signoff_folder() / "runs"
     conditions = ((TRIM_TEMP, TRIM_VDD),) + CROSSINGS
     runs = {condition: carrier.Carrier(folder, *condition) for condition in conditions}
     trim = runs[(TRIM_TEMP, TRIM_VDD)]

@@ -4,7 +4,7 @@ import pathlib
 import numpy
 import pytest
 
-from aalic import ngspice, waveform
+from aalic import waveform
 from benches import carrier
 
 CASES = pathlib.Path(__file__).parent / "cases"
@@ -56,28 +56,6 @@ def test_measure_refuses_a_short_record():
     times, values = record(lambda t: 0.754 + 0 * t, stop=25e-9)
     with pytest.raises(waveform.WaveformError):
         carrier.measure(times, values)
-
-
-@pytest.mark.parametrize("netlist, included", [
-    ("core_only.spice", ["coil", "tail_dac", "cml_buffer"]),
-    ("all_blocks.spice", []),
-])
-def test_block_includes(monkeypatch, netlist, included):
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / netlist))
-    lines = carrier.block_includes()
-    assert [pathlib.Path(line.split()[1]).stem for line in lines] == included
-
-
-def test_block_includes_needs_the_core(monkeypatch):
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "no_core.spice"))
-    with pytest.raises(ngspice.SimulationError, match="no vco_core"):
-        carrier.block_includes()
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "missing.spice"))
-    with pytest.raises(ngspice.SimulationError):
-        carrier.block_includes()
-    monkeypatch.delenv("SIGNOFF_NETLIST")
-    with pytest.raises(ngspice.SimulationError):
-        carrier.block_includes()
 
 
 def test_deck_sets_code_bits_and_conditions(monkeypatch):

@@ -1,0 +1,108 @@
+"""Cross-coupled pair, passive tank and its losses."""
+
+import pathlib
+import re
+
+import numpy
+
+from aalic import ngspice
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+TOP = ROOT / "circuits" / "aalic.spice"
+PAIR_MODELS = ("sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt")
+TANK_NODES = ("tank_p", "tank_n")
+
+
+def subckt(netlist_text, name):
+    """Ports and body lines of one subcircuit."""
+    match = re.search(rf"^\.subckt\s+{name}\s+(.*?)$(.*?)^\.ends", netlist_text,
+                      re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not match:
+        raise ngspice.SimulationError(f"no subcircuit {name} in the netlist")
+    return match.group(1).split(), match.group(2).splitlines()
+
+
+def find_pair(netlist_text, top_text=None):
+    """Cross-coupled devices of vco_core, with their terminals at the top level."""
+    ports, body = subckt(netlist_text, "vco_core")
+    top_ports, top_body = subckt(top_text or TOP.read_text(), "aalic")
+    core_line = next(line.split() for line in top_body if line.lower().startswith("xcore "))
+    core_map = dict(zip(ports, core_line[1:1 + len(ports)]))
+    top_map = {"vdd": "vdd", "vss": "0"}
+
+    def global_name(node):
+        if node in core_map:
+            upper = core_map[node]
+            return top_map.get(upper, upper if upper in top_ports else f"xdut.{upper}")
+        return f"xdut.xcore.{node}"
+
+    pair = []
+    for line in body:
+        fields = line.split()
+        if len(fields) < 6 or fields[5] not in PAIR_MODELS:
+            continue
+        drain, gate = fields[1], fields[2]
+        if {drain, gate} == set(TANK_NODES):
+            pair.append({"name": fields[0], "model": fields[5], "params": " ".join(fields[6:]),
+                         "local": dict(zip("dgsb", fields[1:5])),
+                         "global": {role: global_name(node) for role, node in zip("dgsb", fields[1:5])}})
+    if len(pair) != 4 or sorted(device["model"] for device in pair) != sorted(PAIR_MODELS * 2):
+        raise ngspice.SimulationError(f"found {len(pair)} cross-coupled devices in vco_core, "
+                                      "expected two of each polarity")
+    return pair
+
+
+def device_vector(device, quantity):
+    return f"@m.xdut.xcore.{device['name']}.m{device['model']}[{quantity}]"
+
+
+def cancel_pair(text, pair, gm):
+    """Netlist text with a current beside each pair device that undoes its gm.
+
+    Each current is driven by the gate and source voltages against copies
+    that follow them at DC only (1 Gohm into 1 F), so it is zero at any
+    bias point and can't move the solver to another one. The devices keep
+    their capacitance and output conductance, so the tank resonates near the
+    carrier.
+    """
+    _, body = subckt(text, "vco_core")
+    names = {device["name"]: device for device in pair}
+    new_body = []
+    for line in body:
+        new_body.append(line)
+        fields = line.split()
+        if not fields or fields[0] not in names:
+            continue
+        device = names[fields[0]]
+        drain, gate, source = (device["local"][role] for role in "dgs")
+        value = gm[device["name"]]
+        held_gate, held_source = f"held_g_{fields[0]}", f"held_s_{fields[0]}"
+        new_body += [
+            f"rheld_g_{fields[0]} {held_gate} {gate} 1e9",
+            f"cheld_g_{fields[0]} {held_gate} vss 1",
+            f"rheld_s_{fields[0]} {held_source} {source} 1e9",
+            f"cheld_s_{fields[0]} {held_source} vss 1",
+            f"gcancel_g_{fields[0]} {source} {drain} {gate} {held_gate} {value:.9e}",
+            f"gcancel_s_{fields[0]} {drain} {source} {source} {held_source} {value:.9e}",
+        ]
+    old = "\n".join(body)
+    if old not in text:
+        raise ngspice.SimulationError("vco_core body could not be located for the passive tank")
+    return text.replace(old, "\n".join(new_body))
+
+
+def tank_figures(frequency, impedance):
+    """Zero-phase frequency, resistance there and loaded Q from the phase slope."""
+    phase = numpy.unwrap(numpy.angle(impedance))
+    sign = numpy.sign(phase)
+    change = numpy.nonzero((sign[:-1] > 0) & (sign[1:] <= 0))[0]
+    if len(change) != 1:
+        raise ngspice.SimulationError(f"passive tank has {len(change)} zero-phase points in the sweep")
+    k = change[0]
+    f_zero = frequency[k] - phase[k] * (frequency[k + 1] - frequency[k]) / (phase[k + 1] - phase[k])
+    rp = float(numpy.interp(f_zero, frequency, impedance.real))
+    slope = numpy.gradient(phase, frequency)
+    q_loaded = -0.5 * f_zero * float(numpy.interp(f_zero, frequency, slope))
+    if rp <= 0 or q_loaded <= 0:
+        raise ngspice.SimulationError(f"passive tank is not passive: Rp {rp:.4g} ohm, Q_L {q_loaded:.4g}")
+    return rp, q_loaded, f_zero

@@ -80,7 +80,7 @@ On the 8-core machine used for development, the whole CI (.ci/run on a clean clo
 |---|---|
 | circuits/ | one hand-written subcircuit a block; aalic.spice wires them |
 | benches/ | ngspice decks and the command benches (bands, trim, noise) |
-| aalic/ | measurement code: waveforms, sidebands, Leeson, searches |
+| aalic/ | measurement and deck code: waveforms, sidebands, Leeson, searches, the whole-circuit harness, the pair and the passive tank |
 | tests/ | unit tests; tests/cases holds their inputs |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | design review, design failures, the tail study |
