@@ -91,6 +91,24 @@ def cancel_pair(text, pair, gm):
     return text.replace(old, "\n".join(new_body))
 
 
+def gm_margin(rp, pair, gm):
+    """Small-signal negative conductance of the pair over the tank loss.
+
+    rp is the differential parallel resistance and gm maps each pair device
+    to its gm. Each polarity's gm is the mean of its two devices.
+    """
+    means = {}
+    for model in PAIR_MODELS:
+        values = [gm[device["name"]] for device in pair if device["model"] == model]
+        if len(values) != 2 or min(values) <= 0:
+            raise ngspice.SimulationError(f"{model}: gm {values}, expected two positive values")
+        means[model] = sum(values) / 2
+    if rp <= 0:
+        raise ngspice.SimulationError(f"tank resistance {rp:.4g} ohm is not positive")
+    # a cross-coupled device pair of gm draws -gm v_d / 2 at each tank node, so across the tank it is -gm / 2
+    return rp * sum(means.values()) / 2
+
+
 def tank_figures(frequency, impedance):
     """Zero-phase frequency, resistance there and loaded Q from the phase slope."""
     phase = numpy.unwrap(numpy.angle(impedance))

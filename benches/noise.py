@@ -22,6 +22,13 @@ MAX_DRIVE_A = 20e-6
 WORKERS = 2
 TAIL_NODE = "xdut.xcore.tail"
 
+# About 30 uA moves the carrier by some 3 MHz between the two runs, far
+# above the period measure's kHz resolution, at 1 % of the tail current.
+STATIC_A = 30e-6
+STATIC_MIN_STEP_HZ = 0.5e6
+STATIC_MIN_SWING_V = 0.1
+STATIC_PAIR_TOLERANCE = 0.1
+
 
 @dataclasses.dataclass
 class Injection:
@@ -164,6 +171,33 @@ def gamma_deck(header, pair, op_voltages):
     return "\n".join(lines) + "\n"
 
 
+# whole circuit with a DC current into the tail node, timed as the lo bench
+def static_deck(header, netlist, pair, current):
+    lower = [device for device in pair if device["global"]["s"] == TAIL_NODE]
+    lines = harness.whole_circuit(f"AALIC static tail slope, {current * 1e6:+g} uA into the tail",
+                                  header, netlist)
+    lines += ["* kick the tank once to break its symmetry",
+              "ikick xdut.tank_n xdut.tank_p pulse(0 1m 1n 20p 20p 200p 1)",
+              f"istatic 0 {TAIL_NODE} dc {current:.6e}",
+              ".control",
+              "set numdgt=12",
+              "op",
+              "let pair_a = " + " + ".join(tank.device_vector(device, "id") for device in lower),
+              "print pair_a > static.txt",
+              "save v(lo_p) v(lo_n)",
+              "tran 2p 80n 0 2p",
+              "let lo = v(lo_p) - v(lo_n)",
+              "meas tran period40 trig lo val=0 rise=1 td=60n targ lo val=0 rise=41 td=60n",
+              "meas tran lo_max max lo from=60n to=80n",
+              "meas tran lo_min min lo from=60n to=80n",
+              "let freq_hz = 40 / period40",
+              "let swing_v = (lo_max - lo_min) / 2",
+              "print freq_hz >> static.txt",
+              "print swing_v >> static.txt",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
 def read_tone(folder, name):
     (_, output), (_, inputs) = ngspice.read_wrdata(folder / f"{name}.txt", 2, min_rows=1)
     return float(output[0]), float(inputs[0])
@@ -224,7 +258,7 @@ def injection_currents(folder):
 
 
 def run_decks(folder, header, netlist, pair, pair_nodes, op_voltages, gm, currents):
-    """Injection, passive-tank and pair runs, two at a time.
+    """Injection, passive-tank, pair and static tail runs, two at a time.
 
     Returns the voltage nodes written by each injection run.
     """
@@ -237,6 +271,8 @@ def run_decks(folder, header, netlist, pair, pair_nodes, op_voltages, gm, curren
     jobs.append((tank_deck(header, netlist, cells, pair_nodes), folder / "tank", ["tank_op.txt", "tank_ac.txt"]))
     jobs.append((gamma_deck(header, pair, op_voltages), folder / "gamma",
                  [f"gamma{index}.txt" for index in range(len(pair))]))
+    for name, current in (("plus", STATIC_A), ("minus", -STATIC_A)):
+        jobs.append((static_deck(header, netlist, pair, current), folder / f"static_{name}", ["static.txt"]))
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
         for future in [pool.submit(ngspice.run_deck, *job) for job in jobs]:
             future.result()
@@ -324,6 +360,63 @@ def injection_checks(sensitivity, varactor):
     report("varactor_check_pct", spread)
 
 
+def read_static(path):
+    """Pair current, carrier and swing printed by one static run."""
+    found = {}
+    for line in pathlib.Path(path).read_text(errors="replace").splitlines():
+        fields = line.split()
+        if len(fields) == 3 and fields[1] == "=":
+            try:
+                found[fields[0]] = float(fields[2])
+            except ValueError:
+                raise ngspice.SimulationError(f"{path}: {fields[0]} is not a number") from None
+    missing = [name for name in ("pair_a", "freq_hz", "swing_v") if name not in found]
+    if missing or not all(math.isfinite(value) for value in found.values()):
+        raise ngspice.SimulationError(f"{path}: no finite {', '.join(missing) or 'values'}")
+    if found["swing_v"] < STATIC_MIN_SWING_V:
+        raise ngspice.SimulationError(f"{path}: {found['swing_v'] * 1e3:.1f} mV peak, so no oscillation")
+    return found
+
+
+def static_slope(plus, minus, current=STATIC_A):
+    """Carrier change per A taken from the pair, in the sense of k_tail, from runs at +current and -current.
+
+    A current into the tail node leaves the tail device's current unchanged,
+    so the pair loses it. The pair's own current from each .op confirms this
+    within STATIC_PAIR_TOLERANCE before the slope is trusted.
+    """
+    pair_step = plus["pair_a"] - minus["pair_a"]
+    taken = -pair_step / (2 * current)
+    if abs(taken - 1) > STATIC_PAIR_TOLERANCE:
+        raise ngspice.SimulationError(f"the pair lost {taken:.3f} A per A added at the tail node, not 1")
+    step_hz = plus["freq_hz"] - minus["freq_hz"]
+    if abs(step_hz) < STATIC_MIN_STEP_HZ:
+        raise ngspice.SimulationError(f"the carrier moved {step_hz / 1e3:.1f} kHz between the static runs, "
+                                      f"below {STATIC_MIN_STEP_HZ / 1e3:g} kHz")
+    return -step_hz / pair_step
+
+
+def static_check(folder, k_tail):
+    """Static tail slope against the injected K."""
+    plus, minus = (read_static(folder / f"static_{name}" / "static.txt") for name in ("plus", "minus"))
+    slope = static_slope(plus, minus)
+    ratio = slope / k_tail
+    ngspice.progress(f"static tail: {plus['freq_hz'] / 1e9:.6f} GHz at {STATIC_A * 1e6:+g} uA, "
+                     f"{minus['freq_hz'] / 1e9:.6f} GHz at {-STATIC_A * 1e6:+g} uA, "
+                     f"df/dI_pair {-slope:.4g} Hz/A")
+    print(f"tail slope check: static {slope:.4g} Hz/A against injected {k_tail:.4g} Hz/A, ratio {ratio:.3f}",
+          flush=True)
+    report("tail_slope_hz_per_a", slope)
+    report("tail_slope_ratio", ratio)
+
+
+def gm_check(rp_ohm, pair, gm):
+    margin = tank.gm_margin(rp_ohm, pair, gm)
+    ngspice.progress("pair gm: " + ", ".join(f"{name} {value * 1e3:.2f} mS" for name, value in gm.items()))
+    print(f"gm margin: {margin:.2f} times the tank loss at the operating point", flush=True)
+    report("gm_margin", margin)
+
+
 def leeson_estimate(sources, sensitivity, gamma_eff, passive, fit, temp_k):
     """Phase noise at the offset, with each generator counted once."""
     weights = {source.name: sensitivity[source.sensitivity] for source in SOURCES}
@@ -385,8 +478,11 @@ def main():
     fits = {run: fit_run(folder / f"run{run}", run, voltages[run], currents, sensitivity, varactor)
             for run in (1, 2)}
 
-    # check the injections, then estimate
+    # check the injections, the gm margin and the static tail slope
     injection_checks(sensitivity, varactor)
+    gm_check(passive[0], pair, gm)
+    static_check(folder, sensitivity["tail"])
+
     leeson_estimate(sources, sensitivity, gamma_eff, passive, fits[1], temp_k)
 
 

@@ -7,6 +7,7 @@ import pytest
 from aalic import ngspice, tank
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+NFET, PFET = tank.PAIR_MODELS
 
 
 def parallel_tank(resistance, inductance, capacitance, frequency):
@@ -51,6 +52,48 @@ def test_pair_missing_fails():
     text = (ROOT / "circuits" / "vco_core.spice").read_text().replace("pfet_01v8_lvt", "pfet_01v8")
     with pytest.raises(ngspice.SimulationError):
         tank.find_pair(text)
+
+
+def pair_of(gm_n, gm_p):
+    pair = [{"name": name, "model": model} for name, model in
+            (("xmn_p", NFET), ("xmn_n", NFET), ("xmp_p", PFET), ("xmp_n", PFET))]
+    return pair, {"xmn_p": gm_n, "xmn_n": gm_n, "xmp_p": gm_p, "xmp_n": gm_p}
+
+
+def test_gm_margin_matches_cross_coupled_conductance(tmp_path):
+    # ideal cross-coupled transconductors of each polarity across 180 ohm
+    rp, gm_n, gm_p = 180.0, 30e-3, 12e-3
+    deck = "\n".join([
+        "cross-coupled transconductors",
+        f"rp p n {rp}",
+        f"gn_p p 0 n 0 {gm_n}", f"gn_n n 0 p 0 {gm_n}",
+        f"gp_p p 0 n 0 {gm_p}", f"gp_n n 0 p 0 {gm_p}",
+        "rdc_p p 0 1e9", "rdc_n n 0 1e9",
+        "iac n p dc 0 ac 1",
+        ".control", "ac lin 1 1e6 1e6", "let z = v(p) - v(n)", "wrdata z.txt z", ".endc", ".end"]) + "\n"
+    ngspice.run_deck(deck, tmp_path, outputs=["z.txt"])
+    (_, impedance), = ngspice.read_wrdata(tmp_path / "z.txt", 1, complex_values=True, min_rows=1)
+    negative = 1 / rp - 1 / impedance[0].real
+    pair, gm = pair_of(gm_n, gm_p)
+    margin = tank.gm_margin(rp, pair, gm)
+    print(f"Z {impedance[0]:.4g} ohm, margin {margin:.4f}, from the circuit {rp * negative:.4f}")
+    assert margin == pytest.approx(rp * negative, rel=1e-6)
+    assert margin == pytest.approx(3.78, rel=1e-6)
+
+
+@pytest.mark.parametrize("rp, gm_n, gm_p", [(180.0, 0.0, 12e-3), (180.0, 30e-3, -1e-3), (0.0, 30e-3, 12e-3)])
+def test_gm_margin_refuses_bad_values(rp, gm_n, gm_p):
+    pair, gm = pair_of(gm_n, gm_p)
+    with pytest.raises(ngspice.SimulationError):
+        tank.gm_margin(rp, pair, gm)
+
+
+def test_gm_margin_needs_every_device():
+    pair, gm = pair_of(30e-3, 12e-3)
+    with pytest.raises(ngspice.SimulationError):
+        tank.gm_margin(180.0, pair[:3], gm)
+    with pytest.raises(KeyError):
+        tank.gm_margin(180.0, pair, {"xmn_p": 30e-3})
 
 
 def test_cancel_pair_adds_opposing_currents():

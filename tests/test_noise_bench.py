@@ -1,0 +1,71 @@
+import pytest
+
+from aalic import ngspice
+from benches import noise
+
+STATIC = noise.STATIC_A
+
+
+def run(pair_a, freq_hz, swing_v=0.79):
+    return {"pair_a": pair_a, "freq_hz": freq_hz, "swing_v": swing_v}
+
+
+def test_static_slope_in_the_sense_of_k_tail():
+    # the carrier falls 62 MHz per mA of pair current, so current added at the tail raises it
+    slope = 62e6 / 1e-3
+    plus = run(3e-3 - STATIC, 2.439e9 + slope * STATIC)
+    minus = run(3e-3 + STATIC, 2.439e9 - slope * STATIC)
+    value = noise.static_slope(plus, minus)
+    print(f"static slope {value:.4g} Hz/A")
+    assert value == pytest.approx(6.2e10, rel=1e-6)
+
+
+def test_static_slope_uses_the_pair_current():
+    # a tail that lets 5 % of the added current through leaves the pair 95 %
+    plus = run(3e-3 - 0.95 * STATIC, 2.439e9 + 1.9e6)
+    minus = run(3e-3 + 0.95 * STATIC, 2.439e9 - 1.9e6)
+    assert noise.static_slope(plus, minus) == pytest.approx(3.8e6 / (1.9 * STATIC), rel=1e-6)
+
+
+@pytest.mark.parametrize("plus, minus", [
+    (run(3e-3 + STATIC, 2.4409e9), run(3e-3 - STATIC, 2.4371e9)),   # pair current moved the wrong way
+    (run(3e-3 - STATIC / 2, 2.4409e9), run(3e-3 + STATIC / 2, 2.4371e9)),   # pair took half
+    (run(3e-3 - STATIC, 2.43901e9), run(3e-3 + STATIC, 2.43899e9)),  # step below resolution
+])
+def test_static_slope_refuses(plus, minus):
+    with pytest.raises(ngspice.SimulationError):
+        noise.static_slope(plus, minus)
+
+
+def test_read_static(tmp_path):
+    path = tmp_path / "static.txt"
+    path.write_text("pair_a = 2.969873000000e-03\nfreq_hz = 2.440912345678e+09\nswing_v = 7.912000000000e-01\n")
+    found = noise.read_static(path)
+    assert found == {"pair_a": 2.969873e-3, "freq_hz": 2.440912345678e9, "swing_v": 0.7912}
+
+
+@pytest.mark.parametrize("text", [
+    "pair_a = 2.969873000000e-03\nswing_v = 7.912000000000e-01\n",                               # no carrier
+    "pair_a = 2.969873000000e-03\nfreq_hz = nan\nswing_v = 7.912000000000e-01\n",                # not finite
+    "pair_a = 2.969873000000e-03\nfreq_hz = 2.4409e+09x\nswing_v = 7.912000000000e-01\n",        # garbled
+    "pair_a = 2.969873000000e-03\nfreq_hz = 2.440912345678e+09\nswing_v = 1.2e-02\n",           # no oscillation
+    "",
+])
+def test_read_static_refuses(tmp_path, text):
+    path = tmp_path / "static.txt"
+    path.write_text(text)
+    with pytest.raises(ngspice.SimulationError):
+        noise.read_static(path)
+
+
+def test_static_deck_adds_current_into_the_tail(monkeypatch):
+    pair = [{"name": "xmn_p", "model": "sky130_fd_pr__nfet_01v8_lvt", "global": {"s": noise.TAIL_NODE}},
+            {"name": "xmn_n", "model": "sky130_fd_pr__nfet_01v8_lvt", "global": {"s": noise.TAIL_NODE}},
+            {"name": "xmp_p", "model": "sky130_fd_pr__pfet_01v8_lvt", "global": {"s": "vdd"}},
+            {"name": "xmp_n", "model": "sky130_fd_pr__pfet_01v8_lvt", "global": {"s": "vdd"}}]
+    text = noise.static_deck([".include header.spice"], noise.harness.TOP.parent / "vco_core.spice", pair, STATIC)
+    print(text)
+    assert f"istatic 0 {noise.TAIL_NODE} dc {STATIC:.6e}" in text
+    assert "let pair_a = @m.xdut.xcore.xmn_p.msky130_fd_pr__nfet_01v8_lvt[id] + " \
+           "@m.xdut.xcore.xmn_n.msky130_fd_pr__nfet_01v8_lvt[id]" in text
+    assert "tran 2p 80n 0 2p" in text and ".param vtune_v=0.9000" in text
