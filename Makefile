@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/aalic.toml
 
-.PHONY: setup typical test signoff check tail-sweep gate-check clean
+.PHONY: setup typical test signoff check tail-sweep gate-check tank-loss clean
 
 setup:
 	@command -v ngspice >/dev/null || (apt-get update && apt-get install -y ngspice)
@@ -32,6 +32,9 @@ tail-sweep:
 
 gate-check:
 	PYTHONPATH=. $(PYTHON) benches/gate_check.py
+
+tank-loss:
+	PYTHONPATH=. $(PYTHON) benches/tank_loss.py
 
 clean:
 	rm -rf build spec

@@ -124,3 +124,72 @@ def tank_figures(frequency, impedance):
     if rp <= 0 or q_loaded <= 0:
         raise ngspice.SimulationError(f"passive tank is not passive: Rp {rp:.4g} ohm, Q_L {q_loaded:.4g}")
     return rp, q_loaded, f_zero
+
+
+def element_nodes(fields):
+    """Indices of the fields of an element line that name nodes carrying its current."""
+    kind = fields[0][0].lower()
+    if kind == "x":
+        end = next((index for index, field in enumerate(fields) if "=" in field), len(fields))
+        return list(range(1, end - 1))
+    if kind in "rclvibgefh":
+        return [1, 2]
+    if kind == "m":
+        return [1, 2, 3, 4]
+    raise ngspice.SimulationError(f"element {fields[0]} is of a kind that branch probes do not know")
+
+
+def probe_branches(text, name, nodes=TANK_NODES, skip=()):
+    """Netlist text with a 0 V probe between each of the nodes and every branch of subcircuit name that meets it.
+
+    Returns the text and a list of (probe, element, node). A probe's current
+    flows from the node into the element. Elements named in skip, such as an
+    instance probed at a lower level, keep their connection.
+    """
+    _, body = subckt(text, name)
+    if any(line.lstrip().startswith("+") for line in body):
+        raise ngspice.SimulationError(f"{name} has continuation lines, which branch probes do not follow")
+    probes, new_body = [], []
+    for line in body:
+        fields = line.split()
+        if not fields or fields[0][0] in "*.+" or fields[0] in skip:
+            new_body.append(line)
+            continue
+        for index in element_nodes(fields):
+            if fields[index] in nodes:
+                probe = f"vprobe_{fields[0]}_{len(probes)}"
+                inner = f"{fields[index]}_probe{len(probes)}"
+                new_body.append(f"{probe} {fields[index]} {inner} 0")
+                probes.append((probe, fields[0], fields[index]))
+                fields[index] = inner
+        new_body.append(" ".join(fields))
+    if not probes:
+        raise ngspice.SimulationError(f"no branch of {name} meets {', '.join(nodes)}")
+    old = "\n".join(body)
+    if old not in text:
+        raise ngspice.SimulationError(f"{name} body could not be located for the probes")
+    return text.replace(old, "\n".join(new_body)), probes
+
+
+def branch_powers(probes, voltages, currents):
+    """Real power into each element from the nodes it meets.
+
+    probes lists (probe, element, node), voltages maps each node to its
+    phasor and currents each probe to its phasor. Arrays of phasors give an
+    array of powers.
+    """
+    powers = {}
+    for probe, element, node in probes:
+        power = 0.5 * (voltages[node] * numpy.conj(currents[probe])).real
+        powers[element] = powers.get(element, 0.0) + power
+    return powers
+
+
+def loss_shares(powers, total, tolerance=0.01):
+    """Share of each group's real power in the total, refused unless they add up to it."""
+    if total <= 0:
+        raise ngspice.SimulationError(f"the drive delivers {total:.4g} W, so the tank is not passive")
+    shares = {name: power / total for name, power in powers.items()}
+    if abs(sum(shares.values()) - 1) > tolerance:
+        raise ngspice.SimulationError(f"branch powers add up to {100 * sum(shares.values()):.2f} % of the drive's")
+    return shares

@@ -96,6 +96,72 @@ def test_gm_margin_needs_every_device():
         tank.gm_margin(180.0, pair, {"xmn_p": 30e-3})
 
 
+CELL = """* test tank
+.subckt cell tank_p tank_n vss
+r_shunt tank_p tank_n 400
+l_coil tank_p mid 2n
+r_coil mid tank_n 3
+c_tank tank_p tank_n 1.8p
+xload tank_p tank_n vss load
+.ends cell
+.subckt load a b vss
+r_a a vss 1k
+r_b b vss 1k
+.ends load
+"""
+
+
+def test_probes_split_the_loss(tmp_path):
+    text, probes = tank.probe_branches(CELL, "cell")
+    print(text)
+    assert [element for _, element, _ in probes] == ["r_shunt", "r_shunt", "l_coil", "r_coil", "c_tank", "c_tank",
+                                                     "xload", "xload"]
+    deck = "\n".join(["probed tank", text, "xdut tank_p tank_n 0 cell", "iac tank_n tank_p dc 0 ac 1",
+                      ".control", "ac lin 3 2.3e9 2.5e9",
+                      "wrdata branches.txt v(tank_p) v(tank_n) "
+                      + " ".join(f"i(v.xdut.{probe})" for probe, _, _ in probes),
+                      ".endc", ".end"]) + "\n"
+    ngspice.run_deck(deck, tmp_path, outputs=["branches.txt"])
+    columns = ngspice.read_wrdata(tmp_path / "branches.txt", 2 + len(probes), complex_values=True, min_rows=3)
+    frequency = columns[0][0]
+    voltages = {"tank_p": columns[0][1], "tank_n": columns[1][1]}
+    currents = {probe: values for (probe, _, _), (_, values) in zip(probes, columns[2:])}
+    powers = tank.branch_powers(probes, voltages, currents)
+
+    # compare with the powers of the same parts from the node voltages
+    across = voltages["tank_p"] - voltages["tank_n"]
+    coil_current = across / (3 + 2j * math.pi * frequency * 2e-9)
+    powers["coil"] = powers.pop("l_coil") + powers.pop("r_coil")
+    expected = {"r_shunt": abs(across) ** 2 / 800, "coil": 1.5 * abs(coil_current) ** 2, "c_tank": 0 * frequency,
+                "xload": (abs(voltages["tank_p"]) ** 2 + abs(voltages["tank_n"]) ** 2) / 2e3}
+    total = 0.5 * across.real
+    for element, power in expected.items():
+        print(f"{element}: {powers[element]} W, expected {power} W")
+        assert powers[element] == pytest.approx(power, rel=1e-6, abs=1e-8 * total.max())
+    shares = tank.loss_shares({element: power[1] for element, power in powers.items()}, float(total[1]))
+    assert sum(shares.values()) == pytest.approx(1, abs=1e-6)
+    assert shares["coil"] > 0.3
+
+
+def test_unprobed_branch_fails_the_sum():
+    with pytest.raises(ngspice.SimulationError, match="add up"):
+        tank.loss_shares({"coil": 0.57, "pair": 0.2}, 1.0)
+    with pytest.raises(ngspice.SimulationError, match="not passive"):
+        tank.loss_shares({"coil": -1.0}, -1.0)
+
+
+def test_probes_skip_and_refuse():
+    text, probes = tank.probe_branches(CELL, "cell", skip=("xload", "c_tank"))
+    assert "xload tank_p tank_n vss load" in text
+    assert {element for _, element, _ in probes} == {"r_shunt", "l_coil", "r_coil"}
+    with pytest.raises(ngspice.SimulationError):
+        tank.probe_branches(CELL, "cell", nodes=("absent",))
+    with pytest.raises(ngspice.SimulationError):
+        tank.probe_branches(CELL.replace("r_shunt tank_p tank_n 400", "r_shunt tank_p\n+ tank_n 400"), "cell")
+    with pytest.raises(ngspice.SimulationError):
+        tank.probe_branches(CELL, "other")
+
+
 def test_cancel_pair_adds_opposing_currents():
     text = (ROOT / "circuits" / "vco_core.spice").read_text()
     pair = tank.find_pair(text)
