@@ -19,7 +19,7 @@ First review
      - A standard-threshold complementary stack needs about 1.9 V at ss, -40 C and 1.62 V, so the pair sits near threshold and gm falls below the tank loss.
      - high
      - Low-threshold pairs, wide; the tail keeps VDSAT below 0.15 V; the buffer input is low-threshold.
-     - bias bench (common mode, tail headroom, pair overdrive at each corner and at -40 C, 1.62 V); startup at ss_cold
+     - bias bench (common mode, tail headroom, pair overdrive at each corner and at -40 C, 1.62 V); startup at ss_cold; the noise bench's gm margin at every corner
    * - R2
      - A tail-gate filter slow enough to attenuate at 1 MHz leaves the tail off 200 ns after enable at ss_cold.
      - high

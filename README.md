@@ -36,9 +36,13 @@ All figures below come from one run, `signoff run signoff/aalic.toml` on commit 
 | Trim, highest Vtune needed | at most 1.45 V | 1.107 V | - (open) | 1.133 V | schematic |
 | Supply pushing | at most 30 MHz/V | 19.6 MHz/V | 23.8 MHz/V | 19.1 MHz/V | schematic |
 | Phase noise at 1 MHz | at most -110 dBc/Hz | -109.97 dBc/Hz (open) | -110.40 dBc/Hz (1) | -111.24 dBc/Hz | model estimate |
+| gm margin of the pair, Rp (gm_n + gm_p) / 2 | at least 2.5 | 3.83 (2) | 4.60 (2) | not run | schematic |
+| Static tail slope over the injected tail sensitivity | 0.8 to 1.25 | 1.068 (2) | 1.182 (2) | not run | schematic |
 | Model against transistors | within 0.5 % | not built | not built | not built | model |
 
 (1) From the CI run on commit 5af5e91, after the noise bench stopped exiting on its own varactor consistency check (10.9 % at ss_cold, open). The other figures of that run equal the ones above.
+
+(2) From `signoff sim signoff/aalic.toml noise` at tt and ss_cold on commit dda5502, which added these rows. The other noise figures of those runs equal the ones above. The static slope is 5.88e10 Hz/A at tt and 6.80e10 Hz/A at ss_cold, against 5.51e10 and 5.76e10 Hz/A from injection at 10 MHz, and it moves by less than 0.2 % when the carrier is measured 120 ns later. Because the estimate takes the tail's K at 10 MHz, a K at 1 MHz as high as the static slope would raise the tail term by up to 1.4 dB at ss_cold.
 
 The band folds below Vtune 0.55 V (trim bench, tt and ff_hot) and below 0.4 V (bands bench), where the gain changes sign; see Using the band code. The figures of the design review's own rows (tail headroom, power-down levels, tail-gate filter, enable disturbance, injection checks) are printed by the same run.
 
@@ -74,6 +78,8 @@ On the 8-core machine used for development, the whole CI (.ci/run on a clean clo
 
 `make tail-sweep` repeats the tail study (doc/tail_sweep.csv and doc/tail_sweep.png, last recorded on commit e29358c, before the tail was widened to 1920/1 um), which takes about 20 minutes on two cores. `make gate-check` injects at a varactor gate at 1 and 10 MHz, which takes about 12 minutes.
 
+`make tank-loss` prints the loaded Q of the passive tank at tt and the share of each branch at the tank in its loss, which takes a few seconds. Its last result is in the Tank loss document.
+
 ## Layout of the project
 
 | Path | Contents |
@@ -83,6 +89,6 @@ On the 8-core machine used for development, the whole CI (.ci/run on a clean clo
 | aalic/ | measurement and deck code: waveforms, sidebands, Leeson, searches, the whole-circuit harness, the pair and the passive tank |
 | tests/ | unit tests; tests/cases holds their inputs |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, design failures, the tail study |
+| doc/ | design review, design failures, the tail study, the tank loss |
 
 The reference documents are cited by title. "Theoretical Analysis of Low Phase Noise Design of CMOS VCO" (Kao and Hsu) gives the sideband-injection procedure and Leeson's formula with the excess noise factor. "A Packaged 1.1-GHz CMOS VCO with Phase Noise of -126 dBc/Hz at a 600-kHz Offset" (Hung and O) gives the gm margin, the tail filtering and the varactor bias.
