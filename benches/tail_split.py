@@ -8,12 +8,10 @@ import sys
 
 import numpy
 
-from aalic import ngspice, waveform
-from benches import tail_sweep
+from aalic import harness, ngspice, tank, waveform
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 OUT = ROOT / "build" / "tail_split"
-TANK = ("tank_p", "tank_n")
 STEP_A = 150e-6
 STOP_S = 80e-9
 FIT_FROM_S = 50e-9
@@ -43,79 +41,32 @@ def group_of(name):
     raise ngspice.SimulationError(f"instance {name} on the tank belongs to no group")
 
 
-def terminals(fields):
-    """Node fields of an instance line."""
-    kind = fields[0][0].lower()
-    if kind in "crl":
-        return 1, 3
-    if kind != "x":
-        raise ngspice.SimulationError(f"unexpected element on the tank: {' '.join(fields)}")
-    named = [index for index, field in enumerate(fields) if "=" in field]
-    model = (named[0] if named else len(fields)) - 1
-    return 1, model
-
-
-def probe_subckt(text, name, skip=()):
-    """Copy of subcircuit name with a 0 V probe in series with every tank terminal.
-
-    Returns the new text and the probes as (probe name, instance, node).
-    """
-    pattern = re.compile(rf"^\.subckt\s+{name}\b.*?^\.ends\b[^\n]*", re.MULTILINE | re.DOTALL | re.IGNORECASE)
-    match = pattern.search(text)
-    if not match:
-        raise ngspice.SimulationError(f"no subcircuit {name}")
-    lines, probes = [], []
-    for line in match.group(0).splitlines():
-        fields = line.split()
-        if not fields or fields[0].startswith(("*", ".")) or fields[0] in skip:
-            lines.append(line)
-            continue
-        first, last = terminals(fields)
-        for position in range(first, last):
-            node = fields[position]
-            if node not in TANK:
-                continue
-            probe = f"vpr_{fields[0]}_{position}"
-            fields[position] = f"{node}_{probe}"
-            lines.append(f"{probe} {node} {fields[position]} 0")
-            probes.append((probe, fields[0], node))
-        lines.append(" ".join(fields))
-    return text[:match.start()] + "\n".join(lines) + text[match.end():], probes
-
-
 def netlists(folder):
-    """Probed copies of vco_core and the top level, and the probes' vector names."""
-    core_text, core_probes = probe_subckt((ROOT / "circuits" / "vco_core.spice").read_text(), "vco_core")
-    top_text, top_probes = probe_subckt((ROOT / "circuits" / "aalic.spice").read_text(), "aalic", skip=("xcore",))
-    (folder / "vco_core.spice").write_text(core_text)
+    """Probed copies of the cells and the top level, and the probes' vector names."""
+    core_text, core_probes = tank.probe_branches((ROOT / "circuits" / "vco_core.spice").read_text(), "vco_core")
+    top_text, top_probes = tank.probe_branches(harness.TOP.read_text(), "aalic", skip=("xcore",))
+    blocks = [(ROOT / "circuits" / f"{block}.spice").read_text() for block in ("coil", "tail_dac", "cml_buffer")]
+    (folder / "cells.spice").write_text("\n".join([core_text] + blocks))
     (folder / "aalic.spice").write_text(top_text)
-    probes = [(f"v.xdut.xcore.{probe}", instance, node) for probe, instance, node in core_probes]
-    probes += [(f"v.xdut.{probe}", instance, node) for probe, instance, node in top_probes]
+    probes = [(f"v.xdut.xcore.{probe}", element, node) for probe, element, node in core_probes]
+    probes += [(f"v.xdut.{probe}", element, node) for probe, element, node in top_probes]
     return probes
 
 
 def deck(header, folder, probes, step):
-    lines = ["AALIC tank split against tail current",
-             f".include {header}",
-             f".include {folder / 'vco_core.spice'}",
-             *(f".include {ROOT / 'circuits' / block}.spice" for block in ("coil", "tail_dac", "cml_buffer")),
-             f".include {folder / 'aalic.spice'}",
-             f".include {ROOT / 'benches' / 'fixtures.spice'}",
-             ".param band3=0 band2=1 band1=1 band0=1",
-             ".param tail2=1 tail1=0 tail0=0",
-             ".param vtune_v=0.9",
-             f".include {ROOT / 'benches' / 'harness.spice'}",
-             "ven en_src 0 {vdd}",
-             "ren en_src en 1k",
-             "* large kick, because this run does not judge start-up",
-             "ikick xdut.tank_n xdut.tank_p pulse(0 1m 1n 20p 20p 200p 1)",
-             "* current into the tail node, taken from the pair",
-             f"itail 0 xdut.xcore.tail dc {step:.6e}",
-             ".control",
-             "save v(xdut.tank_p) v(xdut.tank_n) " + " ".join(f"i({probe})" for probe, _, _ in probes),
-             f"tran {MAX_STEP_S:.3e} {STOP_S:.3e} {FIT_FROM_S - 2e-9:.3e} {MAX_STEP_S:.3e}",
-             "wrdata split.txt v(xdut.tank_p) v(xdut.tank_n) " + " ".join(f"i({probe})" for probe, _, _ in probes),
-             ".endc", ".end"]
+    cells = folder / "cells.spice"
+    lines = harness.whole_circuit("AALIC tank split against tail current", [f".include {header}", f".include {cells}"],
+                                  cells, top=folder / "aalic.spice")
+    currents = " ".join(f"i({probe})" for probe, _, _ in probes)
+    lines += ["* large kick, because this run does not judge start-up",
+              "ikick xdut.tank_n xdut.tank_p pulse(0 1m 1n 20p 20p 200p 1)",
+              "* current into the tail node, taken from the pair",
+              f"itail 0 xdut.xcore.tail dc {step:.6e}",
+              ".control",
+              f"save v(xdut.tank_p) v(xdut.tank_n) {currents}",
+              f"tran {MAX_STEP_S:.3e} {STOP_S:.3e} {FIT_FROM_S - 2e-9:.3e} {MAX_STEP_S:.3e}",
+              f"wrdata split.txt v(xdut.tank_p) v(xdut.tank_n) {currents}",
+              ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -123,8 +74,8 @@ def susceptances(path, probes):
     """Carrier frequency and each probe's fundamental admittance against its node."""
     vectors = ngspice.read_wrdata(path, 2 + len(probes), min_rows=1000)
     times = vectors[0][0]
-    tank = vectors[0][1] - vectors[1][1]
-    f0 = waveform.frequency(times, tank, FIT_FROM_S, STOP_S)
+    differential = vectors[0][1] - vectors[1][1]
+    f0 = waveform.frequency(times, differential, FIT_FROM_S, STOP_S)
     tones = [harmonic * f0 for harmonic in range(1, HARMONICS + 1)]
 
     # fit over whole periods
@@ -134,7 +85,7 @@ def susceptances(path, probes):
     for index, (_, values) in enumerate(vectors):
         grid, samples = waveform.resample(times, values, GRID_S, FIT_FROM_S, stop)
         phasor[index] = waveform.tone_phasors(grid, samples, tones, trend_order=1)[0]
-    node_phasor = {"tank_p": phasor[0], "tank_n": phasor[1]}
+    node_phasor = dict(zip(tank.TANK_NODES, (phasor[0], phasor[1])))
     admittance = [phasor[2 + index] / node_phasor[node] for index, (_, _, node) in enumerate(probes)]
     return f0, admittance
 
@@ -146,7 +97,7 @@ def summarise(probes, admittance, f0):
     for (_, instance, node), value in zip(probes, admittance):
         group = groups.setdefault(group_of(instance), {"tank_p": 0j, "tank_n": 0j})
         group[node] += value
-    for node in TANK:
+    for node in tank.TANK_NODES:
         total = sum(group[node] for group in groups.values())
         scale = max(abs(group[node]) for group in groups.values())
         if abs(total) > KCL_LIMIT * scale:
@@ -163,7 +114,7 @@ def run(header, folder, probes, step):
 def main():
     corner = sys.argv[1] if len(sys.argv) > 1 else "tt"
     OUT.mkdir(parents=True, exist_ok=True)
-    header = tail_sweep.headers(OUT, corners=(corner,))[corner]
+    header = harness.corner_headers(OUT, (corner,))[corner]
     probes = netlists(OUT)
     ngspice.progress(f"tail split: {len(probes)} probes on the tank at {corner}")
 

@@ -1,72 +1,71 @@
-import math
-import pathlib
-
-import numpy
 import pytest
 
 from aalic import ngspice
-from benches import noise, tail_sweep
+from benches import noise
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
-
-
-def parallel_tank(resistance, inductance, capacitance, frequency):
-    admittance = 1 / resistance + 1 / (1j * 2 * math.pi * frequency * inductance) \
-        + 1j * 2 * math.pi * frequency * capacitance
-    return 1 / admittance
+STATIC = noise.STATIC_A
 
 
-def test_tank_figures_of_parallel_rlc():
-    # 180 ohm, 2 nH and 2.1 pF: f0 2.4559 GHz and Q = R / (w0 L) = 5.83
-    frequency = numpy.linspace(1.8e9, 3.2e9, 1401)
-    rp, q_loaded, f_zero = noise.tank_figures(frequency, parallel_tank(180.0, 2e-9, 2.1e-12, frequency))
-    print(f"f0 {f_zero / 1e9:.4f} GHz, Rp {rp:.2f} ohm, Q_L {q_loaded:.3f}")
-    assert f_zero == pytest.approx(2.4559e9, rel=1e-4)
-    assert rp == pytest.approx(180.0, rel=1e-3)
-    assert q_loaded == pytest.approx(180.0 / (2 * math.pi * 2.4559e9 * 2e-9), rel=2e-3)
+def run(pair_a, freq_hz, swing_v=0.79):
+    return {"pair_a": pair_a, "freq_hz": freq_hz, "swing_v": swing_v}
 
 
-def test_tank_without_resonance_fails():
-    frequency = numpy.linspace(1.8e9, 3.2e9, 1401)
+def test_static_slope_in_the_sense_of_k_tail():
+    # the carrier falls 62 MHz per mA of pair current, so current added at the tail raises it
+    slope = 62e6 / 1e-3
+    plus = run(3e-3 - STATIC, 2.439e9 + slope * STATIC)
+    minus = run(3e-3 + STATIC, 2.439e9 - slope * STATIC)
+    value = noise.static_slope(plus, minus)
+    print(f"static slope {value:.4g} Hz/A")
+    assert value == pytest.approx(6.2e10, rel=1e-6)
+
+
+def test_static_slope_uses_the_pair_current():
+    # a tail that lets 5 % of the added current through leaves the pair 95 %
+    plus = run(3e-3 - 0.95 * STATIC, 2.439e9 + 1.9e6)
+    minus = run(3e-3 + 0.95 * STATIC, 2.439e9 - 1.9e6)
+    assert noise.static_slope(plus, minus) == pytest.approx(3.8e6 / (1.9 * STATIC), rel=1e-6)
+
+
+@pytest.mark.parametrize("plus, minus", [
+    (run(3e-3 + STATIC, 2.4409e9), run(3e-3 - STATIC, 2.4371e9)),   # pair current moved the wrong way
+    (run(3e-3 - STATIC / 2, 2.4409e9), run(3e-3 + STATIC / 2, 2.4371e9)),   # pair took half
+    (run(3e-3 - STATIC, 2.43901e9), run(3e-3 + STATIC, 2.43899e9)),  # step below resolution
+])
+def test_static_slope_refuses(plus, minus):
     with pytest.raises(ngspice.SimulationError):
-        noise.tank_figures(frequency, parallel_tank(180.0, 2e-9, 0.5e-12, frequency))
+        noise.static_slope(plus, minus)
 
 
-def test_active_tank_fails():
-    frequency = numpy.linspace(1.8e9, 3.2e9, 1401)
+def test_read_static(tmp_path):
+    path = tmp_path / "static.txt"
+    path.write_text("pair_a = 2.969873000000e-03\nfreq_hz = 2.440912345678e+09\nswing_v = 7.912000000000e-01\n")
+    found = noise.read_static(path)
+    assert found == {"pair_a": 2.969873e-3, "freq_hz": 2.440912345678e9, "swing_v": 0.7912}
+
+
+@pytest.mark.parametrize("text", [
+    "pair_a = 2.969873000000e-03\nswing_v = 7.912000000000e-01\n",                               # no carrier
+    "pair_a = 2.969873000000e-03\nfreq_hz = nan\nswing_v = 7.912000000000e-01\n",                # not finite
+    "pair_a = 2.969873000000e-03\nfreq_hz = 2.4409e+09x\nswing_v = 7.912000000000e-01\n",        # garbled
+    "pair_a = 2.969873000000e-03\nfreq_hz = 2.440912345678e+09\nswing_v = 1.2e-02\n",           # no oscillation
+    "",
+])
+def test_read_static_refuses(tmp_path, text):
+    path = tmp_path / "static.txt"
+    path.write_text(text)
     with pytest.raises(ngspice.SimulationError):
-        noise.tank_figures(frequency, parallel_tank(-180.0, 2e-9, 2.1e-12, frequency))
+        noise.read_static(path)
 
 
-def test_pair_found_in_core():
-    pair = noise.find_pair((ROOT / "circuits" / "vco_core.spice").read_text())
-    names = sorted(device["name"] for device in pair)
-    print(f"pair {names}")
-    assert len(pair) == 4
-    for device in pair:
-        assert {device["global"]["d"], device["global"]["g"]} == {"xdut.tank_p", "xdut.tank_n"}
-        assert device["global"]["s"] in ("vdd", "xdut.xcore.tail")
-
-
-def test_pair_missing_fails():
-    text = (ROOT / "circuits" / "vco_core.spice").read_text().replace("pfet_01v8_lvt", "pfet_01v8")
-    with pytest.raises(ngspice.SimulationError):
-        noise.find_pair(text)
-
-
-def test_missing_blocks_fill_the_top(tmp_path):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text((ROOT / "circuits" / "vco_core.spice").read_text())
-    lines = ngspice.missing_blocks(netlist, ROOT / "circuits" / "aalic.spice")
-    print(lines)
-    assert sorted(pathlib.Path(line.split()[1]).name for line in lines) == \
-        ["cml_buffer.spice", "coil.spice", "tail_dac.spice"]
-
-
-def test_tail_device_matches_core_line():
-    # the hand-written tail of vco_core, 48 fingers of 10 um
-    line = tail_sweep.device("xmtail", "tail", "tail_g", "vss", 480, 0.5)
-    assert line == ("xmtail tail tail_g vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=480 nf=48 "
-                    "ad=69.6 as=72.5 pd=493.9 ps=514.5")
-    odd = tail_sweep.device("xodd", "d", "g", "s", 30, 1.0)
-    assert "nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16" in odd
+def test_static_deck_adds_current_into_the_tail(monkeypatch):
+    pair = [{"name": "xmn_p", "model": "sky130_fd_pr__nfet_01v8_lvt", "global": {"s": noise.TAIL_NODE}},
+            {"name": "xmn_n", "model": "sky130_fd_pr__nfet_01v8_lvt", "global": {"s": noise.TAIL_NODE}},
+            {"name": "xmp_p", "model": "sky130_fd_pr__pfet_01v8_lvt", "global": {"s": "vdd"}},
+            {"name": "xmp_n", "model": "sky130_fd_pr__pfet_01v8_lvt", "global": {"s": "vdd"}}]
+    text = noise.static_deck([".include header.spice"], noise.harness.TOP.parent / "vco_core.spice", pair, STATIC)
+    print(text)
+    assert f"istatic 0 {noise.TAIL_NODE} dc {STATIC:.6e}" in text
+    assert "let pair_a = @m.xdut.xcore.xmn_p.msky130_fd_pr__nfet_01v8_lvt[id] + " \
+           "@m.xdut.xcore.xmn_n.msky130_fd_pr__nfet_01v8_lvt[id]" in text
+    assert "tran 2p 80n 0 2p" in text and ".param vtune_v=0.9000" in text

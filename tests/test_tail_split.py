@@ -6,15 +6,6 @@ import pytest
 from aalic import ngspice
 from benches import tail_split
 
-CORE = """* test core
-.subckt vco_core tank_p tank_n vdd vss
-xmp_p tank_p tank_n vdd vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=10
-xcf_p tank_p tank_n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-cw_tank_p tank_p vss 10f
-xinv vdd out vdd vss vco_band_inverter
-.ends vco_core
-"""
-
 
 def write_split(path, f0, node_amplitude, branches, periods=60):
     """A wrdata file of the two tank nodes and the branch currents, all sinusoids at f0."""
@@ -27,20 +18,6 @@ def write_split(path, f0, node_amplitude, branches, periods=60):
     with open(path, "w") as handle:
         for row in range(len(times)):
             handle.write(" ".join(f"{times[row]:.9e} {column[row]:.9e}" for column in columns) + "\n")
-
-
-def test_probes_go_on_tank_terminals_only():
-    text, probes = tail_split.probe_subckt(CORE, "vco_core")
-    assert [(instance, node) for _, instance, node in probes] == [
-        ("xmp_p", "tank_p"), ("xmp_p", "tank_n"), ("xcf_p", "tank_p"), ("xcf_p", "tank_n"), ("cw_tank_p", "tank_p")]
-    assert "vpr_xmp_p_1 tank_p tank_p_vpr_xmp_p_1 0" in text
-    assert "xmp_p tank_p_vpr_xmp_p_1 tank_n_vpr_xmp_p_2 vdd vdd" in text
-    assert "xinv vdd out vdd vss vco_band_inverter" in text
-
-
-def test_missing_subckt_fails():
-    with pytest.raises(ngspice.SimulationError):
-        tail_split.probe_subckt(CORE, "tail_dac")
 
 
 def test_unknown_group_fails():
