@@ -40,9 +40,9 @@ crossings:
 	mkdir -p build/crossings
 	set -o pipefail; start=$$(date +%s); \
 	signoff sim benches/crossings.toml bias startup lo --corner $(CROSSINGS) --samples 0 -j 2 \
-		--out build/crossings 2>&1 | tee build/crossings/signoff.log; \
+		--out build/crossings/runs 2>&1 | tee build/crossings/signoff.log; \
 	status=$$?; \
-	grep -H " = " build/crossings/spec/*/*/run.log | sed 's|build/crossings/spec/||; s|/run.log:| |' > build/crossings/figures.txt; \
+	grep -H " = " build/crossings/runs/spec/*/*/run.log | sed 's|||; s|/run.log:| |' > build/crossings/figures.txt; \
 	echo "crossings: finished in $$(( $$(date +%s) - start )) s, figures in build/crossings/figures.txt"; \
 	exit $$status
 
@@ -52,10 +52,10 @@ bands-mismatch:
 	mkdir -p build/bands_mismatch
 	set -o pipefail; start=$$(date +%s); \
 	signoff sim benches/bands_mismatch.toml bands --corner tt --samples 10 -j 1 \
-		--out build/bands_mismatch 2>&1 | tee build/bands_mismatch/signoff.log; \
+		--out build/bands_mismatch/runs 2>&1 | tee build/bands_mismatch/signoff.log; \
 	status=$$?; \
 	for sample in $$(seq 1 10); do \
-		log=build/bands_mismatch/spec/bands/tt_sample_$$sample/command.log; \
+		log=build/bands_mismatch/runs/spec/bands/tt_sample_$$sample/command.log; \
 		cover=$$(sed -n 's/^cover_vtune_v = //p' $$log 2>/dev/null); \
 		overlap=$$(sed -n 's/^overlap_pct = //p' $$log 2>/dev/null); \
 		echo "sample $$sample (seed $$sample): cover_vtune_v = $${cover:-none} V, overlap_pct = $${overlap:-none} %"; \
