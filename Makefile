@@ -42,7 +42,7 @@ crossings:
 	signoff sim benches/crossings.toml bias startup lo --corner $(CROSSINGS) --samples 0 -j 2 \
 		--out build/crossings/runs 2>&1 | tee build/crossings/signoff.log; \
 	status=$$?; \
-	grep -H " = " build/crossings/runs/spec/*/*/run.log | sed 's|||; s|/run.log:| |' > build/crossings/figures.txt; \
+	grep -HE '^[a-z0-9_]+ += ' build/crossings/runs/spec/*/*/run.log | sed 's|build/crossings/runs/spec/||; s|/run.log:| |' > build/crossings/figures.txt; \
 	echo "crossings: finished in $$(( $$(date +%s) - start )) s, figures in build/crossings/figures.txt"; \
 	exit $$status
 
