@@ -2,8 +2,9 @@
 
 PYTHON ?= python3
 CONFIG := signoff/aalic.toml
+CROSSINGS := slow_cold,fast_hot_low,ff_passives_high,ss_passives_low
 
-.PHONY: setup typical test signoff check tail-sweep tail-split gate-check tank-loss clean
+.PHONY: setup typical test signoff check tail-sweep tail-split gate-check tank-loss crossings bands-mismatch clean
 
 setup:
 	@command -v ngspice >/dev/null || (apt-get update && apt-get install -y ngspice)
@@ -36,8 +37,7 @@ tail-split:
 gate-check:
 	PYTHONPATH=. $(PYTHON) benches/gate_check.py
 
-tank-loss:
-	PYTHONPATH=. $(PYTHON) benches/tank_loss.py
+.PHONY: setup typical test signoff check tail-sweep tail-split gate-check tank-loss crossings bands-mismatch clean
 
 clean:
 	rm -rf build spec

@@ -80,6 +80,8 @@ On the 8-core machine used for development, the whole CI (.ci/run on a clean clo
 
 `make tank-loss` prints the loaded Q of the passive tank at tt and the share of each branch at the tank in its loss, which takes a few seconds. Its last result is in the Tank loss document.
 
+`make crossings` runs the bias, start-up and lo benches once at the specification's crossings (slow and cold, fast and hot at low supply, passives against transistors), which takes about 4 minutes. `make bands-mismatch` runs the bands bench at tt on 10 fixed-seed mismatch samples, which takes about 42 minutes. Both run outside CI, and their last results are recorded in the Crossing runs page under doc/.
+
 ## Layout of the project
 
 | Path | Contents |
