@@ -50,13 +50,15 @@ class Source:
 
 
 # Currents at the tank and tail are fixed. A bias node gets the current that
-# puts `amplitude` volts of its own tone on it at this corner.
+# puts `amplitude` volts of its own tone on it at this corner. The varactor
+# tones are 1 mV, because at ss_cold the carrier's phase still settles by a
+# few mrad early in the window, which swamped 0.2 mV tones (about 1 mrad).
 INJECTIONS = [
     Injection("tank", "xdut.tank_p", "current", 10e6, 1, 3e-6),
-    Injection("vg", "xdut.xcore.vg_p", "voltage", 6e6, 1, 0.2e-3, varactor=True),
-    Injection("vbias", "xdut.vbias", "voltage", 8e6, 1, 0.2e-3, varactor=True),
+    Injection("vg", "xdut.xcore.vg_p", "voltage", 6e6, 1, 1e-3, varactor=True),
+    Injection("vbias", "xdut.vbias", "voltage", 8e6, 1, 1e-3, varactor=True),
     Injection("tail_g", "xdut.tail_g", "voltage", 12e6, 1, 50e-6),
-    Injection("vtune", "vtune", "voltage", 14e6, 1, 0.2e-3, varactor=True),
+    Injection("vtune", "vtune", "voltage", 14e6, 1, 1e-3, varactor=True),
     Injection("tail", TAIL_NODE, "current", 10e6, 2, 5e-6),
     Injection("tail_6m", TAIL_NODE, "current", 6e6, 2, 5e-6),
 ]

@@ -89,3 +89,8 @@ Tail current pulls the carrier
 ------------------------------
 
 The lo bench at tt with tail codes 011, 100 and 101 gave 2.4906, 2.4390 and 2.3968 GHz, so the carrier moved by -56 to -69 MHz per mA of tail current. This is the path by which tail noise dominated the phase noise. ``make tail-split`` puts a 0 V probe in series with every branch on the tank, runs the whole circuit with 150 uA taken from or given to the pair at its tail node, and fits each branch current's fundamental against its node. With the first pairs (pfet 400/0.35, nfet 300/0.15 um) the equivalent capacitance on each tank node grew by 198 fF per mA, and 66 % of that was in the pfet pair and 35 % in the nfet pair. The varactor network, the bank and the buffer gave about 1 % each. The oscillation is current-limited (1.01 V differential peak), and at its peaks the swing drives each pair device into triode, where its gate-drain capacitance rises. The pairs were narrowed to pfet 240/0.35 and nfet 160/0.15 um, and the fixed MIM was enlarged from 10.79 to 14.4 um to keep the carrier. The same bench then gave 124 fF per mA and -36 MHz/mA (2.4387 GHz at tt in the lo bench), and the magnitude of the noise bench's injected tail K fell from 6.2e10 to 3.5e10 Hz/A. The tail headroom at ss_cold fell from 97 to 32 mV, because the narrower pfets need more gate drive.
+
+Varactor injection check at ss_cold
+-----------------------------------
+
+The noise bench's varactor check spread 10.9 % at ss_cold with the first pairs, and 31.9 % with the narrower ones, against 1.6 to 2.0 % at tt. Three scratch runs of the bench's ss_cold injection deck with only the three varactor tones showed the cause. With 0.2 mV tones the sensitivities per volt of varactor drive were 4.22e7 (gate, 6 MHz), 2.89e7 (vbias, 8 MHz) and 3.33e7 Hz/V (vtune, 14 MHz), and the deviation against the drive was up to 52 degrees out of phase. With the gate and vbias tones swapped between 6 and 8 MHz they became 6.05e7 and 5.32e7 Hz/V, so the error follows neither the node nor the tone. The carrier's phase, with the tones fitted out, still settles by up to 8 mrad early in the window at ss_cold, and the 0.2 mV tones gave sidebands of only about 1 mrad there, because the varactor slope at Vtune 0.9 V is lower at ss_cold. With 1 mV tones the three agreed within 3.6 % (4.24e7, 4.26e7 and 4.39e7 Hz/V), and within 1 % when the fit started 200 ns later. The varactor tones are now 1 mV, which is still a phase index below 0.01.
