@@ -4,24 +4,24 @@
 
 * cross-coupled pairs
 * Low-threshold devices, because a standard-threshold stack does not fit 1.62 V at ss_cold.
-xmp_p tank_p tank_n vdd vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=400 nf=40 ad=58 as=60.9 pd=411.6 ps=432.2
-xmp_n tank_n tank_p vdd vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=400 nf=40 ad=58 as=60.9 pd=411.6 ps=432.2
-xmn_p tank_p tank_n tail vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=300 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.3
-xmn_n tank_n tank_p tail vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=300 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.3
+xmp_p tank_p tank_n vdd vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=400 nf=40 ad=58 as=58 pd=411.6 ps=411.6
+xmp_n tank_n tank_p vdd vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=400 nf=40 ad=58 as=58 pd=411.6 ps=411.6
+xmn_p tank_p tank_n tail vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=300 nf=30 ad=43.5 as=43.5 pd=308.7 ps=308.7
+xmn_n tank_n tank_p tail vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=300 nf=30 ad=43.5 as=43.5 pd=308.7 ps=308.7
 
 * tail
 * L of 1 um, because the tail's VDS follows vdd and the carrier moves by -40 to -70 MHz per mA of tail current.
 * The large area holds the tail's flicker noise, the largest term of the phase noise, down.
 * 10 um fingers match the replica in tail_dac, which carries 1/24 of the 3 mA.
-xmtail tail tail_g vss vss sky130_fd_pr__nfet_01v8 l=1 w=1920 nf=192 ad=278.4 as=281.3 pd=1975.7 ps=1996.3
+xmtail tail tail_g vss vss sky130_fd_pr__nfet_01v8 l=1 w=1920 nf=192 ad=278.4 as=278.4 pd=1975.7 ps=1975.7
 
 * varactors
 * The coupling MIMs are large against the varactors, so the network keeps most of their tuning range.
 * Their bottom plates face the tank, so that parasitic adds fixed capacitance and not a tuning loss.
 xcc_p vg_p tank_p sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 xcc_n vg_n tank_n sky130_fd_pr__cap_mim_m3_1 w=28 l=28
-xvar_p vtune vg_p vtune vtune sky130_fd_pr__pfet_01v8 l=0.5 w=200 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2
-xvar_n vtune vg_n vtune vtune sky130_fd_pr__pfet_01v8 l=0.5 w=200 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2
+xvar_p vtune vg_p vtune vtune sky130_fd_pr__pfet_01v8 l=0.5 w=200 nf=40 ad=29 as=31.9 pd=211.6 ps=232.8
+xvar_n vtune vg_n vtune vtune sky130_fd_pr__pfet_01v8 l=0.5 w=200 nf=40 ad=29 as=31.9 pd=211.6 ps=232.8
 * about 5 kohm, whose noise sets the varactor term of the phase noise
 xrb_p vg_p vbias vss sky130_fd_pr__res_high_po w=1.41 l=20.5
 xrb_n vg_n vbias vss sky130_fd_pr__res_high_po w=1.41 l=20.5
@@ -59,17 +59,6 @@ xb3f tank_p tank_n on3 vdd vss vco_bank_unit
 xb3g tank_p tank_n on3 vdd vss vco_bank_unit
 xb3h tank_p tank_n on3 vdd vss vco_bank_unit
 
-* wire load estimate
-cw_tank_p tank_p vss 10f
-cw_tank_n tank_n vss 10f
-cw_tail tail vss 10f
-cw_vg_p vg_p vss 5f
-cw_vg_n vg_n vss 5f
-cw_cc_p tank_p vss 14.3f
-cw_cc_n tank_n vss 14.3f
-cw_cf_p tank_p vss 3.6f
-cw_cf_n tank_n vss 3.6f
-
 .ends vco_core
 
 * bank unit
@@ -84,12 +73,6 @@ xdn_p sw_p on vss vss sky130_fd_pr__nfet_01v8 l=8 w=0.42 ad=0.1218 as=0.1218 pd=
 xdn_n sw_n on vss vss sky130_fd_pr__nfet_01v8 l=8 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xup_p sw_p on vdd vdd sky130_fd_pr__pfet_01v8 l=8 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xup_n sw_n on vdd vdd sky130_fd_pr__pfet_01v8 l=8 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* wire load estimate
-cw_sw_p sw_p vss 2f
-cw_sw_n sw_n vss 2f
-cw_c_p tank_p vss 1.8f
-cw_c_n tank_n vss 1.8f
 .ends vco_bank_unit
 
 * band inverter
