@@ -1,16 +1,27 @@
 # AALIC build and check
 
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CONFIG := signoff/aalic.toml
+CORE_CONFIG := signoff/vco_core.toml
 
-.PHONY: setup typical test signoff check tail-sweep gate-check clean
+.PHONY: setup typical layout plot test signoff check tail-sweep gate-check clean
 
 setup:
 	@command -v ngspice >/dev/null || (apt-get update && apt-get install -y ngspice)
 	@command -v signoff >/dev/null || (echo "signoff is not installed: it is required for sign-off" && exit 1)
 	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
 
-typical:
+layout: build/gds/vco_core.gds
+
+build/gds/vco_core.gds: layout/vco_core.py
+	mkdir -p build/gds
+	$(PYTHON_EXE) layout/vco_core.py $@
+
+plot: layout
+	$(PYTHON_EXE) layout/plot.py build/gds/vco_core.gds doc/vco_core_layout.png
+
+typical: layout
 	signoff sim $(CONFIG) lo --corner tt
 	signoff sim $(CONFIG) startup --corner tt --samples 0
 	signoff sim $(CONFIG) bias --corner tt
@@ -18,12 +29,14 @@ typical:
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	mkdir -p build
+	signoff run $(CORE_CONFIG) 2>&1 | tee build/signoff_core.log
+	@tail -n 1 build/signoff_core.log | grep -q "SIGNOFF \(PASS\|OPEN\)"
 	signoff run $(CONFIG) 2>&1 | tee build/signoff.log
 	@tail -n 1 build/signoff.log | grep -q "SIGNOFF \(PASS\|OPEN\)"
 
-check: test signoff
+check: layout test signoff
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
