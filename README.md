@@ -22,7 +22,7 @@ band[3:0]---->|   vco_core   +---+--->| cml_buffer  +---> lo_p, lo_n ---> divide
 
 ## Results
 
-All figures below come from one run, `signoff run signoff/aalic.toml` on commit 18238d5, with the schematic blocks (no layout is extracted yet). Phase noise is a model estimate (Leeson's formula with the injected sensitivities). A dash means that the bench printed no figure at that corner, and the reason is on the pending list.
+All figures below come from one run, `signoff run signoff/aalic.toml` on commit 18238d5, with the schematic blocks, before the core was drawn (see Drawn core for the extracted figures). Phase noise is a model estimate (Leeson's formula with the injected sensitivities). A dash means that the bench printed no figure at that corner, and the reason is on the pending list.
 
 | Row | Specification's limit | tt | ss_cold | ff_hot | Kind |
 |---|---|---|---|---|---|
@@ -41,6 +41,25 @@ All figures below come from one run, `signoff run signoff/aalic.toml` on commit 
 (1) From the CI run on commit 5af5e91, after the noise bench stopped exiting on its own varactor consistency check (10.9 % at ss_cold, open). The other figures of that run equal the ones above.
 
 The band folds below Vtune 0.55 V (trim bench, tt and ff_hot) and below 0.4 V (bands bench), where the gain changes sign; see Using the band code. The figures of the design review's own rows (tail headroom, power-down levels, tail-gate filter, enable disturbance, injection checks) are printed by the same run.
+
+## Drawn core
+
+The core is drawn by one klayout.db script, `layout/vco_core.py`, which `make layout` runs to write `build/gds/vco_core.gds`. Every device size sits in one table at the top of the script, copied from `circuits/vco_core.spice`, and the rows, patterns and positions are derived from it. A size change in the schematic is then a one-line edit in that table. Every whole-circuit bench and the core's own bench simulate the extracted core (capacitance only), so the schematic's wire-load estimates are gone from the core.
+
+The tank is mirrored about a vertical axis, with tank_p to the left and tank_n to the right. From the top edge down you find the coil ports on met5, the pfet pair in two rows, the nfet pair, the tail in four rows, the bank and the band drivers. Each pair is interdigitated in two-finger units (ABBA on one half of a row, its mirror image with A and B exchanged on the other), with a dummy at each row end. The pfet pair's second row exchanges A and B, so its two centroids coincide. The nfet pair has 15 units a side in one row, which cannot be split evenly, so its centroids lie 1/30 of a unit pitch apart (about 0.03 um). The tail sits under the pairs' axis. The fixed capacitors sit beside the pfet rows, one each way. The coupling capacitors, varactors and bias resistors are placed as mirror images beside the bank. Each bank unit straddles the axis, and the units are stacked so that every bit's centroid lies on the axis at the bank's centre (8 units of bit 3 outermost, then 4, 2 and the single LSB unit in the middle). Both tank nodes run to the coil ports on equal met4 and met5 trunks.
+
+`make plot` draws `doc/vco_core_layout.png` with `layout/plot.py`.
+
+| Figure | Value | Run |
+|---|---|---|
+| Cell area | 23,609 um2 (96 x 245 um) | `signoff run signoff/vco_core.toml` |
+| Extracted wiring capacitance | 2,258 fF, about 500 fF on each tank node | same run |
+| Core start-up amplitude, band 0111, Vtune 0.9 V (core_startup) | 0.990 V at tt, 1.125 V at ss_cold, 0.899 V at ff_hot (at least 0.5 V) | same run |
+| Carrier at the divider input, extracted core, band 0111, Vtune 0.9 V | 2.3121 GHz at tt | `signoff sim signoff/aalic.toml lo --corner tt` |
+| Swing at the divider input, extracted core | 0.796 V at tt | same run |
+| Power, extracted core | 10.20 mW at tt | same run |
+
+The extracted core holds about 450 fF more on each tank node than the schematic's wire-load estimate did, so band 0111 now oscillates at 2.312 GHz instead of 2.439 GHz, below the 2.40 GHz limit. The fixed capacitor must be re-centred (it is on the pending list). Note that Magic also counts the met4 top plate over the met3 bottom plate inside every MIM as wiring, about 0.084 fF/um2 or 4 % of each capacitor, although the capm plate between them is tied to the top plate. That share, about 170 fF on each tank node, is likely overstated.
 
 ## Ports
 
@@ -70,7 +89,7 @@ Run the tests and the sign-off on every corner:
 
     make setup check
 
-On the 8-core machine used for development, the whole CI (.ci/run on a clean clone, commit 5af5e91) took 836 s, 826 s of them in the sign-off.
+`make check` also builds the layout and runs `signoff run signoff/vco_core.toml` first, which took 590 s on two cores. You need `PYTHON_EXE` to name a Python with the klayout module for the layout targets. On the 8-core machine used for development, the whole CI (.ci/run on a clean clone, commit 5af5e91) took 836 s, 826 s of them in the sign-off.
 
 `make tail-sweep` repeats the tail study (doc/tail_sweep.csv and doc/tail_sweep.png, last recorded on commit e29358c, before the tail was widened to 1920/1 um), which takes about 20 minutes on two cores. `make gate-check` injects at a varactor gate at 1 and 10 MHz, which takes about 12 minutes.
 
@@ -81,7 +100,8 @@ On the 8-core machine used for development, the whole CI (.ci/run on a clean clo
 | circuits/ | one hand-written subcircuit a block; aalic.spice wires them |
 | benches/ | ngspice decks and the command benches (bands, trim, noise) |
 | aalic/ | measurement code: waveforms, sidebands, Leeson, searches |
-| tests/ | unit tests; tests/cases holds their inputs |
+| layout/ | the core's klayout.db script and the script that draws its picture |
+| tests/ | unit tests; tests/cases holds their inputs; tests/faults holds the planted faults |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | design review, design failures, the tail study |
 
