@@ -1,7 +1,7 @@
 # AALIC build and check
 
 PYTHON ?= python3
-PYTHON_EXE ?= python3
+PYTHON_EXE ?= $(PYTHON)
 CONFIG := signoff/aalic.toml
 CORE_CONFIG := signoff/vco_core.toml
 

@@ -61,6 +61,8 @@ The tank is mirrored about a vertical axis, with tank_p to the left and tank_n t
 
 The extracted core holds about 450 fF more on each tank node than the schematic's wire-load estimate did, so band 0111 now oscillates at 2.312 GHz instead of 2.439 GHz, below the 2.40 GHz limit. The fixed capacitor must be re-centred (it is on the pending list). Note that Magic also counts the met4 top plate over the met3 bottom plate inside every MIM as wiring, about 0.084 fF/um2 or 4 % of each capacitor, although the capm plate between them is tied to the top plate. That share, about 170 fF on each tank node, is likely overstated.
 
+The startup and bias benches read core devices by their schematic names (the tail's current, the pairs' operating points), which the extracted core does not keep, so they can't run on it yet. Their rows stand on the pending list, and the core bench times its own kick from the core's supply current instead.
+
 ## Ports
 
 | Pin | Direction | Level |
@@ -89,7 +91,7 @@ Run the tests and the sign-off on every corner:
 
     make setup check
 
-`make check` also builds the layout and runs `signoff run signoff/vco_core.toml` first, which took 590 s on two cores. You need `PYTHON_EXE` to name a Python with the klayout module for the layout targets. On the 8-core machine used for development, the whole CI (.ci/run on a clean clone, commit 5af5e91) took 836 s, 826 s of them in the sign-off.
+`make check` also builds the layout and runs `signoff run signoff/vco_core.toml` first, which took 590 s on two cores. The layout targets use the klayout package from requirements.txt, or the Python that `PYTHON_EXE` names. On the 8-core machine used for development, the whole CI (.ci/run on a clean clone, commit 5af5e91) took 836 s, 826 s of them in the sign-off.
 
 `make tail-sweep` repeats the tail study (doc/tail_sweep.csv and doc/tail_sweep.png, last recorded on commit e29358c, before the tail was widened to 1920/1 um), which takes about 20 minutes on two cores. `make gate-check` injects at a varactor gate at 1 and 10 MHz, which takes about 12 minutes.
 
