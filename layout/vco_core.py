@@ -297,6 +297,8 @@ def inverter(x, y):
     """Band driver inverter centred on x, pfet over the vdd tap at y and nfet under the vss tap."""
     sizes_p, sizes_n = SIZES["inverter_p"], SIZES["inverter_n"]
     length = sizes_p["l"]
+    if sizes_n["l"] != length:
+        sys.exit("vco_core: the inverter's two devices share one gate, so their lengths must be equal")
     left, right = x - length / 2 - STRIP, x + length / 2 + STRIP
     p0, p1 = y + 1.06, y + 1.06 + sizes_p["w"]
     head = p1 + 0.32
@@ -424,7 +426,7 @@ def main(path):
         centre = u + pitch / 2
         head = u + 2.88
         devices = {}
-        for side, net in ((-1, "sw_p"), (1, "sw_n")):
+        for side in (-1, 1):
             mim(inner if side > 0 else -outer, centre - cap["l"] / 2, cap["w"], cap["l"])
             box("met3", side * (outer + 0.2), centre - cap["l"] / 2 - 0.2, side * 16.5, centre + cap["l"] / 2 + 0.2)
             cuts("via3", side * 16.2, centre - cap["l"] / 2, side * 16.4, centre + cap["l"] / 2, 0.2, 0.2)
