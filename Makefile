@@ -1,17 +1,28 @@
 # AALIC build and check
 
 PYTHON ?= python3
+PYTHON_EXE ?= $(PYTHON)
 CONFIG := signoff/aalic.toml
 CROSSINGS := slow_cold,fast_hot_low,ff_passives_high,ss_passives_low
+CORE_CONFIG := signoff/vco_core.toml
 
-.PHONY: setup typical test signoff check tail-sweep tail-split gate-check tank-loss crossings bands-mismatch clean
+.PHONY: setup typical layout plot test signoff check tail-sweep tail-split gate-check tank-loss crossings bands-mismatch clean
 
 setup:
 	@command -v ngspice >/dev/null || (apt-get update && apt-get install -y ngspice)
 	@command -v signoff >/dev/null || (echo "signoff is not installed: it is required for sign-off" && exit 1)
 	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
 
-typical:
+layout: build/gds/vco_core.gds
+
+build/gds/vco_core.gds: layout/vco_core.py
+	mkdir -p build/gds
+	$(PYTHON_EXE) layout/vco_core.py $@
+
+plot: layout
+	$(PYTHON_EXE) layout/plot.py build/gds/vco_core.gds doc/vco_core_layout.png
+
+typical: layout
 	signoff sim $(CONFIG) lo --corner tt
 	signoff sim $(CONFIG) startup --corner tt --samples 0
 	signoff sim $(CONFIG) bias --corner tt
@@ -19,12 +30,14 @@ typical:
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	mkdir -p build
+	signoff run $(CORE_CONFIG) 2>&1 | tee build/signoff_core.log
+	@tail -n 1 build/signoff_core.log | grep -q "SIGNOFF \(PASS\|OPEN\)"
 	signoff run $(CONFIG) 2>&1 | tee build/signoff.log
 	@tail -n 1 build/signoff.log | grep -q "SIGNOFF \(PASS\|OPEN\)"
 
-check: test signoff
+check: layout test signoff
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 

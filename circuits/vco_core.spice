@@ -7,32 +7,32 @@
 * Narrower pairs would leave the tail in triode at ss_cold. The swing drives the pair
 * into triode at its peaks, so its capacitance follows the tail current: wider pairs pulled the
 * carrier by -58 MHz/mA, these by -36 MHz/mA (make tail-split).
-xmp_p tank_p tank_n vdd vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=240 nf=24 ad=34.8 as=37.7 pd=247 ps=267.5
-xmp_n tank_n tank_p vdd vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=240 nf=24 ad=34.8 as=37.7 pd=247 ps=267.5
-xmn_p tank_p tank_n tail vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=160 nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2
-xmn_n tank_n tank_p tail vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=160 nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2
+xmp_p tank_p tank_n vdd vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=240 nf=24 ad=34.8 as=34.8 pd=246.96 ps=246.96
+xmp_n tank_n tank_p vdd vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=240 nf=24 ad=34.8 as=34.8 pd=246.96 ps=246.96
+xmn_p tank_p tank_n tail vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=160 nf=16 ad=23.2 as=23.2 pd=164.64 ps=164.64
+xmn_n tank_n tank_p tail vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=160 nf=16 ad=23.2 as=23.2 pd=164.64 ps=164.64
 
 * tail
 * L of 1 um, because the tail's VDS follows vdd and the tail current pulls the carrier.
 * The large area holds the tail's flicker noise, the largest term of the phase noise, down.
 * 10 um fingers match the replica in tail_dac, which carries 1/24 of the 3 mA.
-xmtail tail tail_g vss vss sky130_fd_pr__nfet_01v8 l=1 w=1920 nf=192 ad=278.4 as=281.3 pd=1975.7 ps=1996.3
+xmtail tail tail_g vss vss sky130_fd_pr__nfet_01v8 l=1 w=1920 nf=192 ad=278.4 as=278.4 pd=1975.7 ps=1975.7
 
 * varactors
 * The coupling MIMs are large against the varactors, so the network keeps most of their tuning range.
 * Their bottom plates face the tank, so that parasitic adds fixed capacitance and not a tuning loss.
 xcc_p vg_p tank_p sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 xcc_n vg_n tank_n sky130_fd_pr__cap_mim_m3_1 w=28 l=28
-xvar_p vtune vg_p vtune vtune sky130_fd_pr__pfet_01v8 l=0.5 w=200 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2
-xvar_n vtune vg_n vtune vtune sky130_fd_pr__pfet_01v8 l=0.5 w=200 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2
+xvar_p vtune vg_p vtune vtune sky130_fd_pr__pfet_01v8 l=0.5 w=200 nf=40 ad=29 as=31.9 pd=211.6 ps=232.8
+xvar_n vtune vg_n vtune vtune sky130_fd_pr__pfet_01v8 l=0.5 w=200 nf=40 ad=29 as=31.9 pd=211.6 ps=232.8
 * about 5 kohm, whose noise sets the varactor term of the phase noise
 xrb_p vg_p vbias vss sky130_fd_pr__res_high_po w=1.41 l=20.5
 xrb_n vg_n vbias vss sky130_fd_pr__res_high_po w=1.41 l=20.5
 
 * fixed capacitor
 * sized to centre band 0111 on 2.44 GHz at Vtune 0.9 V at tt
-xcf_p tank_p tank_n sky130_fd_pr__cap_mim_m3_1 w=14.4 l=14.4
-xcf_n tank_n tank_p sky130_fd_pr__cap_mim_m3_1 w=14.4 l=14.4
+xcf_p tank_p tank_n sky130_fd_pr__cap_mim_m3_1 w=12.3 l=12.3
+xcf_n tank_n tank_p sky130_fd_pr__cap_mim_m3_1 w=12.3 l=12.3
 
 * band drivers
 xinv0a band0 band0_b vdd vss vco_band_inverter
@@ -62,17 +62,6 @@ xb3f tank_p tank_n on3 vdd vss vco_bank_unit
 xb3g tank_p tank_n on3 vdd vss vco_bank_unit
 xb3h tank_p tank_n on3 vdd vss vco_bank_unit
 
-* wire load estimate
-cw_tank_p tank_p vss 10f
-cw_tank_n tank_n vss 10f
-cw_tail tail vss 10f
-cw_vg_p vg_p vss 5f
-cw_vg_n vg_n vss 5f
-cw_cc_p tank_p vss 14.3f
-cw_cc_n tank_n vss 14.3f
-cw_cf_p tank_p vss 3.6f
-cw_cf_n tank_n vss 3.6f
-
 .ends vco_core
 
 * bank unit
@@ -87,12 +76,6 @@ xdn_p sw_p on vss vss sky130_fd_pr__nfet_01v8 l=8 w=0.42 ad=0.1218 as=0.1218 pd=
 xdn_n sw_n on vss vss sky130_fd_pr__nfet_01v8 l=8 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xup_p sw_p on vdd vdd sky130_fd_pr__pfet_01v8 l=8 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xup_n sw_n on vdd vdd sky130_fd_pr__pfet_01v8 l=8 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* wire load estimate
-cw_sw_p sw_p vss 2f
-cw_sw_n sw_n vss 2f
-cw_c_p tank_p vss 1.8f
-cw_c_n tank_n vss 1.8f
 .ends vco_bank_unit
 
 * band inverter
