@@ -41,14 +41,23 @@ def find_pair(netlist_text, top_text=None):
         fields = line.split()
         if len(fields) < 6 or fields[5] not in PAIR_MODELS:
             continue
-        drain, gate = fields[1], fields[2]
-        if {drain, gate} == set(TANK_NODES):
-            pair.append({"name": fields[0], "model": fields[5], "params": " ".join(fields[6:]),
-                         "local": dict(zip("dgsb", fields[1:5])),
-                         "global": {role: global_name(node) for role, node in zip("dgsb", fields[1:5])}})
-    if len(pair) != 4 or sorted(device["model"] for device in pair) != sorted(PAIR_MODELS * 2):
-        raise ngspice.SimulationError(f"found {len(pair)} cross-coupled devices in vco_core, "
-                                      "expected two of each polarity")
+        drain, gate, source = fields[1], fields[2], fields[3]
+        swapped = source in TANK_NODES and drain not in TANK_NODES
+        if swapped:
+            drain, source = source, drain
+        if gate not in TANK_NODES or {drain, gate} != set(TANK_NODES):
+            continue
+        local = {"d": drain, "g": gate, "s": source, "b": fields[4]}
+        pair.append({"name": fields[0], "model": fields[5], "params": " ".join(fields[6:]), "swapped": swapped,
+                     "local": local, "global": {role: global_name(node) for role, node in local.items()}})
+
+    # An extracted core has one device a finger, with drain and source in either order.
+    for model in PAIR_MODELS:
+        sides = [sum(1 for device in pair if device["model"] == model and device["local"]["d"] == node)
+                 for node in TANK_NODES]
+        if min(sides) == 0 or sides[0] != sides[1]:
+            raise ngspice.SimulationError(f"{model}: {sides[0]} and {sides[1]} cross-coupled devices on "
+                                          f"{' and '.join(TANK_NODES)}, expected equal and at least one")
     return pair
 
 
@@ -95,13 +104,13 @@ def gm_margin(rp, pair, gm):
     """Small-signal negative conductance of the pair over the tank loss.
 
     rp is the differential parallel resistance and gm maps each pair device
-    to its gm. Each polarity's gm is the mean of its two devices.
+    to its gm. Each polarity's gm is the sum over its devices on one side.
     """
     means = {}
     for model in PAIR_MODELS:
         values = [gm[device["name"]] for device in pair if device["model"] == model]
-        if len(values) != 2 or min(values) <= 0:
-            raise ngspice.SimulationError(f"{model}: gm {values}, expected two positive values")
+        if not values or len(values) % 2 or min(values) <= 0:
+            raise ngspice.SimulationError(f"{model}: gm {values}, expected an even count of positive values")
         means[model] = sum(values) / 2
     if rp <= 0:
         raise ngspice.SimulationError(f"tank resistance {rp:.4g} ohm is not positive")

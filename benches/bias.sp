@@ -7,6 +7,7 @@ AALIC bias points and power-down levels
 .include $ROOT/circuits/aalic.spice
 .include $ROOT/benches/fixtures.spice
 .include $ROOT/benches/harness.spice
+.include $ROOT/benches/probes.spice
 
 * enable from the operating point, low when enable=0
 ven en_src 0 {enable*vdd}
@@ -22,26 +23,20 @@ set num_threads=1
 * bias at the corner
 op
 let cm_v = (v(xdut.tank_p) + v(xdut.tank_n)) / 2
-let tail_ma = @m.xdut.xcore.xmtail.msky130_fd_pr__nfet_01v8[id] * 1e3
-let tail_vds_v = @m.xdut.xcore.xmtail.msky130_fd_pr__nfet_01v8[vds]
-let tail_headroom_v = tail_vds_v - @m.xdut.xcore.xmtail.msky130_fd_pr__nfet_01v8[vdsat]
+let tail_ma = @m.xreplica_tail.msky130_fd_pr__nfet_01v8[id] * 1e3
+let tail_vds_v = @m.xreplica_tail.msky130_fd_pr__nfet_01v8[vds]
+let tail_headroom_v = tail_vds_v - @m.xreplica_tail.msky130_fd_pr__nfet_01v8[vdsat]
 let tail_g_v = v(xdut.tail_g)
 let vbias_v = v(xdut.vbias)
-let xmp_p_overdrive_v = abs(@m.xdut.xcore.xmp_p.msky130_fd_pr__pfet_01v8_lvt[vgs]) - abs(@m.xdut.xcore.xmp_p.msky130_fd_pr__pfet_01v8_lvt[vth])
-let xmp_n_overdrive_v = abs(@m.xdut.xcore.xmp_n.msky130_fd_pr__pfet_01v8_lvt[vgs]) - abs(@m.xdut.xcore.xmp_n.msky130_fd_pr__pfet_01v8_lvt[vth])
-let xmn_p_overdrive_v = @m.xdut.xcore.xmn_p.msky130_fd_pr__nfet_01v8_lvt[vgs] - @m.xdut.xcore.xmn_p.msky130_fd_pr__nfet_01v8_lvt[vth]
-let xmn_n_overdrive_v = @m.xdut.xcore.xmn_n.msky130_fd_pr__nfet_01v8_lvt[vgs] - @m.xdut.xcore.xmn_n.msky130_fd_pr__nfet_01v8_lvt[vth]
-compose pair_overdrives values $&xmp_p_overdrive_v $&xmp_n_overdrive_v $&xmn_p_overdrive_v $&xmn_n_overdrive_v
-let pair_overdrive_min_v = vecmin(pair_overdrives)
+let pfet_overdrive_v = abs(@m.xreplica_pfet.msky130_fd_pr__pfet_01v8_lvt[vgs]) - abs(@m.xreplica_pfet.msky130_fd_pr__pfet_01v8_lvt[vth])
+let nfet_overdrive_v = @m.xreplica_nfet.msky130_fd_pr__nfet_01v8_lvt[vgs] - @m.xreplica_nfet.msky130_fd_pr__nfet_01v8_lvt[vth]
+let pair_overdrive_min_v = min(pfet_overdrive_v, nfet_overdrive_v)
 
 * The printed threshold is poor in these models, so the overdrive is also read
 * from current as 2 id / gm, which falls to about 70 mV in weak inversion at 27 C.
-let xmp_p_current_overdrive_v = 2 * abs(@m.xdut.xcore.xmp_p.msky130_fd_pr__pfet_01v8_lvt[id]) / @m.xdut.xcore.xmp_p.msky130_fd_pr__pfet_01v8_lvt[gm]
-let xmp_n_current_overdrive_v = 2 * abs(@m.xdut.xcore.xmp_n.msky130_fd_pr__pfet_01v8_lvt[id]) / @m.xdut.xcore.xmp_n.msky130_fd_pr__pfet_01v8_lvt[gm]
-let xmn_p_current_overdrive_v = 2 * @m.xdut.xcore.xmn_p.msky130_fd_pr__nfet_01v8_lvt[id] / @m.xdut.xcore.xmn_p.msky130_fd_pr__nfet_01v8_lvt[gm]
-let xmn_n_current_overdrive_v = 2 * @m.xdut.xcore.xmn_n.msky130_fd_pr__nfet_01v8_lvt[id] / @m.xdut.xcore.xmn_n.msky130_fd_pr__nfet_01v8_lvt[gm]
-compose pair_current_overdrives values $&xmp_p_current_overdrive_v $&xmp_n_current_overdrive_v $&xmn_p_current_overdrive_v $&xmn_n_current_overdrive_v
-let pair_current_overdrive_min_v = vecmin(pair_current_overdrives)
+let pfet_current_overdrive_v = 2 * abs(@m.xreplica_pfet.msky130_fd_pr__pfet_01v8_lvt[id]) / @m.xreplica_pfet.msky130_fd_pr__pfet_01v8_lvt[gm]
+let nfet_current_overdrive_v = 2 * @m.xreplica_nfet.msky130_fd_pr__nfet_01v8_lvt[id] / @m.xreplica_nfet.msky130_fd_pr__nfet_01v8_lvt[gm]
+let pair_current_overdrive_min_v = min(pfet_current_overdrive_v, nfet_current_overdrive_v)
 let buffer_tail_ma = @m.xdut.xbuf.xtail.msky130_fd_pr__nfet_01v8[id] * 1e3
 let supply_ma = -i(vdd) * 1e3
 echo "cm_v = $&cm_v"
@@ -50,15 +45,11 @@ echo "tail_vds_v = $&tail_vds_v"
 echo "tail_headroom_v = $&tail_headroom_v"
 echo "tail_g_v = $&tail_g_v"
 echo "vbias_v = $&vbias_v"
-echo "xmp_p_overdrive_v = $&xmp_p_overdrive_v"
-echo "xmp_n_overdrive_v = $&xmp_n_overdrive_v"
-echo "xmn_p_overdrive_v = $&xmn_p_overdrive_v"
-echo "xmn_n_overdrive_v = $&xmn_n_overdrive_v"
+echo "pfet_overdrive_v = $&pfet_overdrive_v"
+echo "nfet_overdrive_v = $&nfet_overdrive_v"
 echo "pair_overdrive_min_v = $&pair_overdrive_min_v"
-echo "xmp_p_current_overdrive_v = $&xmp_p_current_overdrive_v"
-echo "xmp_n_current_overdrive_v = $&xmp_n_current_overdrive_v"
-echo "xmn_p_current_overdrive_v = $&xmn_p_current_overdrive_v"
-echo "xmn_n_current_overdrive_v = $&xmn_n_current_overdrive_v"
+echo "pfet_current_overdrive_v = $&pfet_current_overdrive_v"
+echo "nfet_current_overdrive_v = $&nfet_current_overdrive_v"
 echo "pair_current_overdrive_min_v = $&pair_current_overdrive_min_v"
 echo "buffer_tail_ma = $&buffer_tail_ma"
 echo "supply_ma = $&supply_ma"
@@ -99,29 +90,21 @@ reset
 option temp=-40
 op
 let cold_cm_v = (v(xdut.tank_p) + v(xdut.tank_n)) / 2
-let cold_tail_ma = @m.xdut.xcore.xmtail.msky130_fd_pr__nfet_01v8[id] * 1e3
-let cold_tail_headroom_v = @m.xdut.xcore.xmtail.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xmtail.msky130_fd_pr__nfet_01v8[vdsat]
+let cold_tail_ma = @m.xreplica_tail.msky130_fd_pr__nfet_01v8[id] * 1e3
+let cold_tail_headroom_v = @m.xreplica_tail.msky130_fd_pr__nfet_01v8[vds] - @m.xreplica_tail.msky130_fd_pr__nfet_01v8[vdsat]
 let cold_vbias_v = v(xdut.vbias)
-let cold_xmp_p_overdrive_v = abs(@m.xdut.xcore.xmp_p.msky130_fd_pr__pfet_01v8_lvt[vgs]) - abs(@m.xdut.xcore.xmp_p.msky130_fd_pr__pfet_01v8_lvt[vth])
-let cold_xmp_n_overdrive_v = abs(@m.xdut.xcore.xmp_n.msky130_fd_pr__pfet_01v8_lvt[vgs]) - abs(@m.xdut.xcore.xmp_n.msky130_fd_pr__pfet_01v8_lvt[vth])
-let cold_xmn_p_overdrive_v = @m.xdut.xcore.xmn_p.msky130_fd_pr__nfet_01v8_lvt[vgs] - @m.xdut.xcore.xmn_p.msky130_fd_pr__nfet_01v8_lvt[vth]
-let cold_xmn_n_overdrive_v = @m.xdut.xcore.xmn_n.msky130_fd_pr__nfet_01v8_lvt[vgs] - @m.xdut.xcore.xmn_n.msky130_fd_pr__nfet_01v8_lvt[vth]
-compose cold_pair_overdrives values $&cold_xmp_p_overdrive_v $&cold_xmp_n_overdrive_v $&cold_xmn_p_overdrive_v $&cold_xmn_n_overdrive_v
-let cold_pair_overdrive_min_v = vecmin(cold_pair_overdrives)
-let cold_xmp_p_current_overdrive_v = 2 * abs(@m.xdut.xcore.xmp_p.msky130_fd_pr__pfet_01v8_lvt[id]) / @m.xdut.xcore.xmp_p.msky130_fd_pr__pfet_01v8_lvt[gm]
-let cold_xmp_n_current_overdrive_v = 2 * abs(@m.xdut.xcore.xmp_n.msky130_fd_pr__pfet_01v8_lvt[id]) / @m.xdut.xcore.xmp_n.msky130_fd_pr__pfet_01v8_lvt[gm]
-let cold_xmn_p_current_overdrive_v = 2 * @m.xdut.xcore.xmn_p.msky130_fd_pr__nfet_01v8_lvt[id] / @m.xdut.xcore.xmn_p.msky130_fd_pr__nfet_01v8_lvt[gm]
-let cold_xmn_n_current_overdrive_v = 2 * @m.xdut.xcore.xmn_n.msky130_fd_pr__nfet_01v8_lvt[id] / @m.xdut.xcore.xmn_n.msky130_fd_pr__nfet_01v8_lvt[gm]
-compose cold_pair_current_overdrives values $&cold_xmp_p_current_overdrive_v $&cold_xmp_n_current_overdrive_v $&cold_xmn_p_current_overdrive_v $&cold_xmn_n_current_overdrive_v
-let cold_pair_current_overdrive_min_v = vecmin(cold_pair_current_overdrives)
+let cold_pfet_overdrive_v = abs(@m.xreplica_pfet.msky130_fd_pr__pfet_01v8_lvt[vgs]) - abs(@m.xreplica_pfet.msky130_fd_pr__pfet_01v8_lvt[vth])
+let cold_nfet_overdrive_v = @m.xreplica_nfet.msky130_fd_pr__nfet_01v8_lvt[vgs] - @m.xreplica_nfet.msky130_fd_pr__nfet_01v8_lvt[vth]
+let cold_pair_overdrive_min_v = min(cold_pfet_overdrive_v, cold_nfet_overdrive_v)
+let cold_pfet_current_overdrive_v = 2 * abs(@m.xreplica_pfet.msky130_fd_pr__pfet_01v8_lvt[id]) / @m.xreplica_pfet.msky130_fd_pr__pfet_01v8_lvt[gm]
+let cold_nfet_current_overdrive_v = 2 * @m.xreplica_nfet.msky130_fd_pr__nfet_01v8_lvt[id] / @m.xreplica_nfet.msky130_fd_pr__nfet_01v8_lvt[gm]
+let cold_pair_current_overdrive_min_v = min(cold_pfet_current_overdrive_v, cold_nfet_current_overdrive_v)
 echo "cold_cm_v = $&cold_cm_v"
 echo "cold_tail_ma = $&cold_tail_ma"
 echo "cold_tail_headroom_v = $&cold_tail_headroom_v"
 echo "cold_vbias_v = $&cold_vbias_v"
-echo "cold_xmp_p_overdrive_v = $&cold_xmp_p_overdrive_v"
-echo "cold_xmp_n_overdrive_v = $&cold_xmp_n_overdrive_v"
-echo "cold_xmn_p_overdrive_v = $&cold_xmn_p_overdrive_v"
-echo "cold_xmn_n_overdrive_v = $&cold_xmn_n_overdrive_v"
+echo "cold_pfet_overdrive_v = $&cold_pfet_overdrive_v"
+echo "cold_nfet_overdrive_v = $&cold_nfet_overdrive_v"
 echo "cold_pair_overdrive_min_v = $&cold_pair_overdrive_min_v"
 echo "cold_pair_current_overdrive_min_v = $&cold_pair_current_overdrive_min_v"
 .endc

@@ -27,7 +27,7 @@ TAIL_NODE = "xdut.xcore.tail"
 STATIC_A = 30e-6
 STATIC_MIN_STEP_HZ = 0.5e6
 STATIC_MIN_SWING_V = 0.1
-STATIC_PAIR_TOLERANCE = 0.1
+STATIC_PAIR_SHARE = (0.5, 1.1)
 
 
 @dataclasses.dataclass
@@ -184,7 +184,8 @@ def static_deck(header, netlist, pair, current):
               ".control",
               "set numdgt=12",
               "op",
-              "let pair_a = " + " + ".join(tank.device_vector(device, "id") for device in lower),
+              "let pair_a = 0" + "".join(f" {'-' if device['swapped'] else '+'} {tank.device_vector(device, 'id')}"
+                                         for device in lower),
               "print pair_a > static.txt",
               "save v(lo_p) v(lo_n)",
               "tran 2p 80n 0 2p",
@@ -381,21 +382,23 @@ def read_static(path):
 
 
 def static_slope(plus, minus, current=STATIC_A):
-    """Carrier change per A taken from the pair, in the sense of k_tail, from runs at +current and -current.
+    """Carrier change per A put into the tail node, in the sense of k_tail, from runs at +current and -current.
 
-    A current into the tail node leaves the tail device's current unchanged,
-    so the pair loses it. The pair's own current from each .op confirms this
-    within STATIC_PAIR_TOLERANCE before the slope is trusted.
+    The pair loses most of a current put into the tail node. Where the tail is
+    near triode (ss_cold) its own current takes part of it, which the
+    injected K sees too, so both are per A at the node. The pair's share from
+    each .op must lie within STATIC_PAIR_SHARE, which catches a wrong sign.
     """
     pair_step = plus["pair_a"] - minus["pair_a"]
     taken = -pair_step / (2 * current)
-    if abs(taken - 1) > STATIC_PAIR_TOLERANCE:
-        raise ngspice.SimulationError(f"the pair lost {taken:.3f} A per A added at the tail node, not 1")
+    if not STATIC_PAIR_SHARE[0] <= taken <= STATIC_PAIR_SHARE[1]:
+        raise ngspice.SimulationError(f"the pair lost {taken:.3f} A per A added at the tail node")
+    ngspice.progress(f"static tail: the pair took {taken:.3f} of the current at the tail node")
     step_hz = plus["freq_hz"] - minus["freq_hz"]
     if abs(step_hz) < STATIC_MIN_STEP_HZ:
         raise ngspice.SimulationError(f"the carrier moved {step_hz / 1e3:.1f} kHz between the static runs, "
                                       f"below {STATIC_MIN_STEP_HZ / 1e3:g} kHz")
-    return -step_hz / pair_step
+    return step_hz / (2 * current)
 
 
 def static_check(folder, k_tail):
@@ -405,7 +408,7 @@ def static_check(folder, k_tail):
     ratio = slope / k_tail
     ngspice.progress(f"static tail: {plus['freq_hz'] / 1e9:.6f} GHz at {STATIC_A * 1e6:+g} uA, "
                      f"{minus['freq_hz'] / 1e9:.6f} GHz at {-STATIC_A * 1e6:+g} uA, "
-                     f"df/dI_pair {-slope:.4g} Hz/A")
+                     f"df/dI at the tail node {slope:.4g} Hz/A")
     print(f"tail slope check: static {slope:.4g} Hz/A against injected {k_tail:.4g} Hz/A, ratio {ratio:.3f}",
           flush=True)
     report("tail_slope_hz_per_a", slope)

@@ -6,6 +6,7 @@ AALIC start-up from enable
 .include $ROOT/circuits/aalic.spice
 .include $ROOT/benches/fixtures.spice
 .include $ROOT/benches/harness.spice
+.include $ROOT/benches/probes.spice
 
 * enable rises at 10 ns with a 100 ps edge
 ven en_src 0 pwl(0 0 10n 0 10.1n {vdd})
@@ -16,7 +17,7 @@ ikick xdut.tank_n xdut.tank_p pulse(0 0 0 10p 10p 100p 1)
 
 .control
 set num_threads=1
-save v(iref) v(vdd) v(xdut.tank_p) v(xdut.tank_n) v(xdut.tail_g) @m.xdut.xcore.xmtail.msky130_fd_pr__nfet_01v8[id]
+save v(iref) v(vdd) v(xdut.tank_p) v(xdut.tank_n) v(xdut.tail_g) @m.xreplica_tail.msky130_fd_pr__nfet_01v8[id]
 
 * read the reference pin with enable low
 op
@@ -28,7 +29,7 @@ echo "iref_enlow_v = $&iref_enlow_v"
 * settle with enable high for the final tail current
 alter @ven[pwl] = [ 0 $enable_high 1 $enable_high ]
 op
-let tail_final = @m.xdut.xcore.xmtail.msky130_fd_pr__nfet_01v8[id]
+let tail_final = @m.xreplica_tail.msky130_fd_pr__nfet_01v8[id]
 let tail_final_ma = tail_final * 1e3
 let tail_level = 0.9 * tail_final
 set tail_level = "$&tail_level"
@@ -37,7 +38,7 @@ echo "tail_final_ma = $&tail_final_ma"
 * time the tail's rise with no kick
 alter @ven[pwl] = [ 0 0 10n 0 10.1n $enable_high ]
 tran 20p 100n 0 50p
-let itail = @m.xdut.xcore.xmtail.msky130_fd_pr__nfet_01v8[id]
+let itail = @m.xreplica_tail.msky130_fd_pr__nfet_01v8[id]
 meas tran tail90 when itail=$tail_level rise=1
 let tail90_ns = (tail90 - 10n) * 1e9
 let kick_time = tail90 + 1n

@@ -11,7 +11,7 @@ SIZES = {
     "tail": {"w": 1920, "l": 1, "nf": 192},
     "varactor": {"w": 200, "l": 0.5, "nf": 40},
     "coupling_cap": {"w": 28, "l": 28},
-    "fixed_cap": {"w": 12.3, "l": 12.3},
+    "fixed_cap": {"w": 12.6, "l": 12.6},
     "bias_res": {"w": 1.41, "l": 20.5},
     "bank_cap": {"w": 7.8, "l": 7.8},
     "bank_switch": {"w": 20, "l": 0.15, "nf": 4},
@@ -363,7 +363,7 @@ def pair(name, y_top, source, kind, trunk_x):
 def main(path):
     p_pair, n_pair, tail = SIZES["pair_p"], SIZES["pair_n"], SIZES["tail"]
     cap, pull, switch = SIZES["bank_cap"], SIZES["bank_pull"], SIZES["bank_switch"]
-    trunk_x, trunk_half = 10.0, 1.2
+    trunk_x, trunk_half = 5.5, 1.2
     on_x = [-1.35, -0.45, 0.45, 1.35]
 
     # band drivers, vdd tap below and vss tap above

@@ -20,16 +20,16 @@ def test_static_slope_in_the_sense_of_k_tail():
     assert value == pytest.approx(6.2e10, rel=1e-6)
 
 
-def test_static_slope_uses_the_pair_current():
-    # a tail that lets 5 % of the added current through leaves the pair 95 %
-    plus = run(3e-3 - 0.95 * STATIC, 2.439e9 + 1.9e6)
-    minus = run(3e-3 + 0.95 * STATIC, 2.439e9 - 1.9e6)
-    assert noise.static_slope(plus, minus) == pytest.approx(3.8e6 / (1.9 * STATIC), rel=1e-6)
+def test_static_slope_is_per_amp_at_the_tail_node():
+    # a tail near triode takes 15 % of the added current, and the slope stays per A at the node
+    plus = run(3e-3 - 0.85 * STATIC, 2.439e9 + 1.9e6)
+    minus = run(3e-3 + 0.85 * STATIC, 2.439e9 - 1.9e6)
+    assert noise.static_slope(plus, minus) == pytest.approx(3.8e6 / (2 * STATIC), rel=1e-6)
 
 
 @pytest.mark.parametrize("plus, minus", [
     (run(3e-3 + STATIC, 2.4409e9), run(3e-3 - STATIC, 2.4371e9)),   # pair current moved the wrong way
-    (run(3e-3 - STATIC / 2, 2.4409e9), run(3e-3 + STATIC / 2, 2.4371e9)),   # pair took half
+    (run(3e-3 - STATIC / 4, 2.4409e9), run(3e-3 + STATIC / 4, 2.4371e9)),   # pair took a quarter
     (run(3e-3 - STATIC, 2.43901e9), run(3e-3 + STATIC, 2.43899e9)),  # step below resolution
 ])
 def test_static_slope_refuses(plus, minus):
@@ -59,13 +59,14 @@ def test_read_static_refuses(tmp_path, text):
 
 
 def test_static_deck_adds_current_into_the_tail(monkeypatch):
-    pair = [{"name": "xmn_p", "model": "sky130_fd_pr__nfet_01v8_lvt", "global": {"s": noise.TAIL_NODE}},
-            {"name": "xmn_n", "model": "sky130_fd_pr__nfet_01v8_lvt", "global": {"s": noise.TAIL_NODE}},
-            {"name": "xmp_p", "model": "sky130_fd_pr__pfet_01v8_lvt", "global": {"s": "vdd"}},
-            {"name": "xmp_n", "model": "sky130_fd_pr__pfet_01v8_lvt", "global": {"s": "vdd"}}]
+    # the second nfet is listed source first, as an extracted finger can be
+    pair = [{"name": "xmn_p", "model": "sky130_fd_pr__nfet_01v8_lvt", "global": {"s": noise.TAIL_NODE}, "swapped": False},
+            {"name": "xmn_n", "model": "sky130_fd_pr__nfet_01v8_lvt", "global": {"s": noise.TAIL_NODE}, "swapped": True},
+            {"name": "xmp_p", "model": "sky130_fd_pr__pfet_01v8_lvt", "global": {"s": "vdd"}, "swapped": False},
+            {"name": "xmp_n", "model": "sky130_fd_pr__pfet_01v8_lvt", "global": {"s": "vdd"}, "swapped": False}]
     text = noise.static_deck([".include header.spice"], noise.harness.TOP.parent / "vco_core.spice", pair, STATIC)
     print(text)
     assert f"istatic 0 {noise.TAIL_NODE} dc {STATIC:.6e}" in text
-    assert "let pair_a = @m.xdut.xcore.xmn_p.msky130_fd_pr__nfet_01v8_lvt[id] + " \
+    assert "let pair_a = 0 + @m.xdut.xcore.xmn_p.msky130_fd_pr__nfet_01v8_lvt[id] - " \
            "@m.xdut.xcore.xmn_n.msky130_fd_pr__nfet_01v8_lvt[id]" in text
     assert "tran 2p 80n 0 2p" in text and ".param vtune_v=0.9000" in text

@@ -48,6 +48,30 @@ def test_pair_found_in_core():
         assert device["global"]["s"] in ("vdd", "xdut.xcore.tail")
 
 
+EXTRACTED = """.subckt vco_core tank_p tank_n vtune vbias band3 band2 band1 band0 tail_g vdd vss
+X0 tail tank_p tank_n vss sky130_fd_pr__nfet_01v8_lvt ad=1.45 pd=10.29 as=1.45 ps=10.29 w=10 l=0.15
+X1 tank_p tank_n tail vss sky130_fd_pr__nfet_01v8_lvt ad=1.45 pd=10.29 as=1.45 ps=10.29 w=10 l=0.15
+X2 vdd tank_p tank_n vdd sky130_fd_pr__pfet_01v8_lvt ad=1.45 pd=10.29 as=1.45 ps=10.29 w=10 l=0.35
+X3 tank_p tank_n vdd vdd sky130_fd_pr__pfet_01v8_lvt ad=1.45 pd=10.29 as=1.45 ps=10.29 w=10 l=0.35
+X4 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt ad=2.9 pd=20.58 as=2.9 ps=20.58 w=10 l=0.35
+X5 tail tail_g vss vss sky130_fd_pr__nfet_01v8 ad=1.45 pd=10.29 as=1.45 ps=10.29 w=10 l=1
+.ends
+"""
+
+
+def test_pair_found_in_extracted_fingers():
+    pair = tank.find_pair(EXTRACTED)
+    roles = {device["name"]: (device["local"]["d"], device["local"]["s"], device["swapped"]) for device in pair}
+    print(f"pair {roles}")
+    assert roles == {"X0": ("tank_n", "tail", True), "X1": ("tank_p", "tail", False),
+                     "X2": ("tank_n", "vdd", True), "X3": ("tank_p", "vdd", False)}
+
+
+def test_pair_with_unequal_sides_fails():
+    with pytest.raises(ngspice.SimulationError):
+        tank.find_pair(EXTRACTED.replace("X1 tank_p tank_n tail", "X1 tank_n tank_p tail"))
+
+
 def test_pair_missing_fails():
     text = (ROOT / "circuits" / "vco_core.spice").read_text().replace("pfet_01v8_lvt", "pfet_01v8")
     with pytest.raises(ngspice.SimulationError):

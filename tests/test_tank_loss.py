@@ -13,7 +13,7 @@ def test_every_branch_at_the_tank_has_a_group(tmp_path, monkeypatch):
     print(dict(counts))
 
     # two probes for each two-terminal branch, one for each device terminal at the tank
-    assert counts == {"coil": 2, "buffer": 2, "bank": 30, "varactor": 2, "pair": 20, "rest": 12}
+    assert counts == {"coil": 2, "buffer": 2, "bank": 30, "varactor": 2, "pair": 20, "rest": 6}
     assert groups["xdut.xcoil"] == "coil" and groups["xdut.xbuf"] == "buffer"
     assert groups["xdut.xcore.xcc_p"] == "varactor" and groups["xdut.xcore.xcf_p"] == "rest"
     assert parts["xdut.xcore.gcancel_g_xmn_p"] == "xdut.xcore.xmn_p"
