@@ -184,8 +184,8 @@ def static_deck(header, netlist, pair, current):
               ".control",
               "set numdgt=12",
               "op",
-              "let pair_a = 0" + "".join(f" {'-' if device['swapped'] else '+'} {tank.device_vector(device, 'id')}"
-                                         for device in lower),
+              "* ngspice gives id in the device's own orientation, so a finger listed source first adds alike",
+              "let pair_a = " + " + ".join(f"abs({tank.device_vector(device, 'id')})" for device in lower),
               "print pair_a > static.txt",
               "save v(lo_p) v(lo_n)",
               "tran 2p 80n 0 2p",

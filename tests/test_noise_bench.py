@@ -67,6 +67,6 @@ def test_static_deck_adds_current_into_the_tail(monkeypatch):
     text = noise.static_deck([".include header.spice"], noise.harness.TOP.parent / "vco_core.spice", pair, STATIC)
     print(text)
     assert f"istatic 0 {noise.TAIL_NODE} dc {STATIC:.6e}" in text
-    assert "let pair_a = 0 + @m.xdut.xcore.xmn_p.msky130_fd_pr__nfet_01v8_lvt[id] - " \
-           "@m.xdut.xcore.xmn_n.msky130_fd_pr__nfet_01v8_lvt[id]" in text
+    assert "let pair_a = abs(@m.xdut.xcore.xmn_p.msky130_fd_pr__nfet_01v8_lvt[id]) + " \
+           "abs(@m.xdut.xcore.xmn_n.msky130_fd_pr__nfet_01v8_lvt[id])" in text
     assert "tran 2p 80n 0 2p" in text and ".param vtune_v=0.9000" in text
