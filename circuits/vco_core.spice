@@ -21,18 +21,18 @@ xmtail tail tail_g vss vss sky130_fd_pr__nfet_01v8 l=1 w=1920 nf=192 ad=278.4 as
 * varactors
 * The coupling MIMs are large against the varactors, so the network keeps most of their tuning range.
 * Their bottom plates face the tank, so that parasitic adds fixed capacitance and not a tuning loss.
-xcc_p vg_p tank_p sky130_fd_pr__cap_mim_m3_1 w=28 l=28
-xcc_n vg_n tank_n sky130_fd_pr__cap_mim_m3_1 w=28 l=28
-xvar_p vtune vg_p vtune vtune sky130_fd_pr__pfet_01v8 l=0.5 w=200 nf=40 ad=29 as=31.9 pd=211.6 ps=232.8
-xvar_n vtune vg_n vtune vtune sky130_fd_pr__pfet_01v8 l=0.5 w=200 nf=40 ad=29 as=31.9 pd=211.6 ps=232.8
+xcc_p vg_p tank_p sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xcc_n vg_n tank_n sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xvar_p vtune vg_p vtune vtune sky130_fd_pr__pfet_01v8 l=0.5 w=260 nf=52 ad=37.7 as=41.47 pd=275.1 ps=302.6
+xvar_n vtune vg_n vtune vtune sky130_fd_pr__pfet_01v8 l=0.5 w=260 nf=52 ad=37.7 as=41.47 pd=275.1 ps=302.6
 * about 5 kohm, whose noise sets the varactor term of the phase noise
 xrb_p vg_p vbias vss sky130_fd_pr__res_high_po w=1.41 l=20.5
 xrb_n vg_n vbias vss sky130_fd_pr__res_high_po w=1.41 l=20.5
 
 * fixed capacitor
 * sized to centre band 0111 on 2.44 GHz at Vtune 0.9 V at tt
-xcf_p tank_p tank_n sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6
-xcf_n tank_n tank_p sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6
+xcf_p tank_p tank_n sky130_fd_pr__cap_mim_m3_1 w=12.0 l=12.0
+xcf_n tank_n tank_p sky130_fd_pr__cap_mim_m3_1 w=12.0 l=12.0
 
 * band drivers
 xinv0a band0 band0_b vdd vss vco_band_inverter

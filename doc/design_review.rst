@@ -81,8 +81,8 @@ Second review
    * - S1
      - The rows defined on the extracted core run on the schematic core, so a layout that adds 70 fF to the MSB group would cut the 0111 to 1000 overlap to 16 % unseen.
      - high
-     - Extract the drawn core before the whole-circuit benches and have them include it; until then those rows stay pending as schematic figures.
-     - not built yet (pending, with the drawn core)
+     - Fixed. The core is drawn by layout/vco_core.py, and signoff/aalic.toml gives it its layout, so every whole-circuit bench, the command benches too, simulates the extracted core (capacitance only). The benches read the core's tail and pair through copies held at its terminal voltages, because the extracted devices are renamed.
+     - every row of signoff/aalic.toml, on the extracted core; signoff/vco_core.toml (DRC, LVS, core_startup)
    * - S2
      - A windowed spectrum over one 2 MHz period cannot separate tones 2 MHz apart or the carrier's leakage, so each K is a mixture.
      - high

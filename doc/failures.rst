@@ -94,3 +94,20 @@ Varactor injection check at ss_cold
 -----------------------------------
 
 The noise bench's varactor check spread 10.9 % at ss_cold with the first pairs, and 31.9 % with the narrower ones, against 1.6 to 2.0 % at tt. Three scratch runs of the bench's ss_cold injection deck with only the three varactor tones showed the cause. With 0.2 mV tones the sensitivities per volt of varactor drive were 4.22e7 (gate, 6 MHz), 2.89e7 (vbias, 8 MHz) and 3.33e7 Hz/V (vtune, 14 MHz), and the deviation against the drive was up to 52 degrees out of phase. With the gate and vbias tones swapped between 6 and 8 MHz they became 6.05e7 and 5.32e7 Hz/V, so the error follows neither the node nor the tone. The carrier's phase, with the tones fitted out, still settles by up to 8 mrad early in the window at ss_cold, and the 0.2 mV tones gave sidebands of only about 1 mrad there, because the varactor slope at Vtune 0.9 V is lower at ss_cold. With 1 mV tones the three agreed within 3.6 % (4.24e7, 4.26e7 and 4.39e7 Hz/V), and within 1 % when the fit started 200 ns later. The varactor tones are now 1 mV, which is still a phase index below 0.01.
+
+Extracted core ran low
+----------------------
+
+The first extraction of the drawn core (with the first pairs) put the carrier at 2.3121 GHz in ``signoff sim ... lo --corner tt``, because Magic found about 500 fF of wiring on each tank node against the schematic's estimate of about 55 fF. The largest parts are to vdd, between the tank nodes, and to vss and the tail. The wire loads were removed from the core's schematic, and the fixed MIM was re-centred on the extracted core, from 14.4 to 12.6 um with the narrower pairs. The lo bench then gave 2.4358 GHz at tt.
+
+The narrower pairs first shorted tank_p to tank_n and to vdd in the layout, because the tank trunks at 10 um from the axis landed on the row-end dummies of the shorter rows. At 6 um they met the tail straps' met3 at 0.1 um (met3.2). The trunks now sit 5.5 um from the axis, where DRC and LVS are clean.
+
+Benches that read core devices by name
+--------------------------------------
+
+The startup and bias benches read the tail and pair devices as ``@m.xdut.xcore.xmtail`` and so on, which the extracted core does not have, because Magic lists one device a finger under new names. Both benches now include benches/probes.spice, which holds a copy of the whole tail and one finger of each pair device at the core's own terminal voltages through unity voltage sources. The bias bench at tt gave the same tail current and headroom through the copies as it had read from the schematic core (3.0181 mA, 0.38685 V). The noise bench finds every pair finger, with drain and source in either order.
+
+Static tail check at ss_cold
+----------------------------
+
+The noise bench's static tail runs stopped at ss_cold with the narrower pairs, because the pair lost only 0.854 A for each A put into the tail node, and the bench expected 1 within 10 %. The tail has 32 mV of headroom there, so its own current follows its drain. The injected K is per A at the tail node as well, so the static slope is now taken per A at the node, and the pair's share is printed and only checked for its sign. In the first runs on the extracted core the sum of the pair's currents came to zero, because ngspice gives each finger's current in the finger's own orientation, and the bench had negated the fingers listed source first. It now adds their magnitudes.
