@@ -6,7 +6,7 @@ CONFIG := signoff/aalic.toml
 CROSSINGS := slow_cold,fast_hot_low,ff_passives_high,ss_passives_low
 CORE_CONFIG := signoff/vco_core.toml
 
-.PHONY: setup typical layout plot test signoff check tail-sweep tail-split gate-check tank-loss crossings bands-mismatch clean
+.PHONY: setup typical layout extract plot test signoff check tail-sweep tail-split gate-check tank-loss crossings bands-mismatch clean
 
 setup:
 	@command -v ngspice >/dev/null || (apt-get update && apt-get install -y ngspice)
@@ -19,10 +19,19 @@ build/gds/vco_core.gds: layout/vco_core.py
 	mkdir -p build/gds
 	$(PYTHON_EXE) layout/vco_core.py $@
 
+# The extracted core lists every finger as its own device, which made each whole-circuit
+# run several times slower, so the benches simulate it with parallel fingers merged.
+extract: build/merged/vco_core.spice
+
+build/merged/vco_core.spice: build/gds/vco_core.gds circuits/vco_core.spice aalic/fingers.py
+	signoff extract $(CORE_CONFIG) vco_core
+	mkdir -p build/merged
+	$(PYTHON) aalic/fingers.py build/extracted/vco_core.spice $@
+
 plot: layout
 	$(PYTHON_EXE) layout/plot.py build/gds/vco_core.gds doc/vco_core_layout.png
 
-typical: layout
+typical: extract
 	signoff sim $(CONFIG) lo --corner tt
 	signoff sim $(CONFIG) startup --corner tt --samples 0
 	signoff sim $(CONFIG) bias --corner tt
@@ -30,14 +39,14 @@ typical: layout
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+signoff: extract
 	mkdir -p build
 	signoff run $(CORE_CONFIG) 2>&1 | tee build/signoff_core.log
 	@tail -n 1 build/signoff_core.log | grep -q "SIGNOFF \(PASS\|OPEN\)"
 	signoff run $(CONFIG) 2>&1 | tee build/signoff.log
 	@tail -n 1 build/signoff.log | grep -q "SIGNOFF \(PASS\|OPEN\)"
 
-check: layout test signoff
+check: extract test signoff
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
