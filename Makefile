@@ -59,7 +59,36 @@ tail-split:
 gate-check:
 	PYTHONPATH=. $(PYTHON) benches/gate_check.py
 
-.PHONY: setup typical test signoff check tail-sweep tail-split gate-check tank-loss crossings bands-mismatch clean
+tank-loss:
+	PYTHONPATH=. $(PYTHON) benches/tank_loss.py
+
+crossings: SHELL := /bin/bash
+crossings: extract
+	mkdir -p build/crossings
+	set -o pipefail; start=$$(date +%s); \
+	signoff sim benches/crossings.toml bias startup lo --corner $(CROSSINGS) --samples 0 -j 2 \
+		--out build/crossings/runs 2>&1 | tee build/crossings/signoff.log; \
+	status=$$?; \
+	grep -HE '^[a-z0-9_]+ += ' build/crossings/runs/spec/*/*/run.log | sed 's|build/crossings/runs/spec/||; s|/run.log:| |' > build/crossings/figures.txt; \
+	echo "crossings: finished in $$(( $$(date +%s) - start )) s, figures in build/crossings/figures.txt"; \
+	exit $$status
+
+# Each sample runs the bands bench with two simulators, so signoff runs one sample at a time.
+bands-mismatch: SHELL := /bin/bash
+bands-mismatch: extract
+	mkdir -p build/bands_mismatch
+	set -o pipefail; start=$$(date +%s); \
+	signoff sim benches/bands_mismatch.toml bands --corner tt --samples 10 -j 1 \
+		--out build/bands_mismatch/runs 2>&1 | tee build/bands_mismatch/signoff.log; \
+	status=$$?; \
+	for sample in $$(seq 1 10); do \
+		log=build/bands_mismatch/runs/spec/bands/tt_sample_$$sample/command.log; \
+		cover=$$(sed -n 's/^cover_vtune_v = //p' $$log 2>/dev/null); \
+		overlap=$$(sed -n 's/^overlap_pct = //p' $$log 2>/dev/null); \
+		echo "sample $$sample (seed $$sample): cover_vtune_v = $${cover:-none} V, overlap_pct = $${overlap:-none} %"; \
+	done | tee build/bands_mismatch/samples.txt; \
+	echo "bands-mismatch: finished in $$(( $$(date +%s) - start )) s"; \
+	exit $$status
 
 clean:
 	rm -rf build spec
