@@ -148,3 +148,13 @@ The first circuit was read against its own benches once it met most rows on the 
      - high
      - ``make tail-split`` showed that the pair's capacitance moves (66 % pfet, 35 % nfet, about 1 % each for varactors, bank and buffer), because the swing drives the pair into triode at its peaks. The pairs were narrowed to pfet 240/0.35 and nfet 160/0.15 um and the fixed MIM enlarged. The conversion fell to -36 MHz/mA at tt and the phase-noise estimate to -113.7 dBc/Hz.
      - the noise bench's rows tail_slope_check (static slope from two carrier runs with the pair current stepped at the tail node, against the injected K) and gm_margin at every corner; ``make tail-split``
+   * - C2
+     - The trimmed band at the ss process missed its upper decision edge: at 105 C on the schematic core (2.4405 against 2.4448 GHz), and on the first extracted core at -40 C and 1.62 V (2.4626 against 2.4653 GHz), because the band folds near Vtune 0.55 V and reached only about 18 MHz above its value at 0.9 V.
+     - high
+     - The narrower pairs of C1 took out part of the drift, which moved with the amplitude. The varactors were widened to 260/0.5 um with 32 um coupling MIMs, so every band spans 30 % more. Temperature is still not compensated (S4).
+     - trim rows at every corner, on the extracted core
+   * - C3
+     - The varactor injection check spread 10.9 % at ss_cold (31.9 % with the narrower pairs), because the carrier's phase settles by up to 8 mrad early in the window there and the 0.2 mV tones gave sidebands of about 1 mrad.
+     - medium
+     - The varactor tones are 1 mV. Scratch runs of the ss_cold deck then agreed within 3.6 %.
+     - varactor_injection_check at every corner

@@ -111,3 +111,13 @@ Static tail check at ss_cold
 ----------------------------
 
 The noise bench's static tail runs stopped at ss_cold with the narrower pairs, because the pair lost only 0.854 A for each A put into the tail node, and the bench expected 1 within 10 %. The tail has 32 mV of headroom there, so its own current follows its drain. The injected K is per A at the tail node as well, so the static slope is now taken per A at the node, and the pair's share is printed and only checked for its sign. In the first runs on the extracted core the sum of the pair's currents came to zero, because ngspice gives each finger's current in the finger's own orientation, and the bench had negated the fingers listed source first. It now adds their magnitudes.
+
+Trimmed band short of its upper edge when cold
+----------------------------------------------
+
+On the first extracted core (varactors 200/0.5 um, coupling MIMs 28 um) ``signoff sim ... trim --corner ss_cold`` trimmed code 0101 at 27 C with an error of +8.7 MHz, so its upper decision edge lay at 2.4653 GHz. At -40 C and 1.62 V the band rose only to 2.4626 GHz at Vtune 0.55 V before it folded, and the bench stopped. The band's reach above Vtune 0.9 V, about 18 MHz there, was less than half a step (17 MHz) plus the trimming error. The varactors were widened to 260/0.5 um and the coupling MIMs to 32 um, which keeps the coupling ratio and adds 30 % to every band's span, and the fixed MIM was re-centred to 12.0 um. The same bench then trimmed code 0110 and needed Vtune from 0.499 to 1.084 V over the four crossings, so both trim rows are met at ss_cold on the extracted core.
+
+Extracted core too slow for CI
+------------------------------
+
+Magic lists every finger of the extracted core as a device of its own, about 450 devices against 45 in the schematic, and a pushing run (five 80 ns transients) took about 10 minutes on one core. ``make extract`` now merges the fingers that share all their nets, model and length into one device with the summed width and junction sizes (aalic/fingers.py), and both configurations simulate that netlist. It keeps every capacitor of the extraction, and the lo bench at tt gave 2.4404 GHz, 0.805 V and 10.07 mW on it against 2.4388 GHz, 0.807 V and 10.06 mW on the unmerged netlist, in about a minute.
