@@ -3,7 +3,7 @@ Tank loss
 
 The tank is the 2 nH coil with the fixed MIM pair, the 4-bit band bank, the two AC-coupled varactors, the capacitance of the cross-coupled pair and the input of the CML buffer. Its loaded Q enters Leeson's formula squared, so every loss at tank_p and tank_n costs phase noise.
 
-At band 0111, Vtune 0.9 V and tt, the passive tank (the pair's small-signal gm cancelled, its capacitance and output conductance kept, as in the noise bench) has its zero phase at 2.4665 GHz. Its differential resistance there is 182.0 ohm and its loaded Q is 5.75. The coil alone has a Q of 10.11 at that frequency, so it carries only 57.5 % of the loss, which agrees with the ratio of the two Qs (56.9 %).
+At band 0111, Vtune 0.9 V and tt, the passive tank (the pair's small-signal gm cancelled, its capacitance and output conductance kept, as in the noise bench) has a loaded Q of 6.01 and a differential resistance of 198.7 ohm at its zero phase. The coil alone has a Q of 10.58 there, so it carries 57.4 % of the loss. The script runs on the schematic blocks, and the core's schematic has no wire loads since the core was drawn, so its zero phase lies at 2.582 GHz, above the carrier of the extracted core. The shares of the loss hold near the carrier as well, because every loss here changes slowly with frequency.
 
 .. list-table::
    :header-rows: 1
@@ -11,21 +11,21 @@ At band 0111, Vtune 0.9 V and tt, the passive tank (the pair's small-signal gm c
    * - Branch at the tank
      - Share of the loss (%)
    * - Coil
-     - 57.52
+     - 57.35
    * - Cross-coupled pair
-     - 34.06
+     - 32.48
    * - Band bank
-     - 6.48
+     - 7.79
    * - Varactor network
-     - 1.35
+     - 1.68
    * - CML buffer input
-     - 0.60
-   * - Rest (fixed MIM and wire loads)
+     - 0.71
+   * - Rest (fixed MIM)
      - 0.00
 
-The pair is the largest loss after the coil. Each NMOS device takes about 10.7 % and each PMOS device about 6.3 %. Their output conductance at the operating point (2.12 mS for each NMOS device, 1.15 mS for each PMOS device) accounts for 29.8 % of the pair's 34.1 %. In the bank, each of the seven units that are on at code 0111 takes 0.66 % through its switch, and each of the eight units that are off takes 0.23 %.
+The pair is the largest loss after the coil. Its output conductance at the operating point (1.84 mS for each nfet, 0.95 mS for each pfet) accounts for 27.8 % of the pair's 32.5 %. In the bank, each of the seven units that are on at code 0111 takes 0.79 % through its switch, and each of the eight units that are off takes 0.28 %.
 
-These figures are from ``make tank-loss`` on commit 902dd11, with the schematic blocks.
+These figures are from ``make tank-loss`` on commit 545ff99 (pfet pair 240/0.35 um, nfet pair 160/0.15 um, varactors 260/0.5 um).
 
 Measuring the split
 -------------------
