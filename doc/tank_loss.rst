@@ -3,7 +3,7 @@ Tank loss
 
 The tank is the 2 nH coil with the fixed MIM pair, the 4-bit band bank, the two AC-coupled varactors, the capacitance of the cross-coupled pair and the input of the CML buffer. Its loaded Q enters Leeson's formula squared, so every loss at tank_p and tank_n costs phase noise.
 
-At band 0111, Vtune 0.9 V and tt, the passive tank (the pair's small-signal gm cancelled, its capacitance and output conductance kept, as in the noise bench) has a loaded Q of 6.01 and a differential resistance of 198.7 ohm at its zero phase. The coil alone has a Q of 10.58 there, so it carries 57.4 % of the loss. The script runs on the schematic blocks, and the core's schematic has no wire loads since the core was drawn, so its zero phase lies at 2.582 GHz, above the carrier of the extracted core. The shares of the loss hold near the carrier as well, because every loss here changes slowly with frequency.
+At band 0111, Vtune 0.9 V and tt, the passive tank (the pair's small-signal gm cancelled, its capacitance and output conductance kept, as in the noise bench) has a loaded Q of 6.01 and a differential resistance of 198.7 ohm at its zero phase. The coil alone has a Q of 10.58 there, so it carries 57.4 % of the loss. The script runs on the schematic blocks, and the core's schematic has no wire loads since the core was drawn, so its zero phase lies at 2.582 GHz, above the carrier of the extracted core. The split has not been run on the extracted core.
 
 .. list-table::
    :header-rows: 1
