@@ -1,7 +1,7 @@
 Crossing runs
 =============
 
-AALIC is judged in CI at three corners: tt, ss_cold (ss devices, -40 C, 1.62 V, res and cap high) and ff_hot (ff devices, 105 C, 1.98 V, res and cap low). Before the corners count as closed, the specification also asks for each block's shortest testbench to be run once, outside CI, at the crossings that its ranges allow. This page describes those runs and a run of the band bank over mismatch, and records their results on the schematic blocks.
+AALIC is judged in CI at three corners: tt, ss_cold (ss devices, -40 C, 1.62 V, res and cap high) and ff_hot (ff devices, 105 C, 1.98 V, res and cap low). Before the corners count as closed, the specification also asks for each block's shortest testbench to be run once, outside CI, at the crossings that its ranges allow. This page describes those runs and a run of the band bank over mismatch, and records their results.
 
 Crossings
 ---------
@@ -63,7 +63,7 @@ This runs the bands testbench at tt on 10 mismatch samples from benches/bands_mi
 Results at the crossings
 ------------------------
 
-The table below comes from one run of ``make crossings`` on commit ad84cc4, with the schematic blocks. Band 0111, tail code 100 and Vtune 0.9 V are set in every testbench. A figure named without a unit is a raw measure in SI units (seconds, volts, watts or hertz). The carrier and power limits of the specification apply at tt alone, so they are shown but not judged here.
+The table below comes from one run of ``make crossings`` on commit 1ac4f2e, with the extracted core (parallel fingers merged) and the schematic tail DAC, buffer and coil. Band 0111, tail code 100 and Vtune 0.9 V are set in every testbench. The carrier and power limits of the specification apply at tt alone, so they are shown but not judged here. Every other printed figure is kept in build/crossings/figures.txt.
 
 .. list-table::
    :header-rows: 1
@@ -78,218 +78,50 @@ The table below comes from one run of ``make crossings`` on commit ad84cc4, with
      - Outcome
    * - bias
      - ``cm_v``
-     - 0.90924
-     - 1.2602
-     - 1.6126
-     - 0.90924
+     - 0.86226
+     - 1.1809
+     - 1.5314
+     - 0.86226
      - none
      - not judged
    * - bias
      - ``tail_ma``
-     - 2.7639
-     - 3.3186
-     - 3.4981
-     - 2.764
+     - 2.6505
+     - 3.2891
+     - 3.4726
+     - 2.6505
      - none
      - not judged
    * - bias
      - ``tail_vds_v``
-     - 0.18676
-     - 0.67609
-     - 1.0063
-     - 0.18676
+     - 0.12148
+     - 0.56623
+     - 0.89352
+     - 0.12148
      - none
      - not judged
    * - bias
      - ``tail_headroom_v``
-     - 0.097435
-     - 0.53584
-     - 0.86443
-     - 0.097435
-     - at least 0 V (project)
+     - 0.032153
+     - 0.42598
+     - 0.75165
+     - 0.032152
+     - at least 0 (Design review)
      - met
    * - bias
-     - ``tail_g_v``
-     - 0.72919
-     - 0.63745
-     - 0.63977
-     - 0.72919
-     - none
-     - not judged
-   * - bias
-     - ``vbias_v``
-     - 0
-     - 0
-     - 0
-     - 0
-     - none
-     - not judged
-   * - bias
-     - ``xmp_p_overdrive_v``
-     - 0.11523
-     - 0.27935
-     - 0.28686
-     - 0.11523
-     - none
-     - not judged
-   * - bias
-     - ``xmp_n_overdrive_v``
-     - 0.11523
-     - 0.27935
-     - 0.28686
-     - 0.11523
-     - none
-     - not judged
-   * - bias
-     - ``xmn_p_overdrive_v``
-     - 0.038247
-     - 0.12348
-     - 0.12293
-     - 0.038247
-     - none
-     - not judged
-   * - bias
-     - ``xmn_n_overdrive_v``
-     - 0.038247
-     - 0.12348
-     - 0.12293
-     - 0.038247
-     - none
-     - not judged
-   * - bias
-     - ``pair_overdrive_min_v``
-     - 0.038247
-     - 0.12348
-     - 0.12293
-     - 0.038247
-     - none
-     - not judged
-   * - bias
-     - ``xmp_p_current_overdrive_v``
-     - 0.19429
-     - 0.33112
-     - 0.33779
-     - 0.19429
-     - none
-     - not judged
-   * - bias
-     - ``xmp_n_current_overdrive_v``
-     - 0.19429
-     - 0.33112
-     - 0.33779
-     - 0.19429
-     - none
-     - not judged
-   * - bias
-     - ``xmn_p_current_overdrive_v``
-     - 0.084761
-     - 0.12562
-     - 0.126
-     - 0.084762
-     - none
-     - not judged
-   * - bias
-     - ``xmn_n_current_overdrive_v``
-     - 0.084761
-     - 0.12562
-     - 0.126
-     - 0.084762
-     - none
-     - not judged
+     - ``cold_tail_headroom_v``
+     - 0.032153
+     - 0.29008
+     - 0.29008
+     - 0.032152
+     - at least 0 (Design review)
+     - met
    * - bias
      - ``pair_current_overdrive_min_v``
-     - 0.084761
-     - 0.12562
-     - 0.126
-     - 0.084762
-     - none
-     - not judged
-   * - bias
-     - ``buffer_tail_ma``
-     - 1.2802
-     - 1.938
-     - 2.1153
-     - 1.2871
-     - none
-     - not judged
-   * - bias
-     - ``supply_ma``
-     - 4.3199
-     - 5.5564
-     - 5.9245
-     - 4.3268
-     - none
-     - not judged
-   * - bias
-     - ``filter_corner``
-     - 2359.6
-     - 2293
-     - 1952.2
-     - 2843.9
-     - none
-     - not judged
-   * - bias
-     - ``filter_1mhz``
-     - -52.523
-     - -52.768
-     - -54.164
-     - -50.901
-     - none
-     - not judged
-   * - bias
-     - ``filter_corner_khz``
-     - 2.3596
-     - 2.293
-     - 1.9522
-     - 2.8439
-     - none
-     - not judged
-   * - bias
-     - ``filter_1mhz_db``
-     - 52.523
-     - 52.768
-     - 54.164
-     - 50.901
-     - at least 20 dB (project)
-     - met
-   * - bias
-     - ``enlow_max_v``
-     - 1.62
-     - 1.62
-     - 1.98
-     - 1.62
-     - none
-     - not judged
-   * - bias
-     - ``enlow_min_v``
-     - 0
-     - 0
-     - 0
-     - 0
-     - none
-     - not judged
-   * - bias
-     - ``enlow_iref_v``
-     - 0.78004
-     - 0.69205
-     - 0.69205
-     - 0.78004
-     - none
-     - not judged
-   * - bias
-     - ``enlow_supply_ua``
-     - 0.00014576
-     - 1.6696
-     - 2.5361
-     - 0.00014577
-     - none
-     - not judged
-   * - bias
-     - ``enlow_nodes``
-     - 666
-     - 666
-     - 666
-     - 666
+     - 0.096527
+     - 0.14221
+     - 0.14251
+     - 0.096527
      - none
      - not judged
    * - bias
@@ -298,232 +130,72 @@ The table below comes from one run of ``make crossings`` on commit ad84cc4, with
      - 0.3
      - 0.3
      - 0.3
-     - at least 0 V (project)
+     - at least 0 (Design review)
      - met
    * - bias
-     - ``cold_cm_v``
-     - 0.90924
-     - 1.0851
-     - 1.0851
-     - 0.90924
-     - none
-     - not judged
-   * - bias
-     - ``cold_tail_ma``
-     - 2.7639
-     - 2.9615
-     - 2.9615
-     - 2.764
-     - none
-     - not judged
-   * - bias
-     - ``cold_tail_headroom_v``
-     - 0.097435
-     - 0.36604
-     - 0.36604
-     - 0.097435
-     - at least 0 V (project)
+     - ``filter_1mhz_db``
+     - 54.477
+     - 53.314
+     - 54.686
+     - 52.903
+     - at least 20 (Design review)
      - met
-   * - bias
-     - ``cold_vbias_v``
-     - 0
-     - 0
-     - 0
-     - 0
-     - none
-     - not judged
-   * - bias
-     - ``cold_xmp_p_overdrive_v``
-     - 0.11523
-     - 0.15755
-     - 0.15755
-     - 0.11523
-     - none
-     - not judged
-   * - bias
-     - ``cold_xmp_n_overdrive_v``
-     - 0.11523
-     - 0.15755
-     - 0.15755
-     - 0.11523
-     - none
-     - not judged
-   * - bias
-     - ``cold_xmn_p_overdrive_v``
-     - 0.038247
-     - 0.047305
-     - 0.047305
-     - 0.038247
-     - none
-     - not judged
-   * - bias
-     - ``cold_xmn_n_overdrive_v``
-     - 0.038247
-     - 0.047305
-     - 0.047305
-     - 0.038247
-     - none
-     - not judged
-   * - bias
-     - ``cold_pair_overdrive_min_v``
-     - 0.038247
-     - 0.047305
-     - 0.047305
-     - 0.038247
-     - none
-     - not judged
-   * - bias
-     - ``cold_pair_current_overdrive_min_v``
-     - 0.084761
-     - 0.081784
-     - 0.081784
-     - 0.084762
-     - none
-     - not judged
-   * - startup
-     - ``iref_enlow_v``
-     - 0.78004
-     - 0.69205
-     - 0.69205
-     - 0.78004
-     - none
-     - not judged
-   * - startup
-     - ``tail_final_ma``
-     - 2.7639
-     - 3.3186
-     - 3.4981
-     - 2.764
-     - none
-     - not judged
-   * - startup
-     - ``tail90``
-     - 4.6023e-08
-     - 3.7512e-08
-     - 3.6935e-08
-     - 4.7175e-08
-     - none
-     - not judged
    * - startup
      - ``tail90_ns``
-     - 36.023
-     - 27.512
-     - 26.935
-     - 37.175
-     - none
-     - not judged
-   * - startup
-     - ``kick_ns``
-     - 37.023
-     - 28.512
-     - 27.935
-     - 38.175
-     - none
-     - not judged
-   * - startup
-     - ``tank_early``
-     - 1.1853e-06
-     - 1.3887e-06
-     - 1.6741e-06
-     - 1.3612e-06
-     - none
-     - not judged
-   * - startup
-     - ``tail_g_100ns``
-     - 0.73142
-     - 0.64138
-     - 0.64206
-     - 0.72989
+     - 36.997
+     - 28.202
+     - 27.59
+     - 45.511
      - none
      - not judged
    * - startup
      - ``amplitude_v``
-     - 1.2339
-     - 0.74611
-     - 0.66438
-     - 1.2823
+     - 1.2984
+     - 0.78991
+     - 0.68286
+     - 1.3354
      - at least 0.5 V (specification)
      - met
    * - startup
      - ``tank_early_mv``
-     - 0.0011853
-     - 0.0013888
-     - 0.0016741
-     - 0.0013612
-     - at most 1 mV (project)
+     - 0.00098772
+     - 0.0011918
+     - 0.0013985
+     - 0.0012001
+     - at most 1 (Design review)
      - met
-   * - startup
-     - ``tail_g_100ns_v``
-     - 0.73142
-     - 0.64138
-     - 0.64206
-     - 0.72989
-     - none
-     - not judged
-   * - lo
-     - ``period40``
-     - 1.6163e-08
-     - 1.6887e-08
-     - 1.7286e-08
-     - 1.5919e-08
-     - none
-     - not judged
-   * - lo
-     - ``lo_max``
-     - 0.78711
-     - 0.76486
-     - 0.9119
-     - 0.71186
-     - none
-     - not judged
-   * - lo
-     - ``lo_min``
-     - -0.78719
-     - -0.76481
-     - -0.9119
-     - -0.71187
-     - none
-     - not judged
-   * - lo
-     - ``supply_w_avg``
-     - 0.0088168
-     - 0.0092051
-     - 0.012001
-     - 0.0086766
-     - none
-     - not judged
    * - lo
      - ``freq_ghz``
-     - 2.4747
-     - 2.3687
-     - 2.3141
-     - 2.5126
+     - 2.4612
+     - 2.3887
+     - 2.3171
+     - 2.5239
      - 2.40 to 2.48 GHz at tt only
      - not judged
    * - lo
      - ``swing_v``
-     - 0.78715
-     - 0.76484
-     - 0.9119
-     - 0.71187
+     - 0.81552
+     - 0.77024
+     - 0.91708
+     - 0.74028
      - at least 0.3 V (specification)
      - met
    * - lo
      - ``power_mw``
-     - 8.8168
-     - 9.2051
-     - 12.001
-     - 8.6766
+     - 9.0775
+     - 9.1765
+     - 11.992
+     - 8.8604
      - at most 15 mW at tt only
      - not judged
 
 Every row that applies at the crossings is met. The least margins are the following:
 
-- The tail headroom is 97 mV at slow_cold and ss_passives_low (tail at 2.76 mA, VDS 0.187 V), where the tank common mode falls to 0.909 V. The pair's NMOS overdrive from current (2 id / gm) is 85 mV there.
-- The start-up amplitude is 0.664 V at ff_passives_high, against 0.5 V. The amplitude has settled by then. A copy of that run extended to 400 ns gave 0.768 V between 100 and 110 ns and 0.664 V in every later window.
-- The swing at the divider input is 0.712 V at ss_passives_low, against 0.3 V.
+- The tail headroom is 32 mV at slow_cold and ss_passives_low (tail at 2.65 mA, VDS 0.122 V), where the tank common mode falls to 0.862 V. The pairs were narrowed to cut the carrier's pull by the tail current, and this is what they cost.
+- The start-up amplitude is 0.683 V at ff_passives_high, against 0.5 V.
+- The swing at the divider input is 0.740 V at ss_passives_low, against 0.3 V.
 
-With band 0111 at Vtune 0.9 V, the carrier moves from 2.3141 GHz (ff_passives_high) to 2.5126 GHz (ss_passives_low). The band code takes this up, and whether a code still places 2.44 GHz at these crossings is judged by the bands testbench, which was not run there.
+With band 0111 at Vtune 0.9 V, the carrier moves from 2.3171 GHz (ff_passives_high) to 2.5239 GHz (ss_passives_low). The band code takes this up, and whether a code still places 2.44 GHz at these crossings is judged by the bands testbench, which was not run there.
 
 Band bank over mismatch
 -----------------------
@@ -616,4 +288,4 @@ Every sample meets the specification's band coverage (0.4 to 1.4 V) and band ove
 What these runs leave out
 -------------------------
 
-The bands, trim, pushing and noise testbenches were not run at the crossings, so band coverage, trim range, supply pushing and phase noise are judged at the CI corners alone. The crossings are run without mismatch, and the mismatch run covers tt alone. Every figure on this page is from the schematic blocks, because the core is not drawn yet.
+The bands, trim, pushing and noise testbenches were not run at the crossings, so band coverage, trim range, supply pushing and phase noise are judged at the CI corners alone. The crossings are run without mismatch, and the mismatch run covers tt alone. The crossing figures are from the extracted core. The mismatch figures are still from the schematic blocks of commit ad84cc4, with the first pairs and varactors, before the core was drawn.
