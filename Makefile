@@ -24,7 +24,7 @@ build/gds/vco_core.gds: layout/vco_core.py
 extract: build/merged/vco_core.spice
 
 build/merged/vco_core.spice: build/gds/vco_core.gds circuits/vco_core.spice aalic/fingers.py
-	signoff extract $(CORE_CONFIG) vco_core
+	signoff extract layout/extract.toml vco_core
 	mkdir -p build/merged
 	$(PYTHON) aalic/fingers.py build/extracted/vco_core.spice $@
 

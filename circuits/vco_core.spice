@@ -7,10 +7,10 @@
 * Narrower pairs would leave the tail in triode at ss_cold. The swing drives the pair
 * into triode at its peaks, so its capacitance follows the tail current: wider pairs pulled the
 * carrier by -58 MHz/mA, these by -36 MHz/mA (make tail-split).
-xmp_p tank_p tank_n vdd vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=240 nf=24 ad=34.8 as=34.8 pd=246.96 ps=246.96
-xmp_n tank_n tank_p vdd vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=240 nf=24 ad=34.8 as=34.8 pd=246.96 ps=246.96
-xmn_p tank_p tank_n tail vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=160 nf=16 ad=23.2 as=23.2 pd=164.64 ps=164.64
-xmn_n tank_n tank_p tail vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=160 nf=16 ad=23.2 as=23.2 pd=164.64 ps=164.64
+xmp_p tank_p tank_n vdd vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=400 nf=40 ad=58 as=58 pd=411.6 ps=411.6
+xmp_n tank_n tank_p vdd vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=400 nf=40 ad=58 as=58 pd=411.6 ps=411.6
+xmn_p tank_p tank_n tail vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=240 nf=24 ad=34.8 as=34.8 pd=246.96 ps=246.96
+xmn_n tank_n tank_p tail vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=240 nf=24 ad=34.8 as=34.8 pd=246.96 ps=246.96
 
 * tail
 * L of 1 um, because the tail's VDS follows vdd and the tail current pulls the carrier.
@@ -33,8 +33,8 @@ xrb_n vg_n vbias vss sky130_fd_pr__res_high_po w=1.41 l=20.5
 
 * fixed capacitor
 * sized to centre band 0111 on 2.44 GHz at Vtune 0.9 V at tt
-xcf_p tank_p tank_n sky130_fd_pr__cap_mim_m3_1 w=12.0 l=12.0
-xcf_n tank_n tank_p sky130_fd_pr__cap_mim_m3_1 w=12.0 l=12.0
+xcf_p tank_p tank_n sky130_fd_pr__cap_mim_m3_1 w=7.85 l=7.85
+xcf_n tank_n tank_p sky130_fd_pr__cap_mim_m3_1 w=7.85 l=7.85
 
 * band drivers
 xinv0a band0 band0_b vdd vss vco_band_inverter
