@@ -4,9 +4,10 @@
 
 * cross-coupled pairs
 * Low-threshold devices, because a standard-threshold stack does not fit 1.62 V at ss_cold.
-* Narrower pairs would leave the tail in triode at ss_cold. The swing drives the pair
-* into triode at its peaks, so its capacitance follows the tail current: wider pairs pulled the
-* carrier by -58 MHz/mA, these by -36 MHz/mA (make tail-split).
+* The pfet width sets the tail's headroom at ss_cold. With less than about 90 mV the swing is
+* squeezed at 1.62 V and pushes the carrier by over 30 MHz/V, which ruled out narrower pfets.
+* The swing drives the pair into triode at its peaks, so its capacitance follows the tail current
+* (make tail-split).
 xmp_p tank_p tank_n vdd vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=400 nf=40 ad=58 as=58 pd=411.6 ps=411.6
 xmp_n tank_n tank_p vdd vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=400 nf=40 ad=58 as=58 pd=411.6 ps=411.6
 xmn_p tank_p tank_n tail vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=240 nf=24 ad=34.8 as=34.8 pd=246.96 ps=246.96

@@ -146,7 +146,7 @@ The first circuit was read against its own benches once it met most rows on the 
    * - C1
      - The lo bench at tt with tail codes 011, 100 and 101 gave 2.4906, 2.4390 and 2.3968 GHz, so the carrier moved by -56 to -69 MHz per mA of tail current, in line with the injected tail K of 6.2e10 Hz/A. This made the tail term 75 % of the excess noise factor (-110.0 dBc/Hz against -129.3 for the tank alone), added to supply pushing and to the drift of the trimmed band over temperature.
      - high
-     - ``make tail-split`` showed that the pair's capacitance moves (66 % pfet, 35 % nfet, about 1 % each for varactors, bank and buffer), because the swing drives the pair into triode at its peaks. The pairs were narrowed to pfet 240/0.35 and nfet 160/0.15 um and the fixed MIM enlarged. The conversion fell to -36 MHz/mA at tt and the phase-noise estimate to -113.7 dBc/Hz.
+     - Partly fixed. ``make tail-split`` showed that the pair's capacitance moves (66 % pfet, 35 % nfet, about 1 % each for varactors, bank and buffer), because the swing drives the pair into triode at its peaks. Narrower pairs (pfet 240/0.35, nfet 160/0.15 um) cut the pull to -36 MHz/mA and the estimate to -113.7 dBc/Hz at tt, but left the tail 32 mV at ss_cold, where supply pushing rose to 78.7 MHz/V. The pairs are now pfet 400/0.35 and nfet 240/0.15 um (191 fF/mA against 198 at first), and a lower pull needs a tail with less VDSAT at ss_cold or a smaller swing.
      - the noise bench's rows tail_slope_check (static slope from two carrier runs with the pair current stepped at the tail node, against the injected K) and gm_margin at every corner; ``make tail-split``
    * - C2
      - The trimmed band at the ss process missed its upper decision edge: at 105 C on the schematic core (2.4405 against 2.4448 GHz), and on the first extracted core at -40 C and 1.62 V (2.4626 against 2.4653 GHz), because the band folds near Vtune 0.55 V and reached only about 18 MHz above its value at 0.9 V.

@@ -72,6 +72,12 @@ The first noise run at tt gave -101.5 dBc/Hz against the specification's -110. T
    * - Pairs narrowed to pfet 240/0.35 and nfet 160/0.15 um, fixed MIM enlarged to 14.4 um
      - -113.7 (-115.8 at ss_cold)
      - met at tt and ss_cold, kept; the varactor injection check then missed at ss_cold (31.9 %)
+   * - Same pairs, drawn and extracted, varactors 260/0.5 um
+     - -113.95 at tt (``signoff run signoff/aalic.toml``, commit 1ac4f2e)
+     - met, but supply pushing missed at ss_cold (78.7 MHz/V), so not kept
+   * - Pfet pair 320/0.35 um, nfet pair 160/0.15 um, extracted
+     - -113.4 at ss_cold
+     - met, but supply pushing missed at ss_cold (51.0 MHz/V), so not kept
 
 With the first pairs the remaining terms were the tail device (-111.3 dBc/Hz) and the tail gate (-117.1 dBc/Hz). The narrower pairs moved the tail term to -115.3 dBc/Hz and the tail-gate term to -121.0 dBc/Hz at tt (see Tail current pulls the carrier).
 
@@ -121,3 +127,29 @@ Extracted core too slow for CI
 ------------------------------
 
 Magic lists every finger of the extracted core as a device of its own, about 450 devices against 45 in the schematic, and a pushing run (five 80 ns transients) took about 10 minutes on one core. ``make extract`` now merges the fingers that share all their nets, model and length into one device with the summed width and junction sizes (aalic/fingers.py), and both configurations simulate that netlist. It keeps every capacitor of the extraction, and the lo bench at tt gave 2.4404 GHz, 0.805 V and 10.07 mW on it against 2.4388 GHz, 0.807 V and 10.06 mW on the unmerged netlist, in about a minute.
+
+Supply pushing at ss_cold with narrower pairs
+---------------------------------------------
+
+The first whole sign-off on the extracted core (``signoff run signoff/aalic.toml`` on commit 1ac4f2e, pfet pair 240/0.35 um, nfet pair 160/0.15 um) missed supply pushing at ss_cold with 78.7 MHz/V, all of it in the step from 1.62 to 1.71 V, where the carrier rose by 7.1 MHz. The tail had 32 mV of headroom there, and at 1.62 V the swing is squeezed between the supply and the tail, so the pair spends longer in triode. Each of the following was run with ``signoff sim ... pushing --corner ss_cold`` on the extracted core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pairs (pfet, nfet, um)
+     - Tail headroom at ss_cold (mV)
+     - Pushing at ss_cold (MHz/V)
+   * - 240/0.35, 160/0.15
+     - 32
+     - 78.7
+   * - 320/0.35, 160/0.15
+     - 56
+     - 51.0
+   * - 400/0.35, 160/0.15
+     - 74
+     - 31.6
+   * - 400/0.35, 240/0.15
+     - 89
+     - 25.8
+
+The last pair was kept, and the fixed MIM was re-centred to 7.85 um. This gives back most of the gain of the narrower pairs: ``make tail-split`` on the schematic core now gives 191 fF/mA (68 % pfet pair, 32 % nfet pair), against 198 fF/mA for the first pairs and 124 fF/mA for the narrowest. The tail's pull on the carrier is bounded here by the supply headroom at ss_cold, and a lower pull needs a tail with less VDSAT at that corner or a smaller swing.
