@@ -151,7 +151,7 @@ The first circuit was read against its own benches once it met most rows on the 
    * - C2
      - The trimmed band at the ss process missed its upper decision edge: at 105 C on the schematic core (2.4405 against 2.4448 GHz), and on the first extracted core at -40 C and 1.62 V (2.4626 against 2.4653 GHz), because the band folds near Vtune 0.55 V and reached only about 18 MHz above its value at 0.9 V.
      - high
-     - The narrower pairs of C1 took out part of the drift, which moved with the amplitude. The varactors were widened to 260/0.5 um with 32 um coupling MIMs, so every band spans 30 % more. Temperature is still not compensated (S4).
+     - The varactors were widened to 260/0.5 um with 32 um coupling MIMs, so every band spans 30 % more. Temperature is still not compensated (S4).
      - trim rows at every corner, on the extracted core
    * - C3
      - The varactor injection check spread 10.9 % at ss_cold (31.9 % with the narrower pairs), because the carrier's phase settles by up to 8 mrad early in the window there and the 0.2 mV tones gave sidebands of about 1 mrad.

@@ -94,7 +94,7 @@ Four faults were found in the noise bench while it was brought up at tt. Holding
 Tail current pulls the carrier
 ------------------------------
 
-The lo bench at tt with tail codes 011, 100 and 101 gave 2.4906, 2.4390 and 2.3968 GHz, so the carrier moved by -56 to -69 MHz per mA of tail current. This is the path by which tail noise dominated the phase noise. ``make tail-split`` puts a 0 V probe in series with every branch on the tank, runs the whole circuit with 150 uA taken from or given to the pair at its tail node, and fits each branch current's fundamental against its node. With the first pairs (pfet 400/0.35, nfet 300/0.15 um) the equivalent capacitance on each tank node grew by 198 fF per mA, and 66 % of that was in the pfet pair and 35 % in the nfet pair. The varactor network, the bank and the buffer gave about 1 % each. The oscillation is current-limited (1.01 V differential peak), and at its peaks the swing drives each pair device into triode, where its gate-drain capacitance rises. The pairs were narrowed to pfet 240/0.35 and nfet 160/0.15 um, and the fixed MIM was enlarged from 10.79 to 14.4 um to keep the carrier. The same bench then gave 124 fF per mA and -36 MHz/mA (2.4387 GHz at tt in the lo bench), and the magnitude of the noise bench's injected tail K fell from 6.2e10 to 3.5e10 Hz/A. The tail headroom at ss_cold fell from 97 to 32 mV, because the narrower pfets need more gate drive.
+The lo bench at tt with tail codes 011, 100 and 101 gave 2.4906, 2.4390 and 2.3968 GHz, so the carrier moved by -56 to -69 MHz per mA of tail current. This is the path by which tail noise dominated the phase noise. ``make tail-split`` puts a 0 V probe in series with every branch on the tank, runs the whole circuit with 150 uA taken from or given to the pair at its tail node, and fits each branch current's fundamental against its node. With the first pairs (pfet 400/0.35, nfet 300/0.15 um) the equivalent capacitance on each tank node grew by 198 fF per mA, and 66 % of that was in the pfet pair and 35 % in the nfet pair. The varactor network, the bank and the buffer gave about 1 % each. The oscillation is current-limited (1.01 V differential peak), and at its peaks the swing drives each pair device into triode, where its gate-drain capacitance rises. The pairs were narrowed to pfet 240/0.35 and nfet 160/0.15 um, and the fixed MIM was enlarged from 10.79 to 14.4 um to keep the carrier. The same bench then gave 124 fF per mA and -36 MHz/mA (2.4387 GHz at tt in the lo bench), and the magnitude of the noise bench's injected tail K fell from 6.2e10 to 3.5e10 Hz/A. The tail headroom at ss_cold fell from 97 to 32 mV, because the narrower pfets need more gate drive, and that later cost supply pushing at ss_cold (see Supply pushing at ss_cold with narrower pairs).
 
 Varactor injection check at ss_cold
 -----------------------------------
