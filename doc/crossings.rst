@@ -63,7 +63,7 @@ This runs the bands testbench at tt on 10 mismatch samples from benches/bands_mi
 Results at the crossings
 ------------------------
 
-The table below comes from one run of ``make crossings`` on commit 1ac4f2e, with the extracted core (parallel fingers merged) and the schematic tail DAC, buffer and coil. Band 0111, tail code 100 and Vtune 0.9 V are set in every testbench. The carrier and power limits of the specification apply at tt alone, so they are shown but not judged here. Every other printed figure is kept in build/crossings/figures.txt.
+The table below comes from one run of ``make crossings`` on commit 2723b71, with the extracted core (parallel fingers merged) and the schematic tail DAC, buffer and coil. Band 0111, tail code 100 and Vtune 0.9 V are set in every testbench. The carrier and power limits of the specification apply at tt alone, so they are shown but not judged here. Every other printed figure is kept in build/crossings/figures.txt.
 
 .. list-table::
    :header-rows: 1
@@ -78,50 +78,50 @@ The table below comes from one run of ``make crossings`` on commit 1ac4f2e, with
      - Outcome
    * - bias
      - ``cm_v``
-     - 0.86226
-     - 1.1809
-     - 1.5314
-     - 0.86226
+     - 0.90951
+     - 1.2603
+     - 1.6127
+     - 0.90951
      - none
      - not judged
    * - bias
      - ``tail_ma``
-     - 2.6505
-     - 3.2891
-     - 3.4726
-     - 2.6505
+     - 2.7557
+     - 3.3155
+     - 3.4954
+     - 2.7557
      - none
      - not judged
    * - bias
      - ``tail_vds_v``
-     - 0.12148
-     - 0.56623
-     - 0.89352
-     - 0.12148
+     - 0.17875
+     - 0.66402
+     - 0.99406
+     - 0.17875
      - none
      - not judged
    * - bias
      - ``tail_headroom_v``
-     - 0.032153
-     - 0.42598
-     - 0.75165
-     - 0.032152
+     - 0.089424
+     - 0.52377
+     - 0.85218
+     - 0.089423
      - at least 0 (Design review)
      - met
    * - bias
      - ``cold_tail_headroom_v``
-     - 0.032153
-     - 0.29008
-     - 0.29008
-     - 0.032152
+     - 0.089424
+     - 0.35817
+     - 0.35817
+     - 0.089423
      - at least 0 (Design review)
      - met
    * - bias
      - ``pair_current_overdrive_min_v``
-     - 0.096527
-     - 0.14221
-     - 0.14251
-     - 0.096527
+     - 0.088029
+     - 0.13061
+     - 0.131
+     - 0.088029
      - none
      - not judged
    * - bias
@@ -134,68 +134,68 @@ The table below comes from one run of ``make crossings`` on commit 1ac4f2e, with
      - met
    * - bias
      - ``filter_1mhz_db``
-     - 54.477
-     - 53.314
-     - 54.686
-     - 52.903
+     - 52.968
+     - 53.154
+     - 54.541
+     - 51.358
      - at least 20 (Design review)
      - met
    * - startup
      - ``tail90_ns``
-     - 36.997
-     - 28.202
-     - 27.59
-     - 45.511
+     - 36.935
+     - 28.117
+     - 27.51
+     - 46.586
      - none
      - not judged
    * - startup
      - ``amplitude_v``
-     - 1.2984
-     - 0.78991
-     - 0.68286
-     - 1.3354
+     - 1.2293
+     - 0.75787
+     - 0.68243
+     - 1.2564
      - at least 0.5 V (specification)
      - met
    * - startup
      - ``tank_early_mv``
-     - 0.00098772
-     - 0.0011918
-     - 0.0013985
-     - 0.0012001
+     - 0.001145
+     - 0.0013694
+     - 0.0016487
+     - 0.0013631
      - at most 1 (Design review)
      - met
    * - lo
      - ``freq_ghz``
-     - 2.4612
-     - 2.3887
-     - 2.3171
-     - 2.5239
+     - 2.4794
+     - 2.3666
+     - 2.3219
+     - 2.5069
      - 2.40 to 2.48 GHz at tt only
      - not judged
    * - lo
      - ``swing_v``
-     - 0.81552
-     - 0.77024
-     - 0.91708
-     - 0.74028
+     - 0.79026
+     - 0.7658
+     - 0.91382
+     - 0.71413
      - at least 0.3 V (specification)
      - met
    * - lo
      - ``power_mw``
-     - 9.0775
-     - 9.1765
-     - 11.992
-     - 8.8604
+     - 8.9723
+     - 9.2289
+     - 12.044
+     - 8.8174
      - at most 15 mW at tt only
      - not judged
 
 Every row that applies at the crossings is met. The least margins are the following:
 
-- The tail headroom is 32 mV at slow_cold and ss_passives_low (tail at 2.65 mA, VDS 0.122 V), where the tank common mode falls to 0.862 V. The pairs were narrowed to cut the carrier's pull by the tail current, and this is what they cost.
-- The start-up amplitude is 0.683 V at ff_passives_high, against 0.5 V.
-- The swing at the divider input is 0.740 V at ss_passives_low, against 0.3 V.
+- The tail headroom is 89 mV at slow_cold and ss_passives_low (tail at 2.76 mA, VDS 0.179 V), where the tank common mode falls to 0.910 V.
+- The start-up amplitude is 0.682 V at ff_passives_high, against 0.5 V.
+- The swing at the divider input is 0.714 V at ss_passives_low, against 0.3 V.
 
-With band 0111 at Vtune 0.9 V, the carrier moves from 2.3171 GHz (ff_passives_high) to 2.5239 GHz (ss_passives_low). The band code takes this up, and whether a code still places 2.44 GHz at these crossings is judged by the bands testbench, which was not run there.
+With band 0111 at Vtune 0.9 V, the carrier moves from 2.3219 GHz (ff_passives_high) to 2.5069 GHz (ss_passives_low). The band code takes this up, and whether a code still places 2.44 GHz at these crossings is judged by the bands testbench, which was not run there.
 
 Band bank over mismatch
 -----------------------
@@ -288,4 +288,4 @@ Every sample meets the specification's band coverage (0.4 to 1.4 V) and band ove
 What these runs leave out
 -------------------------
 
-The bands, trim, pushing and noise testbenches were not run at the crossings, so band coverage, trim range, supply pushing and phase noise are judged at the CI corners alone. The crossings are run without mismatch, and the mismatch run covers tt alone. The crossing figures are from the extracted core. The mismatch figures are still from the schematic blocks of commit ad84cc4, with the first pairs and varactors, before the core was drawn.
+The bands, trim, pushing and noise testbenches were not run at the crossings, so band coverage, trim range, supply pushing and phase noise are judged at the CI corners alone. The crossings are run without mismatch, and the mismatch run covers tt alone. The crossing figures are from the extracted core of commit 2723b71. The mismatch figures are still from the schematic blocks of commit ad84cc4, with the first varactors and nfet pair, before the core was drawn, and ``make bands-mismatch`` has not been run on the drawn core.

@@ -48,24 +48,11 @@ The band folds below Vtune 0.55 V (trim bench, tt and ff_hot) and below 0.4 V (b
 
 ## Drawn core
 
-The core is drawn by one klayout.db script, `layout/vco_core.py`, which `make layout` runs to write `build/gds/vco_core.gds`. Every device size sits in one table at the top of the script, copied from `circuits/vco_core.spice`, and the rows, patterns and positions are derived from it. A size change in the schematic is then a one-line edit in that table. Every whole-circuit bench and the core's own bench simulate the extracted core (capacitance only), so the schematic's wire-load estimates are gone from the core.
+The core is drawn by one klayout.db script, `layout/vco_core.py`, which `make layout` runs to write `build/gds/vco_core.gds`. Every device size sits in one table at the top of the script, copied from `circuits/vco_core.spice`, and the rows, patterns and positions are derived from it, so a size change in the schematic is a one-line edit in that table. `make extract` extracts the core with Magic (capacitance only) and merges its parallel fingers into one device each (`aalic/fingers.py`), because the finger-by-finger netlist made every whole-circuit run several times slower. Both configurations simulate that netlist, so every bench of signoff/aalic.toml runs on the extracted core. The tail DAC, buffer and coil are not drawn and keep their schematics, with the top-level wire loads of `circuits/aalic.spice`.
 
-The tank is mirrored about a vertical axis, with tank_p to the left and tank_n to the right. From the top edge down you find the coil ports on met5, the pfet pair in two rows, the nfet pair, the tail in four rows, the bank and the band drivers. Each pair is interdigitated in two-finger units (ABBA on one half of a row, its mirror image with A and B exchanged on the other), with a dummy at each row end. The pfet pair's second row exchanges A and B, so its two centroids coincide. The nfet pair has 15 units a side in one row, which cannot be split evenly, so its centroids lie 1/30 of a unit pitch apart (about 0.03 um). The tail sits under the pairs' axis. The fixed capacitors sit beside the pfet rows, one each way. The coupling capacitors, varactors and bias resistors are placed as mirror images beside the bank. Each bank unit straddles the axis, and the units are stacked so that every bit's centroid lies on the axis at the bank's centre (8 units of bit 3 outermost, then 4, 2 and the single LSB unit in the middle). Both tank nodes run to the coil ports on equal met4 and met5 trunks.
+The tank is mirrored about a vertical axis, with tank_p to the left and tank_n to the right. From the top edge down you find the coil ports on met5, the pfet pair in two rows, the nfet pair, the tail in four rows, the bank and the band drivers. Each pair is interdigitated in two-finger units (ABBA on one half of a row, its mirror image with A and B exchanged on the other), with a dummy at each row end, and the pfet pair's second row exchanges A and B so that its two centroids coincide. The tail sits under the pairs' axis. The fixed capacitors sit beside the pfet rows, one each way across the tank. The coupling capacitors, varactors and bias resistors are placed as mirror images beside the bank. Each bank unit straddles the axis, and the units are stacked so that every bit's centroid lies on the axis at the bank's centre (8 units of bit 3 outermost, then 4, 2 and the single LSB unit in the middle). Both tank nodes run to the coil ports on equal met4 and met5 trunks. `make plot` draws `doc/vco_core_layout.png` with `layout/plot.py`.
 
-`make plot` draws `doc/vco_core_layout.png` with `layout/plot.py`.
-
-| Figure | Value | Run |
-|---|---|---|
-| Cell area | 23,609 um2 (96 x 245 um) | `signoff run signoff/vco_core.toml` |
-| Extracted wiring capacitance | 2,258 fF, about 500 fF on each tank node | same run |
-| Core start-up amplitude, band 0111, Vtune 0.9 V (core_startup) | 0.990 V at tt, 1.125 V at ss_cold, 0.899 V at ff_hot (at least 0.5 V) | same run |
-| Carrier at the divider input, extracted core, band 0111, Vtune 0.9 V | 2.3121 GHz at tt | `signoff sim signoff/aalic.toml lo --corner tt` |
-| Swing at the divider input, extracted core | 0.796 V at tt | same run |
-| Power, extracted core | 10.20 mW at tt | same run |
-
-The extracted core holds about 450 fF more on each tank node than the schematic's wire-load estimate did, so band 0111 now oscillates at 2.312 GHz instead of 2.439 GHz, below the 2.40 GHz limit. The fixed capacitor must be re-centred (it is on the pending list). Note that Magic also counts the met4 top plate over the met3 bottom plate inside every MIM as wiring, about 0.084 fF/um2 or 4 % of each capacitor, although the capm plate between them is tied to the top plate. That share, about 170 fF on each tank node, is likely overstated.
-
-The startup and bias benches read core devices by their schematic names (the tail's current, the pairs' operating points), which the extracted core does not keep, so they can't run on it yet. Their rows stand on the pending list, and the core bench times its own kick from the core's supply current instead.
+Magic finds about 450 fF more on each tank node than the schematic's old wire-load estimate, so the fixed MIM was re-centred on the extracted core (7.85 um square). Note that Magic also counts the met4 top plate over the met3 bottom plate inside every MIM as wiring, about 4 % of each capacitor, although the capm plate between them is tied to the top plate.
 
 ## Ports
 
@@ -108,13 +95,11 @@ Run the tests and the sign-off on every corner:
 | Path | Contents |
 |---|---|
 | circuits/ | one hand-written subcircuit a block; aalic.spice wires them |
-| benches/ | ngspice decks and the command benches (bands, trim, noise) |
-| aalic/ | measurement and deck code: waveforms, sidebands, Leeson, searches, the whole-circuit harness, the pair and the passive tank |
-| tests/ | unit tests; tests/cases holds their inputs |
-| aalic/ | measurement code: waveforms, sidebands, Leeson, searches |
-| layout/ | the core's klayout.db script and the script that draws its picture |
+| layout/ | the core's klayout.db script, its extraction configuration and the script that draws its picture |
+| benches/ | ngspice decks, the command benches (bands, trim, noise) and the scripts and configurations run outside CI |
+| aalic/ | measurement and deck code: waveforms, sidebands, Leeson, searches, the whole-circuit harness, the pair and the passive tank, the finger merge |
 | tests/ | unit tests; tests/cases holds their inputs; tests/faults holds the planted faults |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, design failures, the tail study, the tank loss |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
+| doc/ | design review, design failures, the tail study, the tank loss, the crossing runs, the layout picture |
 
 The reference documents are cited by title. "Theoretical Analysis of Low Phase Noise Design of CMOS VCO" (Kao and Hsu) gives the sideband-injection procedure and Leeson's formula with the excess noise factor. "A Packaged 1.1-GHz CMOS VCO with Phase Noise of -126 dBc/Hz at a 600-kHz Offset" (Hung and O) gives the gm margin, the tail filtering and the varactor bias.
