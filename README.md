@@ -22,29 +22,29 @@ band[3:0]---->|   vco_core   +---+--->| cml_buffer  +---> lo_p, lo_n ---> divide
 
 ## Results
 
-All figures below come from one run, `signoff run signoff/aalic.toml` on commit 18238d5, with the schematic blocks, before the core was drawn (see Drawn core for the extracted figures). Phase noise is a model estimate (Leeson's formula with the injected sensitivities). A dash means that the bench printed no figure at that corner, and the reason is on the pending list.
+All figures below come from one CI run (.ci/run on a clean clone of commit 2723b71), which ran `signoff run signoff/vco_core.toml` and `signoff run signoff/aalic.toml`. Every whole-circuit bench simulates the extracted core (its parallel fingers merged) with the schematic tail DAC, buffer and coil, which is what the kind "extracted" means below. Phase noise is a model estimate (Leeson's formula with the injected sensitivities), because ngspice devices are silent in transient.
 
-| Row | Specification's limit | tt | ss_cold | ff_hot | Kind |
+| Row | Limit | tt | ss_cold | ff_hot | Kind |
 |---|---|---|---|---|---|
-| Carrier at the divider input, band 0111, Vtune 0.9 V | 2.40 to 2.48 GHz at tt | 2.4390 GHz | 2.4302 GHz | 2.4027 GHz | schematic |
-| Swing at the divider input | at least 0.3 V | 0.791 V | 0.855 V | 0.730 V | schematic |
-| Power, core, bias and buffer | at most 15 mW at tt | 10.06 mW | 8.91 mW | 11.89 mW | schematic |
-| Start-up amplitude 200 ns after enable | at least 0.5 V | 1.002 V (20 samples: 0.976 to 1.02 V) | 1.137 V | 0.916 V | schematic |
-| Band coverage, Vtune placing 2.44 GHz | 0.4 to 1.4 V | 0.890 V | 0.789 V | 1.002 V | schematic |
-| Band overlap | at least 20 % | 66.9 % | 61.0 % | 67.5 % | schematic |
-| Trim, lowest Vtune needed | at least 0.25 V | 0.324 V | - (open) | 0.283 V | schematic |
-| Trim, highest Vtune needed | at most 1.45 V | 1.107 V | - (open) | 1.133 V | schematic |
-| Supply pushing | at most 30 MHz/V | 19.6 MHz/V | 23.8 MHz/V | 19.1 MHz/V | schematic |
-| Phase noise at 1 MHz | at most -110 dBc/Hz | -109.97 dBc/Hz (open) | -110.40 dBc/Hz (1) | -111.24 dBc/Hz | model estimate |
-| gm margin of the pair, Rp (gm_n + gm_p) / 2 | at least 2.5 | 3.83 (2) | 4.60 (2) | not run | schematic |
-| Static tail slope over the injected tail sensitivity | 0.8 to 1.25 | 1.068 (2) | 1.182 (2) | not run | schematic |
-| Model against transistors | within 0.5 % | not built | not built | not built | model |
+| Carrier at the divider input, band 0111, Vtune 0.9 V | specification's 2.40 to 2.48 GHz at tt | 2.4397 GHz | 2.4455 GHz | 2.3930 GHz | extracted |
+| Swing at the divider input | specification's at least 0.3 V | 0.793 V | 0.858 V | 0.731 V | extracted |
+| Power, core, bias and buffer | specification's at most 15 mW at tt | 10.16 mW | 9.07 mW | 11.91 mW | extracted |
+| Start-up amplitude 200 ns after enable | specification's at least 0.5 V | 1.011 V (20 samples: 0.990 to 1.028 V) | 1.144 V | 0.920 V | extracted |
+| Core start-up, core alone (signoff/vco_core.toml) | at least 0.5 V | 1.015 V | 1.148 V | 0.926 V | extracted |
+| Band coverage, Vtune placing 2.44 GHz | specification's 0.4 to 1.4 V | 0.899 V | 0.947 V | 0.887 V | extracted |
+| Band overlap | specification's at least 20 % | 74.8 % | 70.1 % | 75.0 % | extracted |
+| Trim, lowest Vtune needed | specification's at least 0.25 V | 0.463 V | 0.395 V | 0.456 V | extracted |
+| Trim, highest Vtune needed | specification's at most 1.45 V | 1.095 V | 1.074 V | 1.106 V | extracted |
+| Supply pushing | specification's at most 30 MHz/V | 20.7 MHz/V | 26.0 MHz/V | 17.7 MHz/V | extracted |
+| Phase noise at 1 MHz | specification's at most -110 dBc/Hz | -110.72 dBc/Hz | -110.94 dBc/Hz | -112.35 dBc/Hz | model estimate on the extracted core |
+| Phase noise, stretch goal (not gating) | specification's -116 dBc/Hz at tt | -110.72 dBc/Hz, missed | | | model estimate |
+| gm margin, Rp (gm_n + gm_p) / 2 | project's at least 2.5 | 3.73 | 4.49 | 3.05 | extracted |
+| Static tail slope over the injected tail sensitivity | project's 0.8 to 1.25 | 1.052 | 1.163 | 1.058 | extracted |
+| Varactor injection check | project's at most 10 % | 0.67 % | 6.10 % | 0.39 % | extracted |
+| Tail headroom, VDS minus VDSAT | project's at least 0 | 0.467 V | 0.089 V | 0.852 V | extracted |
+| Model against transistors | specification's within 0.5 % | not built | not built | not built | model |
 
-(1) From the CI run on commit 5af5e91, after the noise bench stopped exiting on its own varactor consistency check (10.9 % at ss_cold, open). The other figures of that run equal the ones above.
-
-(2) From `signoff sim signoff/aalic.toml noise` at tt and ss_cold on commit dda5502, which added these rows. The other noise figures of those runs equal the ones above. The static slope is 5.88e10 Hz/A at tt and 6.80e10 Hz/A at ss_cold, against 5.51e10 and 5.76e10 Hz/A from injection at 10 MHz, and it moves by less than 0.2 % when the carrier is measured 120 ns later. Because the estimate takes the tail's K at 10 MHz, a K at 1 MHz as high as the static slope would raise the tail term by up to 1.4 dB at ss_cold.
-
-The band folds below Vtune 0.55 V (trim bench, tt and ff_hot) and below 0.4 V (bands bench), where the gain changes sign; see Using the band code. The figures of the design review's own rows (tail headroom, power-down levels, tail-gate filter, enable disturbance, injection checks) are printed by the same run.
+The same run ended SIGNOFF PASS for the drawn core (DRC clean in the kit's KLayout deck and in Magic's full rules, LVS match, 25,569 um2) and SIGNOFF OPEN for the whole circuit, where only the rows that are not built yet (the model and the band search) are open. Both planted faults were caught: a bank MIM unit drawn short fails LVS, and the varactor bias resistors returned to vdd fail supply pushing. Each band folds at low Vtune (the trim and bands benches print it as fold_vtune_v, 0.55 V at ss_cold), where the gain changes sign; see Using the band code.
 
 ## Drawn core
 
@@ -82,13 +82,13 @@ Run the tests and the sign-off on every corner:
 
     make setup check
 
-`make check` also builds the layout and runs `signoff run signoff/vco_core.toml` first, which took 590 s on two cores. The layout targets use the klayout package from requirements.txt, or the Python that `PYTHON_EXE` names. On the 8-core machine used for development, the whole CI (.ci/run on a clean clone, commit 5af5e91) took 836 s, 826 s of them in the sign-off.
+`make check` also draws and extracts the core (`make extract`) and runs `signoff run signoff/vco_core.toml` before the whole circuit. On the 8-core machine used for development, the whole CI (.ci/run on a clean clone of commit 2723b71) took 1620 s, and the whole-circuit specification rows took 1272 s of that.
 
-`make tail-sweep` repeats the tail study (doc/tail_sweep.csv and doc/tail_sweep.png, last recorded on commit e29358c, before the tail was widened to 1920/1 um), which takes about 20 minutes on two cores. `make gate-check` injects at a varactor gate at 1 and 10 MHz, which takes about 12 minutes.
+`make tail-sweep` repeats the tail study (doc/tail_sweep.csv and doc/tail_sweep.png, last recorded on commit 0215f39 with the schematic core of that time, pfet pair 240/0.35 and nfet pair 160/0.15 um), which takes about 20 minutes on two cores. `make tail-split` prints how much of the tank's capacitance moves with the pair current, branch by branch, on the schematic core. `make gate-check` injects at a varactor gate at 1 and 10 MHz, which takes about 12 minutes.
 
 `make tank-loss` prints the loaded Q of the passive tank at tt and the share of each branch at the tank in its loss, which takes a few seconds. Its last result is in the Tank loss document.
 
-`make crossings` runs the bias, start-up and lo benches once at the specification's crossings (slow and cold, fast and hot at low supply, passives against transistors), which takes about 4 minutes. `make bands-mismatch` runs the bands bench at tt on 10 fixed-seed mismatch samples, which takes about 42 minutes. Both run outside CI, and their last results are recorded in the Crossing runs page under doc/.
+`make crossings` runs the bias, start-up and lo benches once at the specification's crossings (slow and cold, fast and hot at low supply, passives against transistors), which takes about 7 minutes. `make bands-mismatch` runs the bands bench at tt on 10 fixed-seed mismatch samples, which takes about 42 minutes. Both run outside CI, and their last results are recorded in the Crossing runs page under doc/.
 
 ## Layout of the project
 
