@@ -78,6 +78,9 @@ The first noise run at tt gave -101.5 dBc/Hz against the specification's -110. T
    * - Pfet pair 320/0.35 um, nfet pair 160/0.15 um, extracted
      - -113.4 at ss_cold
      - met, but supply pushing missed at ss_cold (51.0 MHz/V), so not kept
+   * - Pfet pair 400/0.35 um, nfet pair 240/0.15 um, extracted
+     - -110.72 at tt, -110.94 at ss_cold, -112.35 at ff_hot (CI run on commit 2723b71)
+     - met at every corner, kept
 
 With the first pairs the remaining terms were the tail device (-111.3 dBc/Hz) and the tail gate (-117.1 dBc/Hz). The narrower pairs moved the tail term to -115.3 dBc/Hz and the tail-gate term to -121.0 dBc/Hz at tt (see Tail current pulls the carrier).
 
