@@ -21,9 +21,9 @@ xmtail tail tail_g vss vss sky130_fd_pr__nfet_01v8 l=1 w=1920 nf=192 ad=278.4 as
 
 * varactors
 * The coupling MIMs are large against the varactors, so the network keeps most of their tuning range.
-* The width gives each band enough span above Vtune 0.9 V to reach its upper decision edge
-* before the fold at ss and -40 C.
 * Their bottom plates face the tank, so that parasitic adds fixed capacitance and not a tuning loss.
+* The varactor width gives each band enough span above Vtune 0.9 V to reach its upper decision edge
+* before the fold at ss and -40 C.
 xcc_p vg_p tank_p sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 xcc_n vg_n tank_n sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 xvar_p vtune vg_p vtune vtune sky130_fd_pr__pfet_01v8 l=0.5 w=260 nf=52 ad=37.7 as=41.47 pd=275.1 ps=302.6

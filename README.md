@@ -30,7 +30,7 @@ All figures below come from one CI run (.ci/run on a clean clone of commit 2723b
 | Swing at the divider input | specification's at least 0.3 V | 0.793 V | 0.858 V | 0.731 V | extracted |
 | Power, core, bias and buffer | specification's at most 15 mW at tt | 10.16 mW | 9.07 mW | 11.91 mW | extracted |
 | Start-up amplitude 200 ns after enable | specification's at least 0.5 V | 1.011 V (20 samples: 0.990 to 1.028 V) | 1.144 V | 0.920 V | extracted |
-| Core start-up, core alone (signoff/vco_core.toml) | at least 0.5 V | 1.015 V | 1.148 V | 0.926 V | extracted |
+| Core start-up, core alone (signoff/vco_core.toml) | specification's at least 0.5 V | 1.015 V | 1.148 V | 0.926 V | extracted |
 | Band coverage, Vtune placing 2.44 GHz | specification's 0.4 to 1.4 V | 0.899 V | 0.947 V | 0.887 V | extracted |
 | Band overlap | specification's at least 20 % | 74.8 % | 70.1 % | 75.0 % | extracted |
 | Trim, lowest Vtune needed | specification's at least 0.25 V | 0.463 V | 0.395 V | 0.456 V | extracted |
