@@ -42,13 +42,12 @@ def find_pair(netlist_text, top_text=None):
         if len(fields) < 6 or fields[5] not in PAIR_MODELS:
             continue
         drain, gate, source = fields[1], fields[2], fields[3]
-        swapped = source in TANK_NODES and drain not in TANK_NODES
-        if swapped:
+        if source in TANK_NODES and drain not in TANK_NODES:
             drain, source = source, drain
         if gate not in TANK_NODES or {drain, gate} != set(TANK_NODES):
             continue
         local = {"d": drain, "g": gate, "s": source, "b": fields[4]}
-        pair.append({"name": fields[0], "model": fields[5], "params": " ".join(fields[6:]), "swapped": swapped,
+        pair.append({"name": fields[0], "model": fields[5], "params": " ".join(fields[6:]),
                      "local": local, "global": {role: global_name(node) for role, node in local.items()}})
 
     # An extracted core has one device a finger, with drain and source in either order.

@@ -59,11 +59,10 @@ def test_read_static_refuses(tmp_path, text):
 
 
 def test_static_deck_adds_current_into_the_tail(monkeypatch):
-    # the second nfet is listed source first, as an extracted finger can be
-    pair = [{"name": "xmn_p", "model": "sky130_fd_pr__nfet_01v8_lvt", "global": {"s": noise.TAIL_NODE}, "swapped": False},
-            {"name": "xmn_n", "model": "sky130_fd_pr__nfet_01v8_lvt", "global": {"s": noise.TAIL_NODE}, "swapped": True},
-            {"name": "xmp_p", "model": "sky130_fd_pr__pfet_01v8_lvt", "global": {"s": "vdd"}, "swapped": False},
-            {"name": "xmp_n", "model": "sky130_fd_pr__pfet_01v8_lvt", "global": {"s": "vdd"}, "swapped": False}]
+    pair = [{"name": "xmn_p", "model": "sky130_fd_pr__nfet_01v8_lvt", "global": {"s": noise.TAIL_NODE}},
+            {"name": "xmn_n", "model": "sky130_fd_pr__nfet_01v8_lvt", "global": {"s": noise.TAIL_NODE}},
+            {"name": "xmp_p", "model": "sky130_fd_pr__pfet_01v8_lvt", "global": {"s": "vdd"}},
+            {"name": "xmp_n", "model": "sky130_fd_pr__pfet_01v8_lvt", "global": {"s": "vdd"}}]
     text = noise.static_deck([".include header.spice"], noise.harness.TOP.parent / "vco_core.spice", pair, STATIC)
     print(text)
     assert f"istatic 0 {noise.TAIL_NODE} dc {STATIC:.6e}" in text

@@ -61,10 +61,10 @@ X5 tail tail_g vss vss sky130_fd_pr__nfet_01v8 ad=1.45 pd=10.29 as=1.45 ps=10.29
 
 def test_pair_found_in_extracted_fingers():
     pair = tank.find_pair(EXTRACTED)
-    roles = {device["name"]: (device["local"]["d"], device["local"]["s"], device["swapped"]) for device in pair}
+    roles = {device["name"]: (device["local"]["d"], device["local"]["s"]) for device in pair}
     print(f"pair {roles}")
-    assert roles == {"X0": ("tank_n", "tail", True), "X1": ("tank_p", "tail", False),
-                     "X2": ("tank_n", "vdd", True), "X3": ("tank_p", "vdd", False)}
+    assert roles == {"X0": ("tank_n", "tail"), "X1": ("tank_p", "tail"),
+                     "X2": ("tank_n", "vdd"), "X3": ("tank_p", "vdd")}
 
 
 def test_pair_with_unequal_sides_fails():
