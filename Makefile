@@ -6,7 +6,7 @@ CONFIG := signoff/aalic.toml
 CROSSINGS := slow_cold,fast_hot_low,ff_passives_high,ss_passives_low
 CORE_CONFIG := signoff/vco_core.toml
 
-.PHONY: setup typical layout extract plot test signoff check tail-sweep tail-split gate-check tank-loss crossings bands-mismatch clean
+.PHONY: setup typical layout extract plot test signoff check search tail-sweep tail-split gate-check tank-loss crossings bands-mismatch clean
 
 setup:
 	@command -v ngspice >/dev/null || (apt-get update && apt-get install -y ngspice)
@@ -49,6 +49,9 @@ signoff: extract
 check: extract test signoff
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+
+search:
+	PYTHONPATH=. $(PYTHON) benches/search.py
 
 tail-sweep:
 	PYTHONPATH=. $(PYTHON) benches/tail_sweep.py

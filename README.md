@@ -70,9 +70,25 @@ Magic finds about 450 fF more on each tank node than the schematic's old wire-lo
 
 Set the code on the tester at 27 C and 1.8 V with Vtune held at 0.9 V. Step the code by binary search from the MSB (a higher code lowers the carrier), then compare the result with its upper neighbour and keep the code whose carrier lies nearer 2.44 GHz. Hold Vtune at 0.9 V whenever the loop starts. Note that each band folds at low Vtune, where the tank swing drives the varactor gate towards accumulation and the gain changes sign (the trim and bands benches print the fold as fold_vtune_v). A loop that starts at 0.9 V stays on the falling branch.
 
+## Band search
+
+The band search (`rtl/band_search.sv`) runs the search above on the tester's 32 MHz reference while Vtune is held at 0.9 V. It counts the carrier divided by 32 (div_clk) over a window of 1024 reference cycles (32 us), in which 2.44 GHz gives 2440 counts, and it waits 32 reference cycles (1 us) after every code change before counting. A successive approximation from the MSB keeps each trial bit while its count lies above 2440. The result is then compared with the code above it, and the code whose count lies nearer 2440 is kept. A tie keeps the lower code, which has the higher carrier. A search takes at most five windows, about 170 us.
+
+| Port | Direction | Function |
+|---|---|---|
+| ref_clk | input | 32 MHz tester reference |
+| div_clk | input | carrier divided by 32, at most 100 MHz |
+| rst_n | input | asynchronous reset, active low |
+| start | input | a high level starts one search; it must be low for a reference cycle after done before the next |
+| band[3:0] | output | drives band3 to band0; 0111 from reset |
+| busy | output | high while a search runs |
+| done | output | high while band holds a result, until the next search starts |
+
+The count runs in the div_clk domain. Its gate crosses there through two flip-flops, and the count returns by a handshake whose flag crosses back through two flip-flops, so the count bus needs a false path in the flow's constraints. Each clock domain has its own reset synchroniser, so every output is defined while rst_n is low, even with both clocks stopped. Note that a search waits for its count without a time limit, so busy stays high when div_clk is absent.
+
 ## Running it
 
-You need ngspice, Python 3.11 with the packages in requirements.txt, and the SKY130 PDK under `PDK_ROOT`. You also need the sign-off tool `signoff`, which this project does not contain. It is required: its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list (signoff/pending), which the checks print.
+You need ngspice, Icarus Verilog 13 for the band search, Python 3.11 with the packages in requirements.txt, and the SKY130 PDK under `PDK_ROOT`. You also need the sign-off tool `signoff`, which this project does not contain. It is required: its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list (signoff/pending), which the checks print.
 
 Run the whole circuit at typical and print its figures:
 
@@ -86,6 +102,8 @@ Run the tests and the sign-off on every corner:
 
 `make tail-sweep` repeats the tail study (doc/tail_sweep.csv and doc/tail_sweep.png, last recorded on commit 0215f39 with the schematic core of that time, pfet pair 240/0.35 and nfet pair 160/0.15 um), which takes about 20 minutes on two cores. `make tail-split` prints how much of the tank's capacitance moves with the pair current, branch by branch, on the schematic core. `make gate-check` injects at a varactor gate at 1 and 10 MHz, which takes about 12 minutes.
 
+`make search` runs the band search in Icarus (iverilog and vvp, version 13) on every table of tests/cases/search_*.txt and on the frequency model's tables, then its reset test, which takes a few seconds. A table holds the carrier of codes 0 to 15 in Hz, one a line. The testbench accepts a code whose distance from 2.44 GHz exceeds the nearest code's by at most 2 MHz, two counts' worth, because each of the two counts compared last is off by less than one count.
+
 `make tank-loss` prints the loaded Q of the passive tank at tt and the share of each branch at the tank in its loss, which takes a few seconds. Its last result is in the Tank loss document.
 
 `make crossings` runs the bias, start-up and lo benches once at the specification's crossings (slow and cold, fast and hot at low supply, passives against transistors), which takes about 7 minutes. `make bands-mismatch` runs the bands bench at tt on 10 fixed-seed mismatch samples, which takes about 42 minutes. Both run outside CI, and their last results are recorded in the Crossing runs page under doc/.
@@ -96,7 +114,8 @@ Run the tests and the sign-off on every corner:
 |---|---|
 | circuits/ | one hand-written subcircuit a block; aalic.spice wires them |
 | layout/ | the core's klayout.db script, its extraction configuration and the script that draws its picture |
-| benches/ | ngspice decks, the command benches (bands, trim, noise) and the scripts and configurations run outside CI |
+| benches/ | ngspice decks, the command benches (bands, trim, noise, search), the band search's testbenches (benches/search) and the scripts and configurations run outside CI |
+| rtl/ | the band search in SystemVerilog |
 | aalic/ | measurement and deck code: waveforms, sidebands, Leeson, searches, the whole-circuit harness, the pair and the passive tank, the finger merge |
 | tests/ | unit tests; tests/cases holds their inputs; tests/faults holds the planted faults |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
