@@ -6,7 +6,7 @@ CONFIG := signoff/aalic.toml
 CROSSINGS := slow_cold,fast_hot_low,ff_passives_high,ss_passives_low
 CORE_CONFIG := signoff/vco_core.toml
 
-.PHONY: setup typical layout extract plot test signoff check tail-sweep tail-split gate-check tank-loss crossings bands-mismatch clean
+.PHONY: setup typical layout extract plot test signoff check tail-sweep tail-split gate-check tank-loss crossings bands-mismatch flow clean
 
 setup:
 	@command -v ngspice >/dev/null || (apt-get update && apt-get install -y ngspice)
@@ -89,6 +89,10 @@ bands-mismatch: extract
 	done | tee build/bands_mismatch/samples.txt; \
 	echo "bands-mismatch: finished in $$(( $$(date +%s) - start )) s"; \
 	exit $$status
+
+# Set BAND_SEARCH_RTL to run the flow on another copy of the logic
+flow:
+	$(PYTHON) flow/run.py
 
 clean:
 	rm -rf build spec

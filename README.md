@@ -88,6 +88,8 @@ Run the tests and the sign-off on every corner:
 
 `make tank-loss` prints the loaded Q of the passive tank at tt and the share of each branch at the tank in its loss, which takes a few seconds. Its last result is in the Tank loss document.
 
+`make flow` runs the kit's stock OpenROAD flow (ORFS, from `FLOW_HOME`) on rtl/band_search.sv for sky130hd on two cores, with its work, results and reports under build/flow/. It then times the routed block with the flow's extracted parasitics at the slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners, one at a time, with a 5 % derate. It prints the violations (route DRC, antenna and placement) and the worst setup and hold slacks over both corners, which the search_flow bench of signoff/aalic.toml reports. Set `BAND_SEARCH_RTL` to run it on another copy of the logic. A run takes about 2 minutes.
+
 `make crossings` runs the bias, start-up and lo benches once at the specification's crossings (slow and cold, fast and hot at low supply, passives against transistors), which takes about 7 minutes. `make bands-mismatch` runs the bands bench at tt on 10 fixed-seed mismatch samples, which takes about 42 minutes. Both run outside CI, and their last results are recorded in the Crossing runs page under doc/.
 
 ## Layout of the project
@@ -99,6 +101,7 @@ Run the tests and the sign-off on every corner:
 | benches/ | ngspice decks, the command benches (bands, trim, noise) and the scripts and configurations run outside CI |
 | aalic/ | measurement and deck code: waveforms, sidebands, Leeson, searches, the whole-circuit harness, the pair and the passive tank, the finger merge |
 | tests/ | unit tests; tests/cases holds their inputs; tests/faults holds the planted faults |
+| flow/ | the band search's OpenROAD configuration, its constraints, the Tcl run after the clock tree and at sign-off, and the script that runs the flow and prints its figures |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | doc/ | design review, design failures, the tail study, the tank loss, the crossing runs, the layout picture |
 
