@@ -10,6 +10,8 @@ CORE_CONFIG := signoff/vco_core.toml
 
 setup:
 	@command -v ngspice >/dev/null || (apt-get update && apt-get install -y ngspice)
+	@command -v iverilog >/dev/null || (apt-get update && apt-get install -y iverilog)
+	@command -v openroad >/dev/null && test -f "$$FLOW_HOME/Makefile" || (echo "OpenROAD and its flow scripts (FLOW_HOME) are required for the band search's flow" && exit 1)
 	@command -v signoff >/dev/null || (echo "signoff is not installed: it is required for sign-off" && exit 1)
 	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
 
