@@ -6,7 +6,7 @@ CONFIG := signoff/aalic.toml
 CROSSINGS := slow_cold,fast_hot_low,ff_passives_high,ss_passives_low
 CORE_CONFIG := signoff/vco_core.toml
 
-.PHONY: setup typical layout extract plot test signoff check model-parameters search flow tail-sweep tail-split gate-check tank-loss crossings bands-mismatch clean
+.PHONY: setup typical layout extract plot test signoff check model-parameters search flow datasheet tail-sweep tail-split gate-check tank-loss crossings bands-mismatch clean
 
 setup:
 	@command -v ngspice >/dev/null || (apt-get update && apt-get install -y ngspice)
@@ -110,6 +110,12 @@ bands-mismatch: extract
 # Set BAND_SEARCH_RTL to run the flow on another copy of the logic
 flow:
 	$(PYTHON) flow/run.py
+
+# RUN_NAME names the run in the datasheet and the plots, for example "CI run on commit abc1234"
+datasheet:
+	@test -n "$(RUN_NAME)" || (echo "datasheet: set RUN_NAME to name the sign-off run in build/signoff/aalic" && exit 1)
+	$(PYTHON) doc/plots.py build/signoff/aalic "$(RUN_NAME)"
+	$(PYTHON) doc/datasheet.py build/signoff/aalic "$(RUN_NAME)"
 
 clean:
 	rm -rf build spec

@@ -5,20 +5,26 @@ AALIC is a trimmed 2.44 GHz LC voltage-controlled oscillator hard macro in SKY13
 The tail was sized by sideband injection: its width from the tail-node carrier-to-sideband ratio (`make tail-sweep`), its length from supply pushing. A small current at 10 MHz is injected at the tank and at the tail node, and the phase index of the resulting sidebands gives each node's sensitivity. With each node's noise from `.noise`, this gives the excess noise factor that enters Leeson's formula. Every phase-noise figure below is a model estimate, because ngspice devices are silent in transient.
 
 ```
-                vdd
-                 |
-   vtune ---->+--+-----------+ tank_p +-------------+
-band[3:0]---->|   vco_core   +---+--->| cml_buffer  +---> lo_p, lo_n ---> divider input
-   vbias ---->|              +-+ | +->|             |
-  tail_g ---->+--------------+ | | |  +------^------+
-                        tank_n +-+-+         | buf_bias
-                             +---+-+-+       |
-                             | coil  |       |
-                             +-------+       |
-   iref, tail[2:0], en --->+----------+------+
-                           | tail_dac +---> tail_g, vbias
-                           +----------+
+                 vdd
+                  |
+    vtune ---->+--+-----------+ tank_p +-------------+
+ +--band ----->|   vco_core   +---+--->| cml_buffer  +---> lo_p, lo_n ---> divider input
+ |  vbias ---->|              +-+ | +->|             |                        |
+ | tail_g ---->+--------------+ | | |  +------^------+                        |
+ |                       tank_n +-+-+         | buf_bias                      |
+ |                            +---+-+-+       |                               |
+ |                            | coil  |       |                               |
+ |                            +-------+       |                               |
+ |  iref, tail[2:0], en --->+----------+------+                               |
+ |                          | tail_dac +---> tail_g, vbias                    |
+ |                          +----------+                                      |
+ |                                                                            |
+ |  band[3:0] +-------------+<------------ div_clk (carrier / 32) ------------+
+ +------------+ band_search |<--- ref_clk (32 MHz), rst_n, start
+              +-------------+---> busy, done
 ```
+
+The [AALIC datasheet](doc/datasheet.rst) is the user's guide to the macro: its ports, operating conditions, the results of a sign-off run with plots, power-down behaviour, and the tester procedure that sets the band code. `make datasheet RUN_NAME="..."` regenerates its results table and plots from the sign-off run in build/signoff/aalic, and RUN_NAME names that run in both.
 
 ## Results
 
@@ -118,10 +124,10 @@ Run the tests and the sign-off on every corner:
 | layout/ | the core's klayout.db script, its extraction configuration and the script that draws its picture |
 | benches/ | ngspice decks, the command benches (bands, trim, noise, search), the band search's testbenches (benches/search) and the scripts and configurations run outside CI |
 | rtl/ | the band search in SystemVerilog |
-| aalic/ | measurement and deck code: waveforms, sidebands, Leeson, searches, the whole-circuit harness, the pair and the passive tank, the finger merge |
+| aalic/ | measurement and deck code: waveforms, sidebands, Leeson, searches, the whole-circuit harness, the pair and the passive tank, the finger merge, the reader of a sign-off run's files |
 | tests/ | unit tests; tests/cases holds their inputs; tests/faults holds the planted faults |
 | flow/ | the band search's OpenROAD configuration, its constraints, the Tcl run after the clock tree and at sign-off, and the script that runs the flow and prints its figures |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
-| doc/ | design review, design failures, the tail study, the tank loss, the crossing runs, the layout picture |
+| doc/ | the datasheet with its generated results table and plots and the scripts that make them (datasheet.py, plots.py), design review, design failures, the tail study, the tank loss, the crossing runs, the layout picture |
 
 The reference documents are cited by title. "Theoretical Analysis of Low Phase Noise Design of CMOS VCO" (Kao and Hsu) gives the sideband-injection procedure and Leeson's formula with the excess noise factor. "A Packaged 1.1-GHz CMOS VCO with Phase Noise of -126 dBc/Hz at a 600-kHz Offset" (Hung and O) gives the gm margin, the tail filtering and the varactor bias.
