@@ -120,7 +120,7 @@ The kind column says what each figure was simulated on. An extracted figure come
 Figures
 -------
 
-Each picture is drawn by doc/plots.py and names in its footnote the run or the model parameters that it comes from.
+The first three pictures are drawn by doc/plots.py, and each names in its footnote the run or the model parameters that it comes from. The layout picture is drawn by layout/plot.py.
 
 .. figure:: frequency_vtune.png
 
