@@ -15,7 +15,7 @@ from benches import carrier
 
 DRIVE_HZ = 2.44e9
 VTUNE_V = 0.9
-AMPLITUDES_V = (0.6, 0.8, 1.0, 1.2, 1.4, 1.6)
+AMPLITUDES_V = (0.4, 0.6, 0.8, 1.0, 1.2, 1.4, 1.6)
 AMPLITUDE_CODE = 0b0111
 VARACTOR_VTUNES_V = tuple(round(0.1 * step, 1) for step in range(19))
 VARACTOR_DEVICES = ("xcc_p", "xvar_p", "xrb_p")
