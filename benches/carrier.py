@@ -13,6 +13,10 @@ WORKERS = 2
 STOP_S = 30e-9
 MEASURE_FROM_S = 22e-9
 
+# A 3 ps step runs a quarter faster than 2 ps and moves the carrier by under
+# 0.01 % (0.22 MHz at code 0111, tt), about 3 mV of Vtune.
+STEP_S = 3e-12
+
 # A kick that dies away still leaves ringing at the tank frequency, so a run
 # counts as oscillating only with a steady swing at the divider input.
 MIN_SWING_V = 0.1
@@ -28,7 +32,7 @@ def deck(code, vtune, temp=None, vdd=None):
         ".control",
         "set num_threads=1",
         "save v(lo_p) v(lo_n)",
-        f"tran 2p {STOP_S:.3e} 0 2p",
+        f"tran {STEP_S:.1e} {STOP_S:.3e} 0 {STEP_S:.1e}",
         "let lo = v(lo_p) - v(lo_n)",
         "wrdata carrier.txt lo",
         ".endc",
