@@ -156,3 +156,13 @@ The first whole sign-off on the extracted core (``signoff run signoff/aalic.toml
      - 25.8
 
 The last pair was kept, and the fixed MIM was re-centred to 7.85 um. This gives back most of the gain of the narrower pairs: ``make tail-split`` on the schematic core now gives 191 fF/mA (68 % pfet pair, 32 % nfet pair), against 198 fF/mA for the first pairs and 124 fF/mA for the narrowest. The tail's pull on the carrier is bounded here by the supply headroom at ss_cold, and a lower pull needs a tail with less VDSAT at that corner or a smaller swing.
+
+Model missed the carrier by 1 %
+-------------------------------
+
+The first frequency model read the core's large-signal admittance from runs that force a pure sine across the tank, and took the amplitude at which that admittance's conductance cancels the tank loss. At tt, code 0000, this gave 1.09 V differential against 1.168 V in the oscillating whole circuit, whose tank also carries a third harmonic of 68 mV. The pair's large-signal capacitance grows by about 50 fF for each 0.1 V of amplitude, so the model read about 1 % high. The model now takes the amplitude of the oscillating tank at code 0111 from one whole-circuit run at the same corner and moves it from code to code by the balance's own change. ``signoff sim ... model --corner tt`` then agreed with the transistors within 0.046 % at every code.
+
+Model's driven runs too narrow
+------------------------------
+
+``make model-parameters`` stopped at ss, 105 C and 1.62 V, because at code 1111 the tank loss (7.3 mS) exceeded the core's conductance at the smallest driven amplitude, 0.6 V. The driven runs now start at 0.4 V.

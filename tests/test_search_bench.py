@@ -130,6 +130,7 @@ def test_failed_or_hung_tool_fails(tmp_path):
 
 def test_missing_model_fails(monkeypatch):
     monkeypatch.setitem(sys.modules, "aalic.model", None)
+    monkeypatch.delattr(sys.modules["aalic"], "model", raising=False)
     with pytest.raises(search.BenchError, match="cannot be imported"):
         search.model_tables()
 
