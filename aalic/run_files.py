@@ -77,8 +77,8 @@ def read_values(path):
     if not lines or lines[0] != VALUES_HEADER:
         raise RunError(f"{path.name}: the first line is not {','.join(VALUES_HEADER)}")
     values = []
-    for number_, fields in enumerate(lines[1:], 2):
-        where = f"{path.name}, line {number_}"
+    for line_number, fields in enumerate(lines[1:], 2):
+        where = f"{path.name}, line {line_number}"
         if len(fields) != len(VALUES_HEADER):
             raise RunError(f"{where}: {len(fields)} fields, not {len(VALUES_HEADER)}")
         row, place, text, unit, _ = (field.strip() for field in fields)
@@ -99,14 +99,14 @@ def read_table(path):
     if start >= len(lines) or set(lines[start]) - set("|-: "):
         raise RunError(f"{path.name}: no separator line below the header")
     rows = []
-    for number_, line in enumerate(lines[start + 1:], start + 2):
+    for line_number, line in enumerate(lines[start + 1:], start + 2):
         if not line:
             break
         if not (line.startswith("|") and line.endswith("|")):
-            raise RunError(f"{path.name}, line {number_}: not a table line")
+            raise RunError(f"{path.name}, line {line_number}: not a table line")
         cells = [cell.strip() for cell in line[1:-1].split("|")]
         if len(cells) != len(TABLE_HEADER):
-            raise RunError(f"{path.name}, line {number_}: {len(cells)} cells, not {len(TABLE_HEADER)}")
+            raise RunError(f"{path.name}, line {line_number}: {len(cells)} cells, not {len(TABLE_HEADER)}")
         rows.append(dict(zip(TABLE_HEADER, cells)))
     if not rows:
         raise RunError(f"{path.name} has no rows")
