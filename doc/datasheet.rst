@@ -185,7 +185,7 @@ Record the chosen code, the counts of the code and of code + 1, and the conditio
 Frequency model
 ---------------
 
-The frequency model (aalic/model.py) gives the carrier at any band code and Vtune for one process, temperature and supply. It takes the zero-phase frequency of the tank admittance, with the coil's series resistance, the bank units at their intended weights, the core's large-signal admittance from driven runs and the varactor networks over Vtune and swing, and adds the harmonic (Groszkowski) shift. Its parameters for every trim condition of tt, ss and ff are committed in aalic/model_parameters.json, which ``make model-parameters`` writes from block runs on the extracted core. The row ``model_agreement`` compares the model, on the run's own parameters, with the transistors at all 16 codes at Vtune 0.9 V, and the row ``model_parameters_current`` compares the committed parameters' table with the run's own.
+The frequency model (aalic/model.py) gives the carrier at any band code and Vtune for one process, temperature and supply. It takes the zero-phase frequency of the tank admittance, with the coil's series resistance, the bank units at their intended weights, the core's large-signal admittance from driven runs and the varactor networks over Vtune and swing, and adds the harmonic (Groszkowski) shift. The amplitude at which the admittances are taken is that of the oscillating tank at code 0111, from one whole-circuit run at the same condition, moved from code to code by the change of the balance between the core's conductance and the tank loss. Its parameters for every trim condition of tt, ss and ff are committed in aalic/model_parameters.json, which ``make model-parameters`` writes from block runs on the extracted core. The row ``model_agreement`` compares the model, on the run's own parameters, with the transistors at all 16 codes at Vtune 0.9 V, and the row ``model_parameters_current`` compares the committed parameters' table with the run's own.
 
 To get a code table, load the parameters and ask for a condition by its name:
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the specification before any circuit was drawn, with one aim: to find cases that break it. Each finding below was worked by hand at the corner where it fails. The plan was changed for every finding, and no limit of the specification was eased. The table gives the failing case, its severity, the fix and the test or run that now covers it. Findings whose test belongs to a part not yet built are on the pending list (signoff/pending) until that part lands.
+The plan was read against the specification before any circuit was drawn, with one aim: to find cases that break it. Each finding below was worked by hand at the corner where it fails. The plan was changed for every finding, and no limit of the specification was eased. The table gives the failing case, its severity, the fix and the test or run that now covers it.
 
 First review
 ------------
@@ -39,7 +39,7 @@ First review
      - A frequency model from capacitance alone misses the coil's series loss (0.5 %) and the harmonic shift (0.13 %).
      - high
      - Zero-phase frequency of the tank admittance with the coil's resistance at the corner, plus the Groszkowski term.
-     - the model and its bench, not built yet (pending)
+     - the model bench (row model_agreement at every corner) and tests/test_model.py, whose known tank is an ideal LC with series R; the harmonic shift came to -0.18 to -0.88 % at Vtune 0.9 V, larger than the plan's 0.13 % (make model-parameters on commit 5763ecb)
    * - R6
      - The first CI plan took about 245 CPU-minutes.
      - high
@@ -49,7 +49,7 @@ First review
      - A bank MSB of seven units fails no row, so it is no use as a planted fault.
      - high
      - Faults chosen so that each fails a row (band bits 2 and 3 swapped, varactor bias resistors returned to vdd).
-     - planted faults, not built yet (pending)
+     - the faults band_bits_swapped_model, band_bits_swapped_carrier and vbias_resistors_to_vdd in signoff/aalic.toml
    * - R8
      - The bias-resistor noise term used the average Kvco, while the slope at 0.9 V is 1.6 to 1.9 times higher.
      - medium
