@@ -39,6 +39,10 @@ let nfet_current_overdrive_v = 2 * @m.xreplica_nfet.msky130_fd_pr__nfet_01v8_lvt
 let pair_current_overdrive_min_v = min(pfet_current_overdrive_v, nfet_current_overdrive_v)
 let buffer_tail_ma = @m.xdut.xbuf.xtail.msky130_fd_pr__nfet_01v8[id] * 1e3
 let supply_ma = -i(vdd) * 1e3
+* varactor gates at vbias, since their resistors carry no current
+let gate_p_offset = v(xdut.xcore.vg_p) - v(xdut.vbias)
+let gate_n_offset = v(xdut.xcore.vg_n) - v(xdut.vbias)
+let varactor_gate_offset_v = max(abs(gate_p_offset), abs(gate_n_offset))
 echo "cm_v = $&cm_v"
 echo "tail_ma = $&tail_ma"
 echo "tail_vds_v = $&tail_vds_v"
@@ -53,6 +57,7 @@ echo "nfet_current_overdrive_v = $&nfet_current_overdrive_v"
 echo "pair_current_overdrive_min_v = $&pair_current_overdrive_min_v"
 echo "buffer_tail_ma = $&buffer_tail_ma"
 echo "supply_ma = $&supply_ma"
+echo "varactor_gate_offset_v = $&varactor_gate_offset_v"
 
 * tail-gate filter from the replica node to the tail gate
 ac dec 20 1k 100meg

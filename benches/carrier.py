@@ -8,10 +8,10 @@ from aalic import harness, ngspice, search, waveform
 TARGET_HZ = 2.44e9
 WORKERS = 2
 
-# A 0.4 pC kick puts about 0.2 V on the tank, so 30 ns is enough to settle.
+# A 0.4 pC kick puts about 0.2 V on the tank, so 24 ns is enough to settle.
 # These benches judge frequency only; start-up is judged from a thermal kick.
-STOP_S = 30e-9
-MEASURE_FROM_S = 22e-9
+STOP_S = 24e-9
+MEASURE_FROM_S = 16e-9
 
 # A 3 ps step runs a quarter faster than 2 ps and moves the carrier by under
 # 0.01 % (0.22 MHz at code 0111, tt), about 3 mV of Vtune.

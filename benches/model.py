@@ -19,8 +19,8 @@ AMPLITUDES_V = (0.4, 0.6, 0.8, 1.0, 1.2, 1.4, 1.6)
 AMPLITUDE_CODE = 0b0111
 VARACTOR_VTUNES_V = tuple(round(0.1 * step, 1) for step in range(19))
 VARACTOR_DEVICES = ("xcc_p", "xvar_p", "xrb_p")
-STOP_S = 30e-9
-FIT_FROM_S = 22e-9
+STOP_S = carrier.STOP_S
+FIT_FROM_S = carrier.MEASURE_FROM_S
 FIT_STEP_S = 0.5e-12
 WORKERS = 2
 CONDITIONS = ((27.0, 1.8), (-40.0, 1.62), (-40.0, 1.98), (105.0, 1.62), (105.0, 1.98))
@@ -71,7 +71,7 @@ def driven_deck(header, netlist, amplitude):
               ".control",
               "set num_threads=1",
               "save i(vdrive)",
-              f"tran 2p {STOP_S:.3e} 0 2p",
+              f"tran {carrier.STEP_S:.1e} {STOP_S:.3e} 0 {carrier.STEP_S:.1e}",
               "let drive = -i(vdrive)",
               "wrdata driven.txt drive",
               ".endc", ".end"]
@@ -85,7 +85,7 @@ def amplitude_deck(header, netlist):
               ".control",
               "set num_threads=1",
               "save v(xdut.tank_p) v(xdut.tank_n)",
-              f"tran 2p {STOP_S:.3e} 0 2p",
+              f"tran {carrier.STEP_S:.1e} {STOP_S:.3e} 0 {carrier.STEP_S:.1e}",
               "let tank = v(xdut.tank_p) - v(xdut.tank_n)",
               "wrdata tank.txt tank",
               ".endc", ".end"]
@@ -121,7 +121,7 @@ def varactor_deck(header, vbias, common):
     lines += [".control",
               "set num_threads=1",
               "save " + " ".join(f"i({name})" for name in names),
-              f"tran 2p {STOP_S:.3e} 0 2p",
+              f"tran {carrier.STEP_S:.1e} {STOP_S:.3e} 0 {carrier.STEP_S:.1e}",
               "wrdata varactor.txt " + " ".join(f"i({name})" for name in names),
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
