@@ -35,6 +35,7 @@ KINDS = {
     "search_hold_slack": ("Band search, worst hold slack", "logic"),
     "tail_headroom": ("Tail headroom, VDS minus VDSAT", "extracted"),
     "tail_headroom_cold": ("Tail headroom at -40 C and 1.62 V", "extracted"),
+    "varactor_gate_bias": ("Varactor gates against vbias", "extracted"),
     "power_down_levels": ("Power-down levels, least margin to the rails", "extracted"),
     "tail_filter": ("Tail-gate filter at 1 MHz", "extracted"),
     "enable_disturbance": ("Tank disturbance at enable", "extracted"),

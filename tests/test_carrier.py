@@ -53,7 +53,7 @@ def test_measure_refuses_a_drifting_frequency():
 
 
 def test_measure_refuses_a_short_record():
-    times, values = record(lambda t: 0.754 + 0 * t, stop=25e-9)
+    times, values = record(lambda t: 0.754 + 0 * t, stop=carrier.STOP_S - 5e-9)
     with pytest.raises(waveform.WaveformError):
         carrier.measure(times, values)
 
