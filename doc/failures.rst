@@ -166,3 +166,8 @@ Model's driven runs too narrow
 ------------------------------
 
 ``make model-parameters`` stopped at ss, 105 C and 1.62 V, because at code 1111 the tank loss (7.3 mS) exceeded the core's conductance at the smallest driven amplitude, 0.6 V. The driven runs now start at 0.4 V.
+
+CI over 30 minutes
+------------------
+
+The first whole CI run with the model, the band search and four planted faults (commit 819403a, clean clone) took 2049 s. The noise bench set the specification rows' length (1364 s), because it starts after the start-up samples, the bands and the trim bench and shares the cores with them. The faults ran 559 s, each in a quarter of the cores, and the varactor-resistor fault took longest because it ran the pushing bench at three corners. The carrier runs of the bands, trim and model benches were cut to 24 ns at a 3 ps step, which moves the carrier by at most 0.03 % (the ss_cold runs of that CI), and the model's block runs followed them. The varactor-resistor fault now aims at a row of the bias bench that holds both varactor gates at vbias, an .op figure.

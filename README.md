@@ -28,7 +28,7 @@ The [AALIC datasheet](doc/datasheet.rst) is the user's guide to the macro: its p
 
 ## Results
 
-All figures below come from one CI run (.ci/run on a clean clone of commit 2723b71), which ran `signoff run signoff/vco_core.toml` and `signoff run signoff/aalic.toml`. Every whole-circuit bench simulates the extracted core (its parallel fingers merged) with the schematic tail DAC, buffer and coil, which is what the kind "extracted" means below. Phase noise is a model estimate (Leeson's formula with the injected sensitivities), because ngspice devices are silent in transient.
+All figures below come from one CI run (.ci/run on a clean clone of commit 8580105, 1720 s on 8 cores), which ran `signoff run signoff/vco_core.toml` and `signoff run signoff/aalic.toml`. Both ended SIGNOFF PASS. Every whole-circuit bench simulates the extracted core (its parallel fingers merged) with the schematic tail DAC, buffer and coil, which is what the kind "extracted" means below. Phase noise is a model estimate (Leeson's formula with the injected sensitivities), because ngspice devices are silent in transient. The datasheet's results table is generated from the same run.
 
 | Row | Limit | tt | ss_cold | ff_hot | Kind |
 |---|---|---|---|---|---|
@@ -37,20 +37,26 @@ All figures below come from one CI run (.ci/run on a clean clone of commit 2723b
 | Power, core, bias and buffer | specification's at most 15 mW at tt | 10.16 mW | 9.07 mW | 11.91 mW | extracted |
 | Start-up amplitude 200 ns after enable | specification's at least 0.5 V | 1.011 V (20 samples: 0.990 to 1.028 V) | 1.144 V | 0.920 V | extracted |
 | Core start-up, core alone (signoff/vco_core.toml) | specification's at least 0.5 V | 1.015 V | 1.148 V | 0.926 V | extracted |
-| Band coverage, Vtune placing 2.44 GHz | specification's 0.4 to 1.4 V | 0.899 V | 0.947 V | 0.887 V | extracted |
-| Band overlap | specification's at least 20 % | 74.8 % | 70.1 % | 75.0 % | extracted |
-| Trim, lowest Vtune needed | specification's at least 0.25 V | 0.463 V | 0.395 V | 0.456 V | extracted |
-| Trim, highest Vtune needed | specification's at most 1.45 V | 1.095 V | 1.074 V | 1.106 V | extracted |
+| Band coverage, Vtune placing 2.44 GHz | specification's 0.4 to 1.4 V | 0.898 V | 0.950 V | 0.883 V | extracted |
+| Band overlap | specification's at least 20 % | 74.8 % | 70.0 % | 75.0 % | extracted |
+| Trim, lowest Vtune needed | specification's at least 0.25 V | 0.460 V | 0.386 V | 0.455 V | extracted |
+| Trim, highest Vtune needed | specification's at most 1.45 V | 1.096 V | 1.075 V | 1.106 V | extracted |
 | Supply pushing | specification's at most 30 MHz/V | 20.7 MHz/V | 26.0 MHz/V | 17.7 MHz/V | extracted |
 | Phase noise at 1 MHz | specification's at most -110 dBc/Hz | -110.72 dBc/Hz | -110.94 dBc/Hz | -112.35 dBc/Hz | model estimate on the extracted core |
 | Phase noise, stretch goal (not gating) | specification's -116 dBc/Hz at tt | -110.72 dBc/Hz, missed | | | model estimate |
+| Frequency model against transistors, 16 codes at Vtune 0.9 V | specification's within 0.5 % | 0.042 % | 0.362 % | 0.155 % | model against extracted |
+| Band search, failed checks on the model's tables | specification's 0 | 0 | | | logic, Icarus |
+| Band search, unknown outputs after reset | specification's 0 | 0 | | | logic, Icarus |
+| Band search, routing violations | specification's 0 | 0 | | | OpenROAD flow, sky130hd |
+| Band search, worst setup and hold slack, slow and fast corners, 5 % derate | specification's at least 0 ns | 2.567 ns, 0.132 ns | | | OpenROAD flow, sky130hd |
 | gm margin, Rp (gm_n + gm_p) / 2 | project's at least 2.5 | 3.73 | 4.49 | 3.05 | extracted |
 | Static tail slope over the injected tail sensitivity | project's 0.8 to 1.25 | 1.052 | 1.163 | 1.058 | extracted |
 | Varactor injection check | project's at most 10 % | 0.67 % | 6.10 % | 0.39 % | extracted |
 | Tail headroom, VDS minus VDSAT | project's at least 0 | 0.467 V | 0.089 V | 0.852 V | extracted |
-| Model against transistors | specification's within 0.5 % | not built | not built | not built | model |
+| Varactor gates against vbias | project's at most 10 mV | 0 V | 0 V | 0 V | extracted |
+| Committed model parameters against the run's own | project's at most 0.1 % | 0 % | 0 % | 0 % | model |
 
-The same run ended SIGNOFF PASS for the drawn core (DRC clean in the kit's KLayout deck and in Magic's full rules, LVS match, 25,569 um2) and SIGNOFF OPEN for the whole circuit, where only the rows that are not built yet (the model and the band search) are open. Both planted faults were caught: a bank MIM unit drawn short fails LVS, and the varactor bias resistors returned to vdd fail supply pushing. Each band folds at low Vtune (the trim and bands benches print it as fold_vtune_v, 0.55 V at ss_cold), where the gain changes sign; see Using the band code.
+The drawn core is DRC clean in the kit's KLayout deck and in Magic's full rules, matches its schematic in LVS and covers 25,569 um2. All five planted faults were caught: a bank MIM unit drawn short fails LVS; the varactor bias resistors returned to vdd put the gates 1.62 to 1.98 V off vbias; band bits 2 and 3 swapped at the bank put the carrier at 2.3372 GHz at tt and the model 4.5 to 6.0 % off the transistors; and a band search that keeps the farther neighbour fails 40 checks of its bench. The model's largest error lies at the largest swing (ss_cold, code 0000, where it reads 0.362 % low and its harmonic shift is -0.879 %), and at ff_hot it reads high (0.155 % at code 0000). Each band folds at low Vtune (the trim and bands benches print it as fold_vtune_v), where the gain changes sign; see Using the band code.
 
 ## Drawn core
 
@@ -110,7 +116,7 @@ Run the tests and the sign-off on every corner:
 
     make setup check
 
-`make check` also draws and extracts the core (`make extract`) and runs `signoff run signoff/vco_core.toml` before the whole circuit. On the 8-core machine used for development, the whole CI (.ci/run on a clean clone of commit 2723b71) took 1620 s, and the whole-circuit specification rows took 1272 s of that.
+`make check` also draws and extracts the core (`make extract`) and runs `signoff run signoff/vco_core.toml` before the whole circuit. On the 8-core machine used for development, the whole CI (.ci/run on a clean clone of commit 8580105) took 1720 s. The whole-circuit specification rows took 1255 s of that, and the four faults of signoff/aalic.toml 333 s.
 
 `make tail-sweep` repeats the tail study (doc/tail_sweep.csv and doc/tail_sweep.png, last recorded on commit 0215f39 with the schematic core of that time, pfet pair 240/0.35 and nfet pair 160/0.15 um), which takes about 20 minutes on two cores. `make tail-split` prints how much of the tank's capacitance moves with the pair current, branch by branch, on the schematic core. `make gate-check` injects at a varactor gate at 1 and 10 MHz, which takes about 12 minutes.
 
@@ -118,7 +124,7 @@ Run the tests and the sign-off on every corner:
 
 `make tank-loss` prints the loaded Q of the passive tank at tt and the share of each branch at the tank in its loss, which takes a few seconds. Its last result is in the Tank loss document.
 
-`make flow` runs the kit's stock OpenROAD flow (ORFS, from `FLOW_HOME`) on rtl/band_search.sv for sky130hd on two cores, with its work, results and reports under build/flow/. It then times the routed block with the flow's extracted parasitics at the slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners, one at a time, with a 5 % derate. It prints the violations (route DRC, antenna and placement) and the worst setup and hold slacks over both corners, which the search_flow bench of signoff/aalic.toml reports. Set `BAND_SEARCH_RTL` to run it on another copy of the logic. A run takes about 2 minutes.
+`make flow` runs the kit's stock OpenROAD flow (ORFS, from `FLOW_HOME`) on rtl/band_search.sv for sky130hd on two cores, with its work, results and reports under build/flow/. It then times the routed block with the flow's extracted parasitics at the slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners, one at a time, with a 5 % derate. It prints the violations (route DRC, antenna and placement) and the worst setup and hold slacks over both corners, which the search_flow bench of signoff/aalic.toml reports. Set `BAND_SEARCH_RTL` to run it on another copy of the logic. A run takes about 2 minutes. Note that the violations are the router's own DRC, antenna and placement checks, and the flow's GDS is not run through the kit's KLayout DRC. Both corners are timed with the one parasitics file that the flow extracts (6_final.spef).
 
 `make crossings` runs the bias, start-up and lo benches once at the specification's crossings (slow and cold, fast and hot at low supply, passives against transistors), which takes about 7 minutes. `make bands-mismatch` runs the bands bench at tt on 10 fixed-seed mismatch samples, which takes about 42 minutes. Both run outside CI, and their last results are recorded in the Crossing runs page under doc/.
 
