@@ -141,7 +141,7 @@ The first three pictures are drawn by doc/plots.py, and each names in its footno
 Power-down
 ----------
 
-With en low the tail DAC pulls tail_g and buf_bias to vss, so the core's tail and the buffer's tail are off. The buffer also has its own pull-down on its tail gate, which holds it off while buf_bias discharges. The mirror gates are pulled to vdd, and the code legs are switched off. The reference diode has no enable switch, so the 50 uA into iref keeps its path to vss and the iref node stays below 1 V. In the CI run on commit 2723b71 the bias bench found iref at 0.736 V at tt, 0.780 V at ss_cold and 0.692 V at ff_hot with en low, and a supply current of at most 2.54 uA (ff_hot). Every node stays within -0.3 V and vdd + 0.3 V with en low, which the row ``power_down_levels`` judges at each corner.
+With en low the tail DAC pulls tail_g and buf_bias to vss, so the core's tail and the buffer's tail are off. The buffer also has its own pull-down on its tail gate, which holds it off while buf_bias discharges. The mirror gates are pulled to vdd, and the code legs are switched off. The reference diode has no enable switch, so the 50 uA into iref keeps its path to vss and the iref node stays below 1 V. In the CI run on a clean clone of commit 8580105 the bias bench found iref at 0.736 V at tt, 0.780 V at ss_cold and 0.692 V at ff_hot with en low, and a supply current of at most 2.54 uA (ff_hot). Every node stays within -0.3 V and vdd + 0.3 V with en low, which the row ``power_down_levels`` judges at each corner.
 
 When en rises, a one-shot bypasses the tail-gate filter so that the tail current settles quickly, and the differential tank amplitude 200 ns after enable is judged by the row ``startup_amplitude``.
 
@@ -202,4 +202,4 @@ The table holds the carrier of codes 0 to 15 in Hz, code 0 first. ``model.freque
 Band fold at low Vtune
 ----------------------
 
-Each band folds at low Vtune. There the tank swing drives the varactor gate towards accumulation, so the varactor capacitance passes a minimum and the tuning gain changes sign below it. A loop can hold lock only where the gain keeps its sign. The trim and bands benches place every target on the branch that falls with Vtune and print the lowest point of that branch on their sweep as ``fold_vtune_v``. In the CI run on commit 2723b71 the trim bench printed 0.550 V at tt, ss_cold and ff_hot, so each fold lies at or below that point. Hold Vtune at 0.9 V whenever your loop starts, so that it stays on the falling branch.
+Each band folds at low Vtune. There the tank swing drives the varactor gate towards accumulation, so the varactor capacitance passes a minimum and the tuning gain changes sign below it. A loop can hold lock only where the gain keeps its sign. The trim and bands benches place every target on the branch that falls with Vtune and print the lowest point of that branch on their sweep as ``fold_vtune_v``. In the CI run on a clean clone of commit 8580105 the trim bench printed 0.550 V and the bands bench 0.400 V at tt, ss_cold and ff_hot, so each fold lies at or below the point that each sweep found. Hold Vtune at 0.9 V whenever your loop starts, so that it stays on the falling branch.
