@@ -140,6 +140,9 @@ def balanced_amplitude(condition, code, vtune=SEARCH_VTUNE):
     for _ in range(SOLVE_STEPS):
         _, _, loss = _tank(condition, units, vtune, amplitude)
         balance = numpy.asarray(condition.core_conductance_s) + loss
+        if numpy.any(numpy.diff(balance) <= 0):
+            raise ModelError(f"{condition.name}: the core's conductance does not rise with amplitude, "
+                             "so the balance has no single amplitude")
         if not balance[0] < 0 < balance[-1]:
             raise ModelError(f"{condition.name}, code {code:04b}: the core's conductance does not meet the loss "
                              f"of {loss * 1e3:.3f} mS between {amplitudes[0]:g} and {amplitudes[-1]:g} V")

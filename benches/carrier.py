@@ -24,17 +24,18 @@ SETTLED_SWING = 0.05
 SETTLED_FREQUENCY = 5e-4
 
 
-def deck(code, vtune, temp=None, vdd=None):
-    header = ngspice.model_header(temp=temp, vdd=vdd)
+def deck(code, vtune, temp=None, vdd=None, header=None, probes=("lo_p", "lo_n"), output="carrier.txt"):
+    """A kicked whole-circuit run that writes the difference of the two probes."""
+    header = header or ngspice.model_header(temp=temp, vdd=vdd)
     lines = harness.whole_circuit("AALIC carrier run", header, harness.signoff_netlist(), band=code, vtune=vtune)
     lines += [
         "ikick xdut.tank_n xdut.tank_p pulse(0 1m 1n 20p 20p 400p 1)",
         ".control",
         "set num_threads=1",
-        "save v(lo_p) v(lo_n)",
+        f"save v({probes[0]}) v({probes[1]})",
         f"tran {STEP_S:.1e} {STOP_S:.3e} 0 {STEP_S:.1e}",
-        "let lo = v(lo_p) - v(lo_n)",
-        "wrdata carrier.txt lo",
+        f"let difference = v({probes[0]}) - v({probes[1]})",
+        f"wrdata {output} difference",
         ".endc",
         ".end",
     ]

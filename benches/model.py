@@ -78,20 +78,6 @@ def driven_deck(header, netlist, amplitude):
     return "\n".join(lines) + "\n"
 
 
-# the oscillating tank at one code, for its amplitude
-def amplitude_deck(header, netlist):
-    lines = harness.whole_circuit("AALIC tank amplitude", header, netlist, band=AMPLITUDE_CODE, vtune=VTUNE_V)
-    lines += ["ikick xdut.tank_n xdut.tank_p pulse(0 1m 1n 20p 20p 400p 1)",
-              ".control",
-              "set num_threads=1",
-              "save v(xdut.tank_p) v(xdut.tank_n)",
-              f"tran {carrier.STEP_S:.1e} {STOP_S:.3e} 0 {carrier.STEP_S:.1e}",
-              "let tank = v(xdut.tank_p) - v(xdut.tank_n)",
-              "wrdata tank.txt tank",
-              ".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
 def varactor_lines():
     """One side's coupling capacitor, varactor and bias resistor from the core's schematic."""
     _, body = tank.subckt((harness.ROOT / "circuits" / "vco_core.spice").read_text(), "vco_core")
@@ -145,7 +131,7 @@ def run_jobs(jobs):
             future.result()
 
 
-def parameters(folder, name, header, netlist, temp, vdd):
+def parameters(folder, name, header, netlist, process, temp, vdd):
     """Block figures of one condition for the model."""
     omega = 2 * math.pi * DRIVE_HZ
     folder = folder / name
@@ -155,12 +141,17 @@ def parameters(folder, name, header, netlist, temp, vdd):
     jobs.append((coil_deck(header), folder / "coil", ["coil.txt"]))
     jobs += [(driven_deck(header, netlist, amplitude), folder / f"driven{index}", ["driven.txt"])
              for index, amplitude in enumerate(AMPLITUDES_V)]
-    jobs.append((amplitude_deck(header, netlist), folder / "amplitude", ["tank.txt"]))
+    tank_deck = carrier.deck(AMPLITUDE_CODE, VTUNE_V, header=header, probes=("xdut.tank_p", "xdut.tank_n"),
+                             output="tank.txt")
+    jobs.append((tank_deck, folder / "amplitude", ["tank.txt"]))
     run_jobs(jobs)
 
-    # fundamental of the oscillating tank
+    # fundamental of the oscillating tank, refused unless the oscillation is steady
     (times, tank_v), = ngspice.read_wrdata(folder / "amplitude" / "tank.txt", 1)
-    oscillation = waveform.frequency(times, tank_v, FIT_FROM_S, times[-1])
+    try:
+        oscillation, _ = carrier.measure(times, tank_v)
+    except carrier.CarrierError as error:
+        raise ngspice.SimulationError(f"{name}, tank at code {AMPLITUDE_CODE:04b}: {error}") from None
     measured_amplitude = abs(fundamental(times, tank_v, oscillation)[0])
 
     # bank unit and coil at the drive frequency
@@ -195,7 +186,7 @@ def parameters(folder, name, header, netlist, temp, vdd):
         varactor_c[vtune_index][amplitude_index] = admittance.imag / omega
 
     condition = model.Condition(
-        name=name, process=os.environ.get("SIGNOFF_PROCESS", "tt"), temp=temp, vdd=vdd,
+        name=name, process=process, temp=temp, vdd=vdd,
         drive_hz=DRIVE_HZ, vtune_v=VTUNE_V, amplitudes_v=list(AMPLITUDES_V),
         core_conductance_s=conductance, core_capacitance_f=capacitance, core_harmonics_a=harmonics,
         unit_conductance_s=unit.real, unit_capacitance_f=unit.imag / omega,
@@ -229,7 +220,7 @@ def main():
     for temp, vdd in dict.fromkeys(wanted):
         header = ngspice.model_header() if (temp, vdd) == corner else ngspice.model_header(temp, vdd)
         name = model.condition_name(process, temp, vdd)
-        conditions[name] = parameters(folder / "blocks", name, header, netlist, temp, vdd)
+        conditions[name] = parameters(folder / "blocks", name, header, netlist, process, temp, vdd)
     model.save(folder / "model_parameters.json", conditions,
                f"written by benches/model.py at corner {os.environ.get('SIGNOFF_CORNER', '?')}")
     own = conditions[model.condition_name(process, *corner)]

@@ -9,6 +9,7 @@ import subprocess
 import sys
 import zlib
 
+from aalic import model
 from aalic.ngspice import progress
 from aalic.search import report
 
@@ -83,17 +84,11 @@ def case_tables():
     return {"case_" + path.stem.removeprefix("search_"): read_table(path) for path in paths}
 
 
-def model_tables():
+def model_tables(path=model.PARAMETERS):
     try:
-        from aalic import model
-    except ImportError as error:
-        raise BenchError(f"the frequency model cannot be imported ({error})") from None
-    try:
-        found = model.search_tables()
+        found = model.search_tables(path)
     except model.ModelError as error:
         raise BenchError(f"the frequency model: {error}") from None
-    if not isinstance(found, dict) or not found:
-        raise BenchError("the frequency model returned no tables")
     tables = {}
     for condition, values in found.items():
         name = "model_" + re.sub(r"[^A-Za-z0-9_.-]", "_", str(condition))
@@ -150,16 +145,22 @@ def number(pairs, key, line, kind=int):
         raise BenchError(f"no {key} in '{line}'") from None
 
 
-def parse_search_log(text, name, values):
-    """Failed checks in one table's log; any missing, repeated or unread line is an error."""
-    verdicts = {}
-    total = None
+def testbench_lines(text, where):
+    """First word and line of every non-empty line, stopping at the simulator's own errors."""
     for line in text.splitlines():
         if not line.strip():
             continue
         first = line.split()[0]
         if first.startswith("ERROR") or first.startswith("FATAL"):
-            raise BenchError(f"table {name}: {line}")
+            raise BenchError(f"{where}: {line}")
+        yield first, line
+
+
+def parse_search_log(text, name, values):
+    """Failed checks in one table's log; any missing, repeated or unread line is an error."""
+    verdicts = {}
+    total = None
+    for first, line in testbench_lines(text, f"table {name}"):
         if first not in ("PASS", "FAIL", "RESULT"):
             continue
         verdict, pairs = fields(line)
@@ -202,12 +203,7 @@ def parse_reset_log(text):
     """Unknown output bits found by the reset test."""
     phases = {}
     total = None
-    for line in text.splitlines():
-        if not line.strip():
-            continue
-        first = line.split()[0]
-        if first.startswith("ERROR") or first.startswith("FATAL"):
-            raise BenchError(f"reset test: {line}")
+    for first, line in testbench_lines(text, "reset test"):
         if first == "PHASE":
             _, pairs = fields(line)
             phase = pairs.get("name")

@@ -39,7 +39,7 @@ First review
      - A frequency model from capacitance alone misses the coil's series loss (0.5 %) and the harmonic shift (0.13 %).
      - high
      - Zero-phase frequency of the tank admittance with the coil's resistance at the corner, plus the Groszkowski term.
-     - the model bench (row model_agreement at every corner) and tests/test_model.py, whose known tank is an ideal LC with series R; the harmonic shift came to -0.18 to -0.88 % at Vtune 0.9 V, larger than the plan's 0.13 % (make model-parameters on commit 5763ecb)
+     - the model bench (row model_agreement at every corner) and tests/test_model.py, whose known tank is an ideal LC with series R; the harmonic shift came to -0.165 to -0.879 % at Vtune 0.9 V, larger than the plan's 0.13 % (CI run on a clean clone of commit 8580105)
    * - R6
      - The first CI plan took about 245 CPU-minutes.
      - high

@@ -111,6 +111,11 @@ def test_core_that_cannot_meet_the_loss_fails():
         model.carrier(tank(core_conductance_s=[-1e-3, -0.8e-3, -0.6e-3, -0.4e-3]), 0)
 
 
+def test_core_conductance_that_folds_fails():
+    with pytest.raises(model.ModelError, match="does not rise"):
+        model.carrier(tank(core_conductance_s=[-8e-3, -4e-3, -6e-3, -2e-3]), 0)
+
+
 def test_vtune_outside_the_sweep_fails():
     with pytest.raises(model.ModelError):
         model.frequency(tank(), 7, 1.9)

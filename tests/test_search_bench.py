@@ -1,7 +1,4 @@
 import pathlib
-import sys
-import types
-
 import pytest
 
 from benches import search
@@ -128,31 +125,20 @@ def test_failed_or_hung_tool_fails(tmp_path):
         search.run(["no-such-simulator"], tmp_path / "none.log")
 
 
-def test_missing_model_fails(monkeypatch):
-    monkeypatch.setitem(sys.modules, "aalic.model", None)
-    monkeypatch.delattr(sys.modules["aalic"], "model", raising=False)
-    with pytest.raises(search.BenchError, match="cannot be imported"):
-        search.model_tables()
+def test_missing_parameter_file_fails(tmp_path):
+    with pytest.raises(search.BenchError, match="no model parameters"):
+        search.model_tables(tmp_path / "absent.json")
 
 
-def fake_model(monkeypatch, tables=None, error=None):
-    model = types.ModuleType("aalic.model")
-    model.ModelError = type("ModelError", (ValueError,), {})
-
-    def search_tables():
-        if error:
-            raise model.ModelError(error)
-        return tables
-
-    model.search_tables = search_tables
-    monkeypatch.setitem(sys.modules, "aalic.model", model)
-    monkeypatch.setattr(sys.modules["aalic"], "model", model, raising=False)
+def test_garbled_parameter_file_fails(tmp_path):
+    path = tmp_path / "garbled.json"
+    path.write_text('{"conditions": {"tt_27c_180": ')
+    with pytest.raises(search.BenchError, match="not a parameter file"):
+        search.model_tables(path)
 
 
-def test_model_error_fails(monkeypatch):
-    fake_model(monkeypatch, error="parameter file is garbled")
-    with pytest.raises(search.BenchError, match="garbled"):
-        search.model_tables()
+def fake_model(monkeypatch, tables):
+    monkeypatch.setattr(search.model, "search_tables", lambda path: tables)
 
 
 def test_model_table_that_rises_fails(monkeypatch):
