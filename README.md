@@ -116,7 +116,7 @@ Run the tests and the sign-off on every corner:
 
     make setup check
 
-`make check` also draws and extracts the core (`make extract`) and runs `signoff run signoff/vco_core.toml` before the whole circuit. On the 8-core machine used for development, the whole CI (.ci/run on a clean clone of commit 8580105) took 1720 s. The whole-circuit specification rows took 1255 s of that, and the four faults of signoff/aalic.toml 333 s.
+`make check` also draws and extracts the core (`make extract`) and runs `signoff run signoff/vco_core.toml` before the whole circuit. On the 8-core machine used for development, the whole CI (.ci/run on a clean clone of commit 8580105) took 1720 s. The whole-circuit specification rows took 1255 s of that, and the four faults of signoff/aalic.toml 333 s. A second whole run, on a clean clone of commit 9804927 after a review of the model and search benches, gave the same figures in 1796 s, close to the 30 minutes that CI aims at.
 
 `make tail-sweep` repeats the tail study (doc/tail_sweep.csv and doc/tail_sweep.png, last recorded on commit 0215f39 with the schematic core of that time, pfet pair 240/0.35 and nfet pair 160/0.15 um), which takes about 20 minutes on two cores. `make tail-split` prints how much of the tank's capacitance moves with the pair current, branch by branch, on the schematic core. `make gate-check` injects at a varactor gate at 1 and 10 MHz, which takes about 12 minutes.
 
