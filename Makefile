@@ -65,7 +65,7 @@ model-parameters: extract
 		build/model_parameters/spec/model/{tt,ss_cold,ff_hot}/model_parameters.json
 
 search:
-	PYTHONPATH=. $(PYTHON) benches/search.py
+	PYTHONPATH=. $(PYTHON) benches/band_search.py
 
 tail-sweep:
 	PYTHONPATH=. $(PYTHON) benches/tail_sweep.py

@@ -2,7 +2,7 @@
 
 import sys
 
-from aalic import harness, search
+from aalic import curves, figures, harness
 from aalic.ngspice import SimulationError, progress
 from benches import carrier
 
@@ -43,11 +43,11 @@ def main():
     overlaps = {}
     for upper, lower in sorted(pairs):
         name = f"{upper:04b}_{lower:04b}"
-        overlaps[name] = search.overlap_pct(bands[upper], bands[lower])
+        overlaps[name] = curves.overlap_pct(bands[upper], bands[lower])
         print(f"overlap_{name}_pct = {overlaps[name]:.3f}")
-    name, least = search.worst(overlaps, "min")
+    name, least = curves.worst(overlaps, "min")
     progress(f"bands: least overlap between codes {name}")
-    search.report("overlap_pct", least)
+    figures.report("overlap_pct", least)
 
     # place 2.44 GHz on the codes beside the nearest one that reach it
     candidates = range(max(nearest - 1, 0), min(nearest + 1, 15) + 1)
@@ -55,7 +55,7 @@ def main():
     for code in candidates:
         vtunes, curve = runs.band(code, FINE_V)
         if min(curve) <= carrier.TARGET_HZ <= max(curve):
-            placed[code] = search.smooth_crossing(vtunes, curve, carrier.TARGET_HZ)
+            placed[code] = curves.smooth_crossing(vtunes, curve, carrier.TARGET_HZ)
 
     # widen the sweep on the side the target lies when no code reaches it, so the miss is measured
     if not placed:
@@ -63,17 +63,17 @@ def main():
         for code in candidates:
             above = runs.frequency(code, LOW_V) < carrier.TARGET_HZ
             wide = BELOW_V + FINE_V if above else FINE_V + ABOVE_V
-            placed[code] = search.smooth_crossing(*runs.band(code, wide), carrier.TARGET_HZ)
+            placed[code] = curves.smooth_crossing(*runs.band(code, wide), carrier.TARGET_HZ)
     code = min(placed, key=lambda key: abs(placed[key] - MID_V))
     folds = list(runs.folds.values())
     print(f"fold_vtune_v = {max(folds) if folds else FINE_V[0]:.3f}")
     print(f"cover_code = {code}")
-    search.report("cover_vtune_v", placed[code])
+    figures.report("cover_vtune_v", placed[code])
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (SimulationError, search.SearchError, ValueError) as error:
+    except (SimulationError, curves.CurveError, ValueError) as error:
         print(f"bands: {error}", file=sys.stderr)
         sys.exit(1)

@@ -3,7 +3,7 @@
 import concurrent.futures
 import pathlib
 
-from aalic import harness, ngspice, search, waveform
+from aalic import curves, harness, ngspice, waveform
 
 TARGET_HZ = 2.44e9
 WORKERS = 2
@@ -114,7 +114,7 @@ class Carrier:
         because a lock can only hold where the gain keeps its sign.
         """
         curve = self.frequencies([(code, vtune) for vtune in vtunes])
-        start = search.falling_branch(vtunes, curve)
+        start = curves.falling_branch(vtunes, curve)
         if start > 0:
             self.folds[code] = max(self.folds.get(code, -1.0), vtunes[start])
             ngspice.progress(f"band {code:04b} at {self.condition()} folds at or below Vtune {vtunes[start]:g} V")
@@ -144,5 +144,5 @@ def run_all(jobs):
 
 
 def nearest_code(carrier, vtune=0.9, target=TARGET_HZ):
-    """Band code whose carrier lies nearest target at vtune, by the binary search."""
-    return search.nearest_code(lambda code: carrier.frequency(code, vtune), target)
+    """Band code whose carrier lies nearest target at vtune, by the binary curves."""
+    return curves.nearest_code(lambda code: carrier.frequency(code, vtune), target)

@@ -10,7 +10,8 @@ import sys
 import numpy
 
 from aalic import harness, model, ngspice, tank, waveform
-from aalic.search import SearchError, report
+from aalic.curves import CurveError
+from aalic.figures import report
 from benches import carrier
 
 DRIVE_HZ = 2.44e9
@@ -249,7 +250,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (ngspice.SimulationError, waveform.WaveformError, model.ModelError, SearchError, ValueError,
+    except (ngspice.SimulationError, waveform.WaveformError, model.ModelError, CurveError, ValueError,
             KeyError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)

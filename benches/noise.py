@@ -9,7 +9,8 @@ import sys
 
 from aalic import harness, leeson, ngspice, sidebands, tank, waveform
 from aalic.harness import VARACTOR_DRIVE
-from aalic.search import SearchError, report
+from aalic.curves import CurveError
+from aalic.figures import report
 
 OFFSET_HZ = 1e6
 SETTLE_S = 170e-9
@@ -494,6 +495,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (ngspice.SimulationError, waveform.WaveformError, SearchError, ValueError, KeyError) as error:
+    except (ngspice.SimulationError, waveform.WaveformError, CurveError, ValueError, KeyError) as error:
         print(f"noise bench failed: {error}", file=sys.stderr)
         sys.exit(1)

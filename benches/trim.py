@@ -2,7 +2,7 @@
 
 import sys
 
-from aalic import harness, search
+from aalic import curves, figures, harness
 from aalic.ngspice import SimulationError, progress
 from benches import carrier
 
@@ -29,7 +29,7 @@ def needed_vtunes(runs, code, targets):
         progress(f"trim: a target lies outside band {code:04b} over {SWEEP_V[0]} to {SWEEP_V[-1]} V"
                  f" at {runs.condition()}; widening the sweep")
         vtunes, curve = runs.band(code, wider)
-    return {name: search.smooth_crossing(vtunes, curve, target) for name, target in targets.items()}
+    return {name: curves.smooth_crossing(vtunes, curve, target) for name, target in targets.items()}
 
 
 def main():
@@ -51,7 +51,7 @@ def main():
     # Other parts trim with an error of up to half a step either way, so the
     # search's decision edges stand beside 2.44 GHz as targets.
     at_trim = dict(zip(neighbours, trim.frequencies([(other, TRIM_VTUNE) for other in neighbours])))
-    edges = search.decision_edges(at_trim, code)
+    edges = curves.decision_edges(at_trim, code)
     targets = {"nominal": carrier.TARGET_HZ, "upper": edges["upper"], "lower": edges["lower"]}
     print(f"trim_error_mhz = {(at_trim[code] - carrier.TARGET_HZ) / 1e6:.3f}")
     for name in ("upper", "lower"):
@@ -63,7 +63,7 @@ def main():
     for condition in conditions:
         try:
             found = needed_vtunes(runs[condition], code, targets)
-        except (SimulationError, search.SearchError) as error:
+        except (SimulationError, curves.CurveError) as error:
             progress(f"trim: {error}")
             failures.append(str(error))
             continue
@@ -72,24 +72,24 @@ def main():
             progress(f"trim: {name} target at {runs[condition].condition()} needs Vtune {vtune:.3f} V")
         print(f"vtune_{tag(*condition)}_v = {found['nominal']:.4f}")
     if failures:
-        raise search.SearchError("; ".join(failures))
+        raise curves.CurveError("; ".join(failures))
 
     # report where the band folds, for the datasheet
     folds = [fold for runner in runs.values() for fold in runner.folds.values()]
     print(f"fold_vtune_v = {max(folds) if folds else SWEEP_V[0]:.3f}")
 
     # report the extremes over every target and crossing
-    name, lowest = search.worst(needed, "min")
+    name, lowest = curves.worst(needed, "min")
     progress(f"trim: lowest Vtune for the {name} target")
-    search.report("vtune_min_v", lowest)
-    name, highest = search.worst(needed, "max")
+    figures.report("vtune_min_v", lowest)
+    name, highest = curves.worst(needed, "max")
     progress(f"trim: highest Vtune for the {name} target")
-    search.report("vtune_max_v", highest)
+    figures.report("vtune_max_v", highest)
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (SimulationError, search.SearchError, ValueError) as error:
+    except (SimulationError, curves.CurveError, ValueError) as error:
         print(f"trim: {error}", file=sys.stderr)
         sys.exit(1)

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from aalic import search
+from aalic import curves
 from benches import trim
 
 
@@ -25,7 +25,7 @@ class FakeBand:
     def band(self, code, vtunes):
         self.swept.append(tuple(vtunes))
         curve = [self.frequency(vtune) for vtune in vtunes]
-        start = search.falling_branch(vtunes, curve)
+        start = curves.falling_branch(vtunes, curve)
         return tuple(vtunes[start:]), curve[start:]
 
 
@@ -58,7 +58,7 @@ def test_needed_vtunes_uses_the_branch_above_a_fold():
 
 def test_needed_vtunes_refuses_a_target_above_the_fold():
     runs = FakeBand(shift=-30e6, peak_v=0.6)
-    with pytest.raises(search.SearchError):
+    with pytest.raises(curves.CurveError):
         trim.needed_vtunes(runs, 7, {"nominal": 2.44e9})
 
 

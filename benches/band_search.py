@@ -11,12 +11,12 @@ import zlib
 
 from aalic import model
 from aalic.ngspice import progress
-from aalic.search import report
+from aalic.figures import report
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 RTL = "rtl/band_search.sv"
-SEARCH_BENCH = "benches/search/tb_band_search.sv"
-RESET_BENCH = "benches/search/tb_reset.sv"
+SEARCH_BENCH = "benches/band_search_tb/tb_band_search.sv"
+RESET_BENCH = "benches/band_search_tb/tb_reset.sv"
 CASES = ROOT / "tests" / "cases"
 TARGET_HZ = 2.44e9
 CODES = 16

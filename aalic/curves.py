@@ -1,11 +1,11 @@
-"""Crossings of sampled curves and bounded searches over codes."""
+"""Crossings of sampled curves and bounded searches over band codes."""
 
 import math
 
 import numpy
 
 
-class SearchError(ValueError):
+class CurveError(ValueError):
     pass
 
 
@@ -13,11 +13,11 @@ def _samples(xs, ys):
     xs = numpy.asarray(xs, dtype=float)
     ys = numpy.asarray(ys, dtype=float)
     if xs.ndim != 1 or xs.shape != ys.shape or len(xs) < 2:
-        raise SearchError("a curve needs at least two matching samples")
+        raise CurveError("a curve needs at least two matching samples")
     if not (numpy.all(numpy.isfinite(xs)) and numpy.all(numpy.isfinite(ys))):
-        raise SearchError("a curve has samples that are not finite")
+        raise CurveError("a curve has samples that are not finite")
     if numpy.any(numpy.diff(xs) <= 0):
-        raise SearchError("curve abscissae do not increase")
+        raise CurveError("curve abscissae do not increase")
     return xs, ys
 
 
@@ -26,13 +26,13 @@ def crossing(xs, ys, target):
     xs, ys = _samples(xs, ys)
     steps = numpy.diff(ys)
     if not (numpy.all(steps > 0) or numpy.all(steps < 0)):
-        raise SearchError("curve is not strictly monotonic")
+        raise CurveError("curve is not strictly monotonic")
     offset = ys - target
     if offset[0] == 0:
         return float(xs[0])
     change = numpy.nonzero(offset[:-1] * offset[1:] <= 0)[0]
     if len(change) == 0:
-        raise SearchError(f"curve spans {ys.min():.6g} to {ys.max():.6g} and misses {target:.6g}")
+        raise CurveError(f"curve spans {ys.min():.6g} to {ys.max():.6g} and misses {target:.6g}")
     k = change[0]
     return float(xs[k] + (target - ys[k]) * (xs[k + 1] - xs[k]) / (ys[k + 1] - ys[k]))
 
@@ -75,11 +75,11 @@ def smooth_crossing(xs, ys, target, steps=60):
     """
     xs, ys = _samples(xs, ys)
     if not (numpy.all(numpy.diff(ys) > 0) or numpy.all(numpy.diff(ys) < 0)):
-        raise SearchError("curve is not strictly monotonic")
+        raise CurveError("curve is not strictly monotonic")
     offset = ys - target
     change = numpy.nonzero(offset[:-1] * offset[1:] <= 0)[0]
     if len(change) == 0:
-        raise SearchError(f"curve spans {ys.min():.6g} to {ys.max():.6g} and misses {target:.6g}")
+        raise CurveError(f"curve spans {ys.min():.6g} to {ys.max():.6g} and misses {target:.6g}")
     k = change[0]
     if offset[k] == 0:
         return float(xs[k])
@@ -112,7 +112,7 @@ def falling(xs, ys, name):
     rises = numpy.nonzero(numpy.diff(ys) >= 0)[0]
     if len(rises):
         k = rises[0]
-        raise SearchError(
+        raise CurveError(
             f"{name} does not fall with Vtune: {ys[k] / 1e6:.2f} MHz at {xs[k]:g} V, "
             f"{ys[k + 1] / 1e6:.2f} MHz at {xs[k + 1]:g} V")
     return float(ys[-1]), float(ys[0])
@@ -130,7 +130,7 @@ def falling_branch(xs, ys):
     while start > 0 and ys[start - 1] > ys[start]:
         start -= 1
     if start == len(ys) - 1:
-        raise SearchError(f"band does not fall between its last two samples at {xs[-2]:g} and {xs[-1]:g} V")
+        raise CurveError(f"band does not fall between its last two samples at {xs[-2]:g} and {xs[-1]:g} V")
     return start
 
 
@@ -141,7 +141,7 @@ def overlap_pct(first, second):
     """
     spans = [high - low for low, high in (first, second)]
     if not all(math.isfinite(span) for span in spans) or min(spans) <= 0:
-        raise SearchError(f"ranges {first} and {second} need a positive span")
+        raise CurveError(f"ranges {first} and {second} need a positive span")
     shared = min(first[1], second[1]) - max(first[0], second[0])
     return 100 * shared / min(spans)
 
@@ -153,10 +153,10 @@ def first_true(predicate, low, high):
     search fails when even high does not satisfy the predicate.
     """
     if high < low:
-        raise SearchError("empty code range")
+        raise CurveError("empty code range")
     limit = math.ceil(math.log2(high - low + 1)) + 1
     if not predicate(high):
-        raise SearchError(f"no code in {low} to {high} satisfies the predicate")
+        raise CurveError(f"no code in {low} to {high} satisfies the predicate")
     for _ in range(limit):
         if low == high:
             return low
@@ -165,7 +165,7 @@ def first_true(predicate, low, high):
             high = middle
         else:
             low = middle + 1
-    raise SearchError("bisection ran past its count")
+    raise CurveError("bisection ran past its count")
 
 
 def nearest_code(frequency, target, low=0, high=15):
@@ -176,14 +176,14 @@ def nearest_code(frequency, target, low=0, high=15):
     code lower. Every frequency it reads must fall as the code rises.
     """
     if high < low:
-        raise SearchError("empty code range")
+        raise CurveError("empty code range")
     known = {}
 
     def measured(code):
         if code not in known:
             known[code] = float(frequency(code))
             if not math.isfinite(known[code]):
-                raise SearchError(f"code {code:04b} gave no finite frequency")
+                raise CurveError(f"code {code:04b} gave no finite frequency")
         return known[code]
 
     # bisect for the lowest code at or below target
@@ -197,7 +197,7 @@ def nearest_code(frequency, target, low=0, high=15):
         else:
             first = middle + 1
     else:
-        raise SearchError("bisection ran past its count")
+        raise CurveError("bisection ran past its count")
 
     # compare with the neighbour above target and keep the nearer
     candidates = [first] + ([first - 1] if first > low else [])
@@ -205,7 +205,7 @@ def nearest_code(frequency, target, low=0, high=15):
     codes = sorted(known)
     for lower, upper in zip(codes, codes[1:]):
         if known[upper] >= known[lower]:
-            raise SearchError(
+            raise CurveError(
                 f"raising the code does not lower the frequency: code {lower:04b} at "
                 f"{known[lower] / 1e6:.2f} MHz, code {upper:04b} at {known[upper] / 1e6:.2f} MHz")
     return candidates[errors.index(min(errors))]
@@ -222,25 +222,19 @@ def decision_edges(frequencies, code, low=0, high=15):
     up = frequencies[code - 1] - here if code > low and code - 1 in frequencies else None
     down = here - frequencies[code + 1] if code < high and code + 1 in frequencies else None
     if up is None and down is None:
-        raise SearchError(f"code {code:04b} has no neighbour frequency")
+        raise CurveError(f"code {code:04b} has no neighbour frequency")
     up = down if up is None else up
     down = up if down is None else down
     if min(up, down) <= 0:
-        raise SearchError(f"code {code:04b}: raising the code does not lower the frequency")
+        raise CurveError(f"code {code:04b}: raising the code does not lower the frequency")
     return {"upper": here + up / 2, "lower": here - down / 2}
 
 
 def worst(values, sense):
     """The worst of named figures: the least for a lower limit, the greatest for an upper one."""
     if not values:
-        raise SearchError("no figures to choose from")
+        raise CurveError("no figures to choose from")
     pick = {"min": min, "max": max}[sense]
     name = pick(values, key=lambda key: values[key])
     return name, values[name]
 
-
-def report(name, value):
-    """Print one figure for the sign-off tool."""
-    if not math.isfinite(value):
-        raise SearchError(f"figure {name} is not finite")
-    print(f"{name} = {value:.6g}", flush=True)

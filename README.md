@@ -134,7 +134,7 @@ Run the tests and the sign-off on every corner:
 |---|---|
 | circuits/ | one hand-written subcircuit a block; aalic.spice wires them |
 | layout/ | the core's klayout.db script, its extraction configuration and the script that draws its picture |
-| benches/ | ngspice decks, the command benches (bands, trim, noise, search), the band search's testbenches (benches/search) and the scripts and configurations run outside CI |
+| benches/ | ngspice decks, the command benches (bands, trim, noise, model, band_search), the band search's testbenches (benches/band_search_tb) and the scripts and configurations run outside CI |
 | rtl/ | the band search in SystemVerilog |
 | aalic/ | measurement and deck code: waveforms, sidebands, Leeson, searches, the whole-circuit harness, the pair and the passive tank, the finger merge, the reader of a sign-off run's files |
 | tests/ | unit tests; tests/cases holds their inputs; tests/faults holds the planted faults |
