@@ -101,7 +101,9 @@ xvbias_res vss vbias vss sky130_fd_pr__res_high_po w=0.35 l=600
 xvbias_cap vbias vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 
 * wire load estimate
-* 1 mm of res_high_po meander and 100 um of met1 on each filter node
+* 100 um of met1 on each filter node
+* The meanders' poly-to-substrate capacitance is in the kit's res_high_po model, half at
+* each end (about 74 fF each end for the 4 mm filter resistor), so it is not repeated here.
 cw_tail_ref tail_ref vss 10f
 cw_tail_g tail_g vss 10f
 cw_vbias vbias vss 10f
