@@ -6,7 +6,7 @@ CONFIG := signoff/aalic.toml
 CROSSINGS := slow_cold,fast_hot_low,ff_passives_high,ss_passives_low
 CORE_CONFIG := signoff/vco_core.toml
 
-.PHONY: setup typical layout extract plot test signoff check model-parameters search flow datasheet tail-sweep tail-split gate-check tank-loss crossings bands-mismatch clean
+.PHONY: setup typical layout extract plot test signoff check model-parameters search flow datasheet tail-sweep tail-split gate-check tank-loss crossings bands-mismatch sequence clean
 
 setup:
 	@command -v ngspice >/dev/null || (apt-get update && apt-get install -y ngspice)
@@ -106,6 +106,15 @@ bands-mismatch: extract
 	done | tee build/bands_mismatch/samples.txt; \
 	echo "bands-mismatch: finished in $$(( $$(date +%s) - start )) s"; \
 	exit $$status
+
+# The tail gate charges through its filter when vdd or iref comes up after en, so
+# these benches are not in CI; SEQUENCE_CORNERS picks the corners.
+SEQUENCE_CORNERS ?= tt
+sequence: SHELL := /bin/bash
+sequence: extract
+	mkdir -p build/sequence
+	set -o pipefail; signoff sim benches/sequence.toml sequence_ramp sequence_iref --corner $(SEQUENCE_CORNERS) --samples 0 -j 2 \
+		--out build/sequence/runs 2>&1 | tee build/sequence/signoff.log
 
 # Set BAND_SEARCH_RTL to run the flow on another copy of the logic
 flow:
