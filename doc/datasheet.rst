@@ -145,6 +145,29 @@ With en low the tail DAC pulls tail_g and buf_bias to vss, so the core's tail an
 
 When en rises, a one-shot bypasses the tail-gate filter so that the tail current settles quickly, and the differential tank amplitude 200 ns after enable is judged by the row ``startup_amplitude``.
 
+Power-up sequencing
+-------------------
+
+The start-up one-shot that bypasses the tail-gate filter is timed from the rising edge of en. You must therefore raise en only after vdd has reached 1.62 V and the 50 uA into iref has settled, in that order or with vdd and iref together. With en low the macro draws at most a few microamperes, and iref may be applied at any time. The startup bench checks this sequence (vdd and iref up, en stepped with a 100 ps edge through 1 kohm). In ``signoff sim signoff/aalic.toml startup --corner tt --samples 0`` on commit b3357ca the tail reached 90 % of its current 30.9 ns after en rose, and the differential amplitude 200 ns after en rose was 1.011 V.
+
+Do not tie en to vdd, and do not raise en before iref is present. In either case the tail gate charges through its filter (about 3.7 Mohm into 20 pF), and the carrier takes hundreds of microseconds to reach its amplitude. ``make sequence`` runs both cases at tt on commit b3357ca:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sequence
+     - Tail gate at the last input
+     - Carrier 250 ns after the last input
+     - Tail current at 90 %
+   * - 10 us supply ramp with en tied to vdd, last input at vdd = 1.62 V
+     - 0.163 V (final 0.682 V)
+     - below 0.1 mV
+     - 271 us after the ramp began
+   * - en up, iref arriving 1 us later
+     - 0.011 V (final 0.682 V)
+     - below 0.1 mV
+     - 276 us after en
+
 Setting the band code on the tester
 -----------------------------------
 

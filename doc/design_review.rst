@@ -158,3 +158,21 @@ The first circuit was read against its own benches once it met most rows on the 
      - medium
      - The varactor tones are 1 mV. Scratch runs of the ss_cold deck then agreed within 3.6 %.
      - varactor_injection_check at every corner
+
+Third review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T5
+     - The start-up one-shot is timed from en alone. With en tied to vdd on a 10 us supply ramp, or with iref arriving 1 us after en, no useful pulse fires and the tail gate charges through its filter. At tt the tail gate stood 519 mV (ramp) and 670 mV (iref) below its final 0.682 V at the last input, and the tail current reached 90 % only after about 270 us.
+     - high
+     - Not fixed in the circuit. A bias-ready detector of kit devices could not place its trip point between the mirror's start and the lowest supply at every corner. The datasheet requires en to rise after vdd has reached 1.62 V and iref has settled.
+     - ``make sequence`` (benches/sequence_ramp.sp and benches/sequence_iref.sp, outside CI, which record the failing sequences); the startup bench for the sequence that the datasheet allows

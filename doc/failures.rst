@@ -171,3 +171,10 @@ CI over 30 minutes
 ------------------
 
 The first whole CI run with the model, the band search and four planted faults (commit 819403a, clean clone) took 2049 s. The noise bench set the specification rows' length (1364 s), because it starts after the start-up samples, the bands and the trim bench and shares the cores with them. The faults ran 559 s, each in a quarter of the cores, and the varactor-resistor fault took longest because it ran the pushing bench at three corners. The carrier runs of the bands, trim and model benches were cut to 24 ns at a 3 ps step, which moves the carrier by at most 0.03 % (the ss_cold runs of that CI), and the model's block runs followed them. The varactor-resistor fault now aims at a row of the bias bench that holds both varactor gates at vbias, an .op figure.
+
+Tail gate slow when vdd or iref comes up after enable
+-----------------------------------------------------
+
+The start-up one-shot is timed from en alone. With en tied to vdd on a 10 us supply ramp, the one-shot's delay node follows en_on, so no pulse fires. With iref arriving 1 us after en, the pulse fires and ends while the mirror carries no current. In both cases the tail gate then charges through its filter (about 3.7 Mohm into some 20 pF). ``make sequence`` runs the two cases (benches/sequence_ramp.sp and benches/sequence_iref.sp) with the tank held until the last input and a thermal-size kick 1 ns after it. On commit b3357ca at tt, the tail gate stood at 0.163 V on the ramp when vdd reached 1.62 V and at 0.011 V when iref arrived, against 0.682 V with every input up, and the carrier had not started 250 ns after the last input (below 0.1 mV). Longer runs of the same two cases with the tank held throughout put the tail current at 90 % of its final value 271 us (ramp) and 276 us (iref) after the run began.
+
+A one-shot timed from a bias-ready detector was tried: a copy of the reference path with an extra diode drop had to carry half its current before the pulse was timed. Its trip point spread from below 0.5 V of supply at ff_hot to about 1.6 V at ss_cold in DC sweeps of vdd, so it either ended the pulse before the mirror was up or never ended it at the lowest supply. It was not kept. The datasheet instead requires en to rise after vdd and iref have settled (see Power-up sequencing).
