@@ -1,17 +1,17 @@
 // Band code search
 
 module band_search #(
-    parameter int WINDOW = 1024,   // ref_clk cycles per count window (32 us at 32 MHz)
-    parameter int TARGET = 2440,   // div_clk count of 2.44 GHz / 32 over the window
-    parameter int SETTLE = 32      // ref_clk cycles after each code change (1 us)
+    parameter int WINDOW = 1024,
+    parameter int TARGET = 2440,
+    parameter int SETTLE = 32
 ) (
-    input  logic       ref_clk,    // 32 MHz tester reference
-    input  logic       div_clk,    // carrier divided by 32, at most 100 MHz
-    input  logic       rst_n,      // asynchronous, active low
-    input  logic       start,      // ref_clk domain: a high level starts one search
-    output logic [3:0] band,       // drives the bank's band3..band0 pins
+    input  logic       ref_clk,
+    input  logic       div_clk,
+    input  logic       rst_n,
+    input  logic       start,
+    output logic [3:0] band,
     output logic       busy,
-    output logic       done        // result in band is final
+    output logic       done
 );
 
     // A 100 MHz div_clk gives at most 3.125 counts a ref_clk cycle, and the
