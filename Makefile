@@ -6,7 +6,7 @@ CONFIG := signoff/aalic.toml
 CROSSINGS := slow_cold,fast_hot_low,ff_passives_high,ss_passives_low
 CORE_CONFIG := signoff/vco_core.toml
 
-.PHONY: setup typical layout extract plot test signoff check model-parameters search flow datasheet tail-sweep tail-split gate-check tank-loss crossings bands-mismatch clean
+.PHONY: setup typical layout extract plot test signoff check model-parameters search flow datasheet tail-sweep tail-split gate-check tank-loss crossings bands-mismatch iref-sensitivity band-step clean
 
 setup:
 	@command -v ngspice >/dev/null || (apt-get update && apt-get install -y ngspice)
@@ -103,9 +103,29 @@ bands-mismatch: extract
 		cover=$$(sed -n 's/^cover_vtune_v = //p' $$log 2>/dev/null); \
 		overlap=$$(sed -n 's/^overlap_pct = //p' $$log 2>/dev/null); \
 		echo "sample $$sample (seed $$sample): cover_vtune_v = $${cover:-none} V, overlap_pct = $${overlap:-none} %"; \
+		echo "sample $$sample bank steps at Vtune 0.9 V over the mean step, $$($(PYTHON) benches/bank_dnl.py $$log)"; \
 	done | tee build/bands_mismatch/samples.txt; \
+	grep -q "bank_dnl failed" build/bands_mismatch/samples.txt && status=1; \
 	echo "bands-mismatch: finished in $$(( $$(date +%s) - start )) s"; \
 	exit $$status
+
+# One run folder for each reference current, each running the three corners two at a time.
+# The lo row's limit holds at tt alone, so signoff's verdict on the other corners is ignored,
+# and the script fails on any carrier that a run did not print.
+iref-sensitivity: extract
+	mkdir -p build/iref_sensitivity
+	for iref in 45 50 55; do \
+		signoff sim $(CONFIG) lo --corner tt,ss_cold,ff_hot --at iref_a=$${iref}u -j 2 \
+			--out build/iref_sensitivity/iref_$${iref}u > build/iref_sensitivity/iref_$${iref}u.log 2>&1; \
+		grep "^lo " build/iref_sensitivity/iref_$${iref}u.log; \
+	done
+	$(PYTHON) benches/iref_sensitivity.py build/iref_sensitivity | tee build/iref_sensitivity/sensitivity.txt
+
+band-step: SHELL := /bin/bash
+band-step: extract
+	mkdir -p build/band_step
+	set -o pipefail; signoff sim benches/band_step.toml band_step --corner tt \
+		--out build/band_step/run 2>&1 | tee build/band_step/signoff.log
 
 # Set BAND_SEARCH_RTL to run the flow on another copy of the logic
 flow:

@@ -40,6 +40,7 @@ class Row:
     samples: int
     stretch: bool
     source: str
+    figure: str = ""
 
 
 @dataclasses.dataclass
@@ -172,7 +173,8 @@ def load_config(path=CONFIG):
             rows[spec["name"]] = Row(
                 name=spec["name"], about=spec.get("about", ""), minimum=spec.get("min"), maximum=spec.get("max"),
                 unit=spec.get("unit", ""), corners=spec.get("corners", []), samples=spec.get("samples", 0),
-                stretch=spec.get("stretch", False), source=source)
+                stretch=spec.get("stretch", False), source=source,
+                figure=spec.get("figure", ""))
     if not corners or not rows:
         raise RunError(f"{path.name} and its include define no corners or no rows")
     for row in rows.values():

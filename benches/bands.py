@@ -1,5 +1,6 @@
 """Band coverage and overlap of the whole circuit."""
 
+import os
 import sys
 
 from aalic import curves, figures, harness
@@ -20,6 +21,12 @@ def main():
     progress("bands: searching the code nearest 2.44 GHz at Vtune 0.9 V")
     nearest = carrier.nearest_code(runs)
     print(f"nearest_code = {nearest}")
+
+    # list every code at 0.9 V for the bank's steps, on request only, since it adds 16 runs
+    if os.environ.get("AALIC_BANDS_ALL_CODES") == "1":
+        table = runs.frequencies([(code, MID_V) for code in range(16)])
+        for code, frequency in enumerate(table):
+            print(f"bank_table {code:04b} {frequency / 1e6:.3f} MHz", flush=True)
 
     # measure each band's ends around that code and across the 0111 to 1000 step
     codes = sorted({code for code in range(nearest - 2, nearest + 3) if 0 <= code <= 15} | {7, 8})

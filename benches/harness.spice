@@ -9,7 +9,8 @@ xdut vtune band3 band2 band1 band0 tail2 tail1 tail0 en iref lo_p lo_n vdd 0 aal
 vdd vdd 0 {vdd}
 
 * reference current with the pin's 1 Mohm and 1 pF
-iref 0 iref 50u
+.param iref_a=50u
+iref 0 iref {iref_a}
 rref iref 0 1meg
 cref iref 0 1p
 

@@ -20,17 +20,20 @@ save v(lo_p) v(lo_n) v(vdd) i(vdd)
 tran 2p 80n 0 2p
 let lo = v(lo_p) - v(lo_n)
 let supply_w = -v(vdd) * i(vdd)
+let common = (v(lo_p) + v(lo_n)) / 2
 
 * measure carrier, swing and power over the last 20 ns
 meas tran period40 trig lo val=0 rise=1 td=60n targ lo val=0 rise=41 td=60n
 meas tran lo_max max lo from=60n to=80n
 meas tran lo_min min lo from=60n to=80n
 meas tran supply_w_avg avg supply_w from=60n to=80n
+meas tran common_v avg common from=60n to=80n
 let freq_ghz = 40 / period40 / 1e9
 let swing_v = (lo_max - lo_min) / 2
 let power_mw = supply_w_avg * 1e3
 echo "freq_ghz = $&freq_ghz"
 echo "swing_v = $&swing_v"
 echo "power_mw = $&power_mw"
+echo "common_v = $&common_v"
 .endc
 .end

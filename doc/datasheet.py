@@ -1,16 +1,26 @@
 """Datasheet results table."""
 
 import argparse
+import json
 import pathlib
+import re
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from aalic.run_files import CONFIG, SAMPLE, RunError, load_config, read_table, read_values, run_file, table_bounds  # noqa: E402
+from aalic import model  # noqa: E402
+from aalic.run_files import (CONFIG, SAMPLE, RunError, load_config, read_printed, read_table, read_values,  # noqa: E402
+                             run_file, table_bounds)
 
 OUTPUT = ROOT / "doc" / "datasheet_results.rst"
+TUNING_OUTPUT = ROOT / "doc" / "datasheet_tuning.rst"
+ELECTRICAL_OUTPUT = ROOT / "doc" / "datasheet_electrical.rst"
+PARTS = ("results", "tuning", "electrical")
 CORNERS = ("tt", "ss_cold", "ff_hot")
+FOLD_STEP_V = 0.01
+GAIN_STEP_V = 0.01
+GAIN_VTUNE_V = 0.9
 
 # Whole-circuit benches simulate the extracted core with the tail DAC, buffer
 # and coil from their schematics.
@@ -83,6 +93,19 @@ def limit_text(row, corners):
     return f"{row.source}'s {text}"
 
 
+def logged(run, row, corner):
+    """The row's figure as the bench's nominal run at a corner printed it, where values.csv has only samples."""
+    if "." not in row.figure:
+        return None
+    bench, name = row.figure.split(".", 1)
+    for log in ("run.log", "command.log"):
+        path = pathlib.Path(run) / "spec" / bench / corner / log
+        if path.is_file():
+            value = read_printed(path, (name,))[name]
+            return f"{span([value], row.unit)} (log)"
+    return None
+
+
 def results(run, config_path=CONFIG):
     """Datasheet rows of a run, in the order of its table.md."""
     config = load_config(config_path)
@@ -144,7 +167,7 @@ def results(run, config_path=CONFIG):
             elif any(value.where.startswith(f"{corner} sample ") for value in own):
                 cells[corner] = "samples only"
             elif own:
-                cells[corner] = "not recorded"
+                cells[corner] = logged(run, row, corner) or "not recorded"
             else:
                 cells[corner] = "not measured"
         samples = [(SAMPLE.match(value.where), value.value) for value in own]
@@ -182,6 +205,9 @@ def render(entries, run_name):
                  *[entry[corner] for corner in CORNERS], entry["samples"], entry["kind"], entry["status"]]
         lines.append(f"   * - {cells[0]}")
         lines += [f"     - {cell}".rstrip() for cell in cells[1:]]
+    if any("(log)" in entry[corner] for entry in entries for corner in CORNERS):
+        lines += ["", "A figure marked (log) is the one that the bench's nominal run at that corner printed in its "
+                  "log, where values.csv holds only the row's mismatch samples."]
     absent = [entry["name"] for entry in entries if not entry["in_run"]]
     if absent:
         lines += ["", "The run does not hold the row" + ("s " if len(absent) > 1 else " ")
@@ -190,21 +216,180 @@ def render(entries, run_name):
     return "\n".join(lines) + "\n"
 
 
+# tuning range and band spans
+
+def fold_vtune(condition, code):
+    """Vtune of the band's highest carrier, found from the top of the sweep down.
+
+    Below it the carrier falls as Vtune falls, so the tuning gain changes sign.
+    """
+    bottom, top = condition.varactor_vtune_v[0], condition.varactor_vtune_v[-1]
+    steps = round((top - bottom) / FOLD_STEP_V)
+    previous_v, previous_f = top, model.frequency(condition, code, top)
+    for index in range(1, steps + 1):
+        vtune = top - index * (top - bottom) / steps
+        carrier = model.frequency(condition, code, vtune)
+        if carrier < previous_f:
+            return previous_v
+        previous_v, previous_f = vtune, carrier
+    return bottom
+
+
+def tuning(condition):
+    """Usable Vtune range of one condition, and each band's gain at 0.9 V and span over that range."""
+    folds = [fold_vtune(condition, code) for code in model.CODES]
+    low, high = max(folds), condition.varactor_vtune_v[-1]
+    bands = []
+    for code in model.CODES:
+        rise = model.frequency(condition, code, GAIN_VTUNE_V + GAIN_STEP_V)
+        fall = model.frequency(condition, code, GAIN_VTUNE_V - GAIN_STEP_V)
+        bands.append({"code": code, "gain_mhz_per_v": (rise - fall) / (2 * GAIN_STEP_V) / 1e6,
+                      "low_hz": model.frequency(condition, code, low), "high_hz": model.frequency(condition, code, high)})
+        print(f"datasheet: {condition.name}, code {code:04b}: fold {folds[code]:.2f} V, "
+              f"gain {bands[-1]['gain_mhz_per_v']:.1f} MHz/V", flush=True)
+    return {"fold_low_v": min(folds), "fold_high_v": low, "low_v": low, "high_v": high, "bands": bands}
+
+
+def parameters_note(path):
+    """The commit named in a parameter file's note, if any."""
+    note = str(json.loads(pathlib.Path(path).read_text()).get("note", ""))
+    found = re.search(r"on commit (\w+)", note)
+    return found.group(1) if found else None
+
+
+def corner_conditions(config, run=None, parameters=None):
+    """Model condition of each corner, from the run's model bench or from a parameter file."""
+    conditions = {}
+    for corner in CORNERS:
+        if corner not in config.corners:
+            raise RunError(f"the configuration has no corner {corner}")
+        settings = config.corners[corner]
+        name = model.condition_name(settings["process"], settings["temp"], settings["vdd"])
+        path = parameters or run_file(run, f"spec/model/{corner}/model_parameters.json")
+        try:
+            loaded = model.load(path)
+        except model.ModelError as error:
+            raise RunError(str(error)) from None
+        if name not in loaded:
+            raise RunError(f"{pathlib.Path(path).name} has no condition {name} for corner {corner}")
+        conditions[corner] = loaded[name]
+    return conditions
+
+
+def render_tuning(conditions, source):
+    """Usable range and band table in reStructuredText."""
+    tuned = {corner: tuning(condition) for corner, condition in conditions.items()}
+    lines = [f".. Generated by doc/datasheet.py from {source}. Do not edit.",
+             "",
+             ".. list-table::",
+             "   :header-rows: 1",
+             "",
+             "   * - Corner",
+             "     - Fold, over the 16 bands",
+             "     - Usable Vtune",
+             "     - Tuning gain at 0.9 V, over the 16 bands"]
+    for corner, found in tuned.items():
+        gains = [band["gain_mhz_per_v"] for band in found["bands"]]
+        folds = sorted({f"{found['fold_low_v']:.2f}", f"{found['fold_high_v']:.2f}"}, key=float)
+        lines += [f"   * - {corner}",
+                  f"     - {' to '.join(folds)} V",
+                  f"     - {found['low_v']:.2f} to {found['high_v']:.2f} V",
+                  f"     - {max(gains):.0f} to {min(gains):.0f} MHz/V"]
+    lines += ["",
+              "Each band's tuning gain at Vtune 0.9 V and its carrier at the low and then the high end of the "
+              "corner's usable Vtune range:",
+              "",
+              ".. list-table::",
+              "   :header-rows: 1",
+              "",
+              "   * - Code"]
+    for corner in tuned:
+        lines += [f"     - {corner} gain (MHz/V)", f"     - {corner} span (GHz)"]
+    for code in model.CODES:
+        lines.append(f"   * - {code:04b}")
+        for found in tuned.values():
+            band = found["bands"][code]
+            lines += [f"     - {band['gain_mhz_per_v']:.0f}",
+                      f"     - {band['low_hz'] / 1e9:.4f} to {band['high_hz'] / 1e9:.4f}"]
+    return "\n".join(lines) + "\n"
+
+
+# supply current and output levels
+
+def electrical(run, config):
+    """Supply current in each mode, output common mode and the iref pin with en low, by corner."""
+    figures = {}
+    for corner in CORNERS:
+        if corner not in config.corners:
+            raise RunError(f"the configuration has no corner {corner}")
+        lo = read_printed(run_file(run, f"spec/lo/{corner}/run.log"), ("power_mw", "common_v"))
+        bias = read_printed(run_file(run, f"spec/bias/{corner}/run.log"), ("enlow_supply_ua", "enlow_iref_v"))
+        figures[corner] = {"supply_ma": lo["power_mw"] / config.corners[corner]["vdd"], "common_v": lo["common_v"],
+                           "enlow_supply_ua": bias["enlow_supply_ua"], "enlow_iref_v": bias["enlow_iref_v"]}
+        print(f"datasheet: {corner}: {figures[corner]['supply_ma']:.2f} mA with en high", flush=True)
+    return figures
+
+
+def render_electrical(figures, config, run_name):
+    rows = (("Supply current into vdd, en high", lambda found: f"{found['supply_ma']:.2f} mA"),
+            ("Supply current into vdd, en low", lambda found: f"{found['enlow_supply_ua']:.3g} uA"),
+            ("Output common mode, lo_p and lo_n", lambda found: f"{found['common_v']:.3f} V"),
+            ("iref pin, en low", lambda found: f"{found['enlow_iref_v']:.3f} V"))
+    lines = [f".. Generated by doc/datasheet.py from the run \"{run_name}\". Do not edit.",
+             "",
+             ".. list-table::",
+             "   :header-rows: 1",
+             "",
+             "   * - Figure",
+             *[f"     - {corner} ({config.corners[corner]['vdd']:g} V)" for corner in figures]]
+    for title, text in rows:
+        lines.append(f"   * - {title}")
+        lines += [f"     - {text(found)}" for found in figures.values()]
+    return "\n".join(lines) + "\n"
+
+
 def main():
-    parser = argparse.ArgumentParser(description="Write the datasheet's results table from a sign-off run.")
+    parser = argparse.ArgumentParser(description="Write the datasheet's generated tables from a sign-off run.")
     parser.add_argument("run", type=pathlib.Path, help="sign-off run folder, for example build/signoff/aalic")
-    parser.add_argument("name", help="name of the run, written into the table")
+    parser.add_argument("name", help="name of the run, written into the tables")
     parser.add_argument("--config", type=pathlib.Path, default=CONFIG)
     parser.add_argument("--out", type=pathlib.Path, default=OUTPUT)
+    parser.add_argument("--tuning-out", type=pathlib.Path, default=TUNING_OUTPUT)
+    parser.add_argument("--electrical-out", type=pathlib.Path, default=ELECTRICAL_OUTPUT)
+    parser.add_argument("--parts", default=",".join(PARTS), help="tables to write, from " + ", ".join(PARTS))
+    parser.add_argument("--parameters", type=pathlib.Path,
+                        help="model parameter file for the tuning table, in place of the run's model bench")
     arguments = parser.parse_args()
+    parts = [part.strip() for part in arguments.parts.split(",")]
     if not arguments.name.strip():
         sys.exit("datasheet: the run needs a name")
+    if set(parts) - set(PARTS):
+        sys.exit(f"datasheet: unknown part in {arguments.parts}")
+
+    # read every part before writing any
+    texts = {}
     try:
-        entries = results(arguments.run, arguments.config)
-    except (RunError, OSError) as error:
+        config = load_config(arguments.config)
+        if "results" in parts:
+            entries = results(arguments.run, arguments.config)
+            texts[arguments.out] = render(entries, arguments.name)
+        if "tuning" in parts:
+            conditions = corner_conditions(config, arguments.run, arguments.parameters)
+            if arguments.parameters:
+                commit = parameters_note(arguments.parameters)
+                source = (f"the model parameters {arguments.parameters.name}"
+                          + (f", made by make model-parameters on commit {commit}" if commit else ""))
+            else:
+                source = f"the model bench's parameters in the sign-off run \"{arguments.name}\""
+            texts[arguments.tuning_out] = render_tuning(conditions, source)
+        if "electrical" in parts:
+            texts[arguments.electrical_out] = render_electrical(electrical(arguments.run, config), config,
+                                                                arguments.name)
+    except (RunError, OSError, model.ModelError) as error:
         sys.exit(f"datasheet: {error}")
-    arguments.out.write_text(render(entries, arguments.name))
-    print(f"datasheet: {len(entries)} rows written to {arguments.out}", flush=True)
+    for path, text in texts.items():
+        path.write_text(text)
+        print(f"datasheet: wrote {path}", flush=True)
 
 
 if __name__ == "__main__":

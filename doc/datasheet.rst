@@ -42,22 +42,24 @@ Ports
      - 1.62 to 1.98 V
    * - vtune
      - input
-     - 0 to 1.8 V. The carrier falls as Vtune rises.
+     - 0 to 1.8 V, used only above the fold (see Tuning range and band spans). The carrier falls as Vtune rises.
    * - band3 to band0
      - input
-     - 1.8 V CMOS. A higher code adds capacitance and lowers the carrier.
+     - CMOS, vss or vdd. A higher code adds capacitance and lowers the carrier.
    * - tail2 to tail0
      - input
-     - 1.8 V CMOS. Keep at 100 (3 mA).
+     - CMOS, vss or vdd. Keep at 100 (3 mA).
    * - en
      - input
-     - 1.8 V CMOS. Low powers the macro down.
+     - CMOS, vss or vdd. Low powers the macro down.
    * - iref
      - input
-     - 50 uA into the pin
+     - 50 uA into the pin, sunk to vss by a diode-connected nfet
    * - lo_p, lo_n
      - output
-     - CML, to the divider input
+     - CML, differential, to the divider input
+
+The en, band and tail-code inputs are static CMOS inverters on vdd, referenced to vss. Drive a one at vdd and a zero at vss. The inputs have no pull devices, so you must drive every one of them in every mode, also while en is low. With en low the tail code has no effect, and the band code still sets the bank but draws no static current.
 
 The band search has its own pins.
 
@@ -89,6 +91,8 @@ The band search has its own pins.
      - output
      - high while band holds a result, until the next search starts
 
+The count runs in the div_clk domain. Its gate crosses there through two flip-flops, and the count returns by a handshake whose flag crosses back through two flip-flops, so the count bus needs a false path in the flow's constraints. Each clock domain has its own reset synchroniser, so every output is defined while rst_n is low, even with both clocks stopped. Note that a search waits for its count without a time limit, so busy stays high when div_clk is absent.
+
 Operating conditions
 --------------------
 
@@ -106,7 +110,7 @@ Operating conditions
    * - Tail code, tail2 to tail0
      - 100
    * - Vtune
-     - 0 to 1.8 V
+     - the corner's usable range (see Tuning range and band spans)
    * - Band code, band3 to band0
      - set once on the tester, then held
 
@@ -116,6 +120,15 @@ Results
 The kind column says what each figure was simulated on. An extracted figure comes from the whole circuit with the drawn core extracted (its parallel fingers merged) and the tail DAC, buffer and coil from their schematics. Phase noise is a model estimate, from Leeson's formula with the excess noise factor found by sideband injection, because ngspice devices are silent in transient. The model rows compare the frequency model with transistor runs on the extracted core, and the logic rows come from the band search in Icarus and from its routed flow.
 
 .. include:: datasheet_results.rst
+
+Supply current and output levels
+--------------------------------
+
+The macro draws its current from vdd, apart from the 50 uA that your reference drives into iref. The current with en high is the lo bench's mean power over the supply, with the carrier running at band 0111 and Vtune 0.9 V, and the current with en low is the bias bench's. The swing at the divider input is the results table's row ``lo_swing``, given as a differential peak, half the peak-to-peak of lo_p minus lo_n.
+
+.. include:: datasheet_electrical.rst
+
+Every bench loads lo_p and lo_n with the input of a CML divide-by-2. That load is the master and the slave clock pairs, each device an nfet_01v8_lvt of 8/0.15 um in two fingers, with 20 fF of wire on each side. Keep your divider's input within that load, because the carrier and the swing were judged with it.
 
 Figures
 -------
@@ -141,7 +154,7 @@ The first three pictures are drawn by doc/plots.py, and each names in its footno
 Power-down
 ----------
 
-With en low the tail DAC pulls tail_g and buf_bias to vss, so the core's tail and the buffer's tail are off. The buffer also has its own pull-down on its tail gate, which holds it off while buf_bias discharges. The mirror gates are pulled to vdd, and the code legs are switched off. The reference diode has no enable switch, so the 50 uA into iref keeps its path to vss and the iref node stays below 1 V. In the CI run on a clean clone of commit 8580105 the bias bench found iref at 0.736 V at tt, 0.780 V at ss_cold and 0.692 V at ff_hot with en low, and a supply current of at most 2.54 uA (ff_hot). Every node stays within -0.3 V and vdd + 0.3 V with en low, which the row ``power_down_levels`` judges at each corner.
+With en low the tail DAC pulls tail_g and buf_bias to vss, so the core's tail and the buffer's tail are off. The buffer also has its own pull-down on its tail gate, which holds it off while buf_bias discharges. The mirror gates are pulled to vdd, and the code legs are switched off. The reference diode has no enable switch, so the 50 uA into iref keeps its path to vss and the iref node stays below 1 V. The iref level and the supply current with en low are in Supply current and output levels. Every node stays within -0.3 V and vdd + 0.3 V with en low, which the row ``power_down_levels`` judges at each corner.
 
 When en rises, a one-shot bypasses the tail-gate filter so that the tail current settles quickly, and the differential tank amplitude 200 ns after enable is judged by the row ``startup_amplitude``.
 
@@ -180,7 +193,74 @@ The steps are those of the band search logic (rtl/band_search.sv):
 
 A search takes at most five windows, about 170 us. Each count is off from its carrier by less than one count, so of two codes whose distances from 2.44 GHz differ by less than 2 MHz, the search can keep the farther one.
 
+The 1 us wait is long enough. ``make band-step`` runs the whole circuit at tt with Vtune at 0.9 V and steps the code from 0111 to 1000, which switches all four bits at once, and reports the time after the step until every 8-cycle period of the carrier lies within 1 MHz (one count) of its final frequency. On commit d3a229c it moved the carrier from 2.4395 to 2.4127 GHz and settled in 227 ns, with the final frequency steady within 0.06 MHz over the last 40 ns of the 400 ns run. Note that for about 20 ns after the step the carrier ran up to 294 MHz above its final value, close to the carrier of code 0000, before it came down. A count that opens 1 us after a code change is therefore clear of the step.
+
+A part passes when every rule below holds, and you must reject it otherwise:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Result
+     - Pass
+     - Reason
+   * - Chosen code
+     - neither 0000 nor 1111
+     - At an end code the search cannot tell a part inside the bank's range from one beyond it. The trim rows were judged on code 0111, which the model trims at tt, ss and ff.
+   * - Count of the chosen code
+     - 2425 to 2455
+     - The trim rows cover a trim error of up to half a step either way. The step from 0111 to 1000 at 27 C and 1.8 V is at most 29.9 MHz (ss), so half a step and one count give 15 counts.
+   * - Count of the chosen code minus the count of code + 1
+     - 18 to 40
+     - The model's steps over the 16 codes lie between 18.5 and 39.3 MHz at the trim conditions of tt, ss and ff, so a difference outside this range points at a broken bank bit or a bad count.
+
+The step figures come from the frequency model on the committed parameters (aalic/model_parameters.json, ``make model-parameters`` on commit 7e7e7f2).
+
 Record the chosen code, the counts of the code and of code + 1, and the conditions (temperature, supply, Vtune, tail code and reference frequency). Then set the chosen code on band3 to band0 and hold it for the life of the part.
+
+Reference current after trim
+----------------------------
+
+The carrier follows iref through the tail current, so the trim holds only while your iref stays near its value on the tester. ``make iref-sensitivity`` runs the lo bench with iref at 45, 50 and 55 uA at tt, ss_cold and ff_hot and prints the slope. On commit d3a229c it gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Carrier at 45, 50 and 55 uA
+     - Sensitivity
+     - Band steps per 10 % of iref
+   * - tt
+     - 2.4575, 2.4397, 2.4232 GHz
+     - -3.43 MHz/uA
+     - 0.65
+   * - ss_cold
+     - 2.4670, 2.4455, 2.4254 GHz
+     - -4.16 MHz/uA
+     - 0.70
+   * - ff_hot
+     - 2.4064, 2.3930, 2.3802 GHz
+     - -2.63 MHz/uA
+     - 0.59
+
+The band step is that from 0111 to 1000 at Vtune 0.9 V in the model. A higher iref lowers the carrier, so your loop must lower Vtune towards the fold, and a lower iref raises Vtune towards 1.45 V. The room left by the trim rows was taken from their lowest and highest needed Vtune in the CI run on a clean clone of commit 8580105, turned into frequency along the model's band 0111 at each corner, with the fold or 0.25 V as the lower end, whichever is higher. Divided by the sensitivity, it gives how far iref may move from its value at the trim condition (27 C, 1.8 V) before the carrier leaves the window that the trim rows judged:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - iref may rise by
+     - iref may fall by
+   * - tt
+     - 1.0 uA
+     - 7.2 uA
+   * - ss_cold
+     - 0.1 uA
+     - 10.4 uA
+   * - ff_hot
+     - 4.1 uA
+     - 4.6 uA
+
+You must therefore supply an iref that does not rise over temperature and supply from its value at 27 C and 1.8 V, and falls by no more than 4.6 uA (9 %). Note that the lowest needed Vtune comes from another trim condition of the process than the corner's own, so the rising side is an estimate, and its small figures come from the low tuning gain near the fold.
 
 Frequency model
 ---------------
@@ -199,7 +279,19 @@ To get a code table, load the parameters and ask for a condition by its name:
 
 The table holds the carrier of codes 0 to 15 in Hz, code 0 first. ``model.frequency(condition, code, vtune)`` gives a single point, and ``model.search_tables()`` gives the table at 0.9 V for every committed condition, which the band-search bench runs on.
 
-Band fold at low Vtune
-----------------------
+Tuning range and band spans
+---------------------------
 
-Each band folds at low Vtune. There the tank swing drives the varactor gate towards accumulation, so the varactor capacitance passes a minimum and the tuning gain changes sign below it. A loop can hold lock only where the gain keeps its sign. The trim and bands benches place every target on the branch that falls with Vtune and print the lowest point of that branch on their sweep as ``fold_vtune_v``. In the CI run on a clean clone of commit 8580105 the trim bench printed 0.550 V and the bands bench 0.400 V at tt, ss_cold and ff_hot, so each fold lies at or below the point that each sweep found. Hold Vtune at 0.9 V whenever your loop starts, so that it stays on the falling branch.
+Each band folds at low Vtune. There the tank swing drives the varactor gate towards accumulation, so the varactor capacitance passes a minimum and the tuning gain changes sign below it. A loop can hold lock only where the gain keeps its sign. The usable Vtune range of a corner therefore runs from the highest fold of its 16 bands up to 1.8 V. The tables below give the fold, the usable range and the tuning gain (Kvco) at Vtune 0.9 V at each corner, and then every band's gain and span, from the frequency model on the corner's own parameters. The model finds the fold on the 0.1 V grid of its varactor sweep, and it agrees with the transistors within the row ``model_agreement`` at Vtune 0.9 V.
+
+.. include:: datasheet_tuning.rst
+
+The trim and bands benches, which run the transistors, print the lowest point of the falling branch on their own sweeps as ``fold_vtune_v``. In the CI run on a clean clone of commit 8580105 the bands bench printed 0.400 V at tt, ss_cold and ff_hot, where its sweep starts, and the trim bench printed 0.550 V, so over the five trim conditions of each process some band folds between 0.25 and 0.55 V.
+
+Your loop must keep Vtune above the fold. A loop that enters the fold sees the gain change sign, drives Vtune further down and latches at its lower limit. To stay out of it:
+
+- start every acquisition with the loop filter precharged to 0.9 V,
+- limit the charge pump's output compliance, or clamp the loop filter output, to no lower than 0.35 V, which keeps Vtune off the rail and still reaches the lowest Vtune that the trim rows need (0.386 V at ss_cold),
+- restart acquisition from 0.9 V whenever your lock detector reports no lock with Vtune at that lower limit.
+
+Note that at ss_cold the model puts the fold of the upper bands at 0.5 V, above that lower limit, so the restart is what recovers a loop that overshoots there.

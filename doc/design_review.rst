@@ -158,3 +158,8 @@ The first circuit was read against its own benches once it met most rows on the 
      - medium
      - The varactor tones are 1 mV. Scratch runs of the ss_cold deck then agreed within 3.6 %.
      - varactor_injection_check at every corner
+
+Third review
+------------
+
+Case T6. The datasheet gave Vtune as 0 to 1.8 V, although every band folds at low Vtune and a loop that enters the fold latches. The datasheet's Tuning range and band spans section now gives the fold and the usable Vtune range of each corner, the tuning gain at 0.9 V and the span of every band, which doc/datasheet.py renders from the model bench's parameters (tests/test_datasheet.py checks it on a small case), and it says how your loop must start and clamp to stay out of the fold. The lowest Vtune that the trim rows need at ss_cold (0.386 V) lies below the model's fold of the upper bands there (0.5 V), so a clamp alone cannot keep every band out of the fold, and the datasheet asks for a restart from 0.9 V.

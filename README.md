@@ -24,37 +24,11 @@ The tail was sized by sideband injection: its width from the tail-node carrier-t
               +-------------+---> busy, done
 ```
 
-The [AALIC datasheet](doc/datasheet.rst) is the user's guide to the macro: its ports, operating conditions, the results of a sign-off run with plots, power-down behaviour, and the tester procedure that sets the band code. `make datasheet RUN_NAME="..."` regenerates its results table and plots from the sign-off run in build/signoff/aalic, and RUN_NAME names that run in both.
+The [AALIC datasheet](doc/datasheet.rst) is the user's guide to the macro and the one place for its ports and the band search's, operating conditions, supply current and output levels, the usable Vtune range with every band's tuning gain and span, the results of a sign-off run with plots, power-down behaviour, the tester procedure that sets the band code with its pass and fail rule, and the reference current that the trim tolerates. `make datasheet RUN_NAME="..."` regenerates its results, tuning and supply tables and its plots from the sign-off run in build/signoff/aalic, and RUN_NAME names that run in each.
 
 ## Results
 
-All figures below come from one CI run (.ci/run on a clean clone of commit 8580105, 1720 s on 8 cores), which ran `signoff run signoff/vco_core.toml` and `signoff run signoff/aalic.toml`. Both ended SIGNOFF PASS. Every whole-circuit bench simulates the extracted core (its parallel fingers merged) with the schematic tail DAC, buffer and coil, which is what the kind "extracted" means below. Phase noise is a model estimate (Leeson's formula with the injected sensitivities), because ngspice devices are silent in transient. The datasheet's results table is generated from the same run.
-
-| Row | Limit | tt | ss_cold | ff_hot | Kind |
-|---|---|---|---|---|---|
-| Carrier at the divider input, band 0111, Vtune 0.9 V | specification's 2.40 to 2.48 GHz at tt | 2.4397 GHz | 2.4455 GHz | 2.3930 GHz | extracted |
-| Swing at the divider input | specification's at least 0.3 V | 0.793 V | 0.858 V | 0.731 V | extracted |
-| Power, core, bias and buffer | specification's at most 15 mW at tt | 10.16 mW | 9.07 mW | 11.91 mW | extracted |
-| Start-up amplitude 200 ns after enable | specification's at least 0.5 V | 1.011 V (20 samples: 0.990 to 1.028 V) | 1.144 V | 0.920 V | extracted |
-| Core start-up, core alone (signoff/vco_core.toml) | specification's at least 0.5 V | 1.015 V | 1.148 V | 0.926 V | extracted |
-| Band coverage, Vtune placing 2.44 GHz | specification's 0.4 to 1.4 V | 0.898 V | 0.950 V | 0.883 V | extracted |
-| Band overlap | specification's at least 20 % | 74.8 % | 70.0 % | 75.0 % | extracted |
-| Trim, lowest Vtune needed | specification's at least 0.25 V | 0.460 V | 0.386 V | 0.455 V | extracted |
-| Trim, highest Vtune needed | specification's at most 1.45 V | 1.096 V | 1.075 V | 1.106 V | extracted |
-| Supply pushing | specification's at most 30 MHz/V | 20.7 MHz/V | 26.0 MHz/V | 17.7 MHz/V | extracted |
-| Phase noise at 1 MHz | specification's at most -110 dBc/Hz | -110.72 dBc/Hz | -110.94 dBc/Hz | -112.35 dBc/Hz | model estimate on the extracted core |
-| Phase noise, stretch goal (not gating) | specification's -116 dBc/Hz at tt | -110.72 dBc/Hz, missed | | | model estimate |
-| Frequency model against transistors, 16 codes at Vtune 0.9 V | specification's within 0.5 % | 0.042 % | 0.362 % | 0.155 % | model against extracted |
-| Band search, failed checks on the model's tables | specification's 0 | 0 | | | logic, Icarus |
-| Band search, unknown outputs after reset | specification's 0 | 0 | | | logic, Icarus |
-| Band search, routing violations | specification's 0 | 0 | | | OpenROAD flow, sky130hd |
-| Band search, worst setup and hold slack, slow and fast corners, 5 % derate | specification's at least 0 ns | 2.567 ns, 0.132 ns | | | OpenROAD flow, sky130hd |
-| gm margin, Rp (gm_n + gm_p) / 2 | project's at least 2.5 | 3.73 | 4.49 | 3.05 | extracted |
-| Static tail slope over the injected tail sensitivity | project's 0.8 to 1.25 | 1.052 | 1.163 | 1.058 | extracted |
-| Varactor injection check | project's at most 10 % | 0.67 % | 6.10 % | 0.39 % | extracted |
-| Tail headroom, VDS minus VDSAT | project's at least 0 | 0.467 V | 0.089 V | 0.852 V | extracted |
-| Varactor gates against vbias | project's at most 10 mV | 0 V | 0 V | 0 V | extracted |
-| Committed model parameters against the run's own | project's at most 0.1 % | 0 % | 0 % | 0 % | model |
+The datasheet's Results table holds every row of the last sign-off run, the CI run on a clean clone of commit 8580105 (1720 s on 8 cores), which ran `signoff run signoff/vco_core.toml` and `signoff run signoff/aalic.toml`. Both ended SIGNOFF PASS. The core alone (signoff/vco_core.toml) started to 1.015 V at tt, 1.148 V at ss_cold and 0.926 V at ff_hot in that run, against the specification's 0.5 V.
 
 The drawn core is DRC clean in the kit's KLayout deck and in Magic's full rules, matches its schematic in LVS and covers 25,569 um2. All five planted faults were caught: a bank MIM unit drawn short fails LVS; the varactor bias resistors returned to vdd put the gates 1.62 to 1.98 V off vbias; band bits 2 and 3 swapped at the bank put the carrier at 2.3372 GHz at tt and the model 4.5 to 6.0 % off the transistors; and a band search that keeps the farther neighbour fails 40 checks of its bench. The model's largest error lies at the largest swing (ss_cold, code 0000, where it reads 0.362 % low and its harmonic shift is -0.879 %), and at ff_hot it reads high (0.155 % at code 0000). Each band folds at low Vtune (the trim and bands benches print it as fold_vtune_v), where the gain changes sign; see Using the band code.
 
@@ -65,38 +39,6 @@ The core is drawn by one klayout.db script, `layout/vco_core.py`, which `make la
 The tank is mirrored about a vertical axis, with tank_p to the left and tank_n to the right. From the top edge down you find the coil ports on met5, the pfet pair in two rows, the nfet pair, the tail in four rows, the bank and the band drivers. Each pair is interdigitated in two-finger units (ABBA on one half of a row, its mirror image with A and B exchanged on the other), with a dummy at each row end, and the pfet pair's second row exchanges A and B so that its two centroids coincide. The tail sits under the pairs' axis. The fixed capacitors sit beside the pfet rows, one each way across the tank. The coupling capacitors, varactors and bias resistors are placed as mirror images beside the bank. Each bank unit straddles the axis, and the units are stacked so that every bit's centroid lies on the axis at the bank's centre (8 units of bit 3 outermost, then 4, 2 and the single LSB unit in the middle). Both tank nodes run to the coil ports on equal met4 and met5 trunks. `make plot` draws `doc/vco_core_layout.png` with `layout/plot.py`.
 
 Magic finds about 450 fF more on each tank node than the schematic's old wire-load estimate, so the fixed MIM was re-centred on the extracted core (7.85 um square). Note that Magic also counts the met4 top plate over the met3 bottom plate inside every MIM as wiring, about 4 % of each capacitor, although the capm plate between them is tied to the top plate.
-
-## Ports
-
-| Pin | Direction | Level |
-|---|---|---|
-| vdd, vss | supply | 1.62 to 1.98 V |
-| vtune | input | 0 to 1.8 V; the carrier falls as Vtune rises |
-| band3 to band0 | input | 1.8 V CMOS; a higher code adds capacitance |
-| tail2 to tail0 | input | 1.8 V CMOS; keep at 100 (3 mA) |
-| en | input | 1.8 V CMOS; low powers the macro down |
-| iref | input | 50 uA into the pin; it stays below 1 V with en low |
-| lo_p, lo_n | output | CML to the divider input |
-
-## Using the band code
-
-Set the code on the tester at 27 C and 1.8 V with Vtune held at 0.9 V. Step the code by binary search from the MSB (a higher code lowers the carrier), then compare the result with its upper neighbour and keep the code whose carrier lies nearer 2.44 GHz. Hold Vtune at 0.9 V whenever the loop starts. Note that each band folds at low Vtune, where the tank swing drives the varactor gate towards accumulation and the gain changes sign (the trim and bands benches print the fold as fold_vtune_v). A loop that starts at 0.9 V stays on the falling branch.
-
-## Band search
-
-The band search (`rtl/band_search.sv`) runs the search above on the tester's 32 MHz reference while Vtune is held at 0.9 V. It counts the carrier divided by 32 (div_clk) over a window of 1024 reference cycles (32 us), in which 2.44 GHz gives 2440 counts, and it waits 32 reference cycles (1 us) after every code change before counting. A successive approximation from the MSB keeps each trial bit while its count lies above 2440. The result is then compared with the code above it, and the code whose count lies nearer 2440 is kept. A tie keeps the lower code, which has the higher carrier. A search takes at most five windows, about 170 us.
-
-| Port | Direction | Function |
-|---|---|---|
-| ref_clk | input | 32 MHz tester reference |
-| div_clk | input | carrier divided by 32, at most 100 MHz |
-| rst_n | input | asynchronous reset, active low |
-| start | input | a high level starts one search; it must be low for a reference cycle after done before the next |
-| band[3:0] | output | drives band3 to band0; 0111 from reset |
-| busy | output | high while a search runs |
-| done | output | high while band holds a result, until the next search starts |
-
-The count runs in the div_clk domain. Its gate crosses there through two flip-flops, and the count returns by a handshake whose flag crosses back through two flip-flops, so the count bus needs a false path in the flow's constraints. Each clock domain has its own reset synchroniser, so every output is defined while rst_n is low, even with both clocks stopped. Note that a search waits for its count without a time limit, so busy stays high when div_clk is absent.
 
 ## Frequency model
 
@@ -126,7 +68,9 @@ Run the tests and the sign-off on every corner:
 
 `make flow` runs the kit's stock OpenROAD flow (ORFS, from `FLOW_HOME`) on rtl/band_search.sv for sky130hd on two cores, with its work, results and reports under build/flow/. It then times the routed block with the flow's extracted parasitics at the slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners, one at a time, with a 5 % derate. It prints the violations (route DRC, antenna and placement) and the worst setup and hold slacks over both corners, which the search_flow bench of signoff/aalic.toml reports. Set `BAND_SEARCH_RTL` to run it on another copy of the logic. A run takes about 2 minutes. Note that the violations are the router's own DRC, antenna and placement checks, and the flow's GDS is not run through the kit's KLayout DRC. Both corners are timed with the one parasitics file that the flow extracts (6_final.spef).
 
-`make crossings` runs the bias, start-up and lo benches once at the specification's crossings (slow and cold, fast and hot at low supply, passives against transistors), which takes about 7 minutes. `make bands-mismatch` runs the bands bench at tt on 10 fixed-seed mismatch samples, which takes about 42 minutes. Both run outside CI, and their last results are recorded in the Crossing runs page under doc/.
+`make band-step` steps the band code from 0111 to 1000 at tt and prints the time until the carrier settles within 1 MHz (benches/band_step.sp, a few minutes). `make iref-sensitivity` runs the lo bench with iref at 45, 50 and 55 uA at tt, ss_cold and ff_hot, one run folder for each current, and prints the carrier's slope in MHz/uA and in band steps per 10 % of iref (about 10 minutes on two cores). Their last results are in the datasheet.
+
+`make crossings` runs the bias, start-up and lo benches once at the specification's crossings (slow and cold, fast and hot at low supply, passives against transistors), which takes about 7 minutes. `make bands-mismatch` runs the bands bench at tt on 10 fixed-seed mismatch samples and prints, for each sample, every step of the bank at Vtune 0.9 V as a share of the mean step (benches/bank_dnl.py), because the band search assumes a monotone bank. It took about 42 minutes before the 16-code table was added, which adds about 16 runs to each sample. Both run outside CI, and their last results are recorded in the Crossing runs page under doc/.
 
 ## Layout of the project
 
