@@ -46,7 +46,7 @@ Trim range at the ss process
 Phase noise
 -----------
 
-The first noise run at tt gave -101.5 dBc/Hz against the specification's -110. The tail current's noise dominates, because the oscillator is voltage-limited and its frequency follows the amplitude (K of 6.2e10 Hz/A at the tail). The attempts so far, each a ``signoff sim ... noise --corner tt`` run:
+The first noise run at tt gave -101.5 dBc/Hz against the specification's -110. The tail current's noise dominates, because the oscillator works at the edge of voltage limiting, where its amplitude still follows the tail current, and its frequency follows the amplitude (K of 6.2e10 Hz/A at the tail). The startup bench at tt with iref at 45, 50 and 55 uA (``signoff sim signoff/aalic.toml startup --corner tt --samples 0 --at iref_a=45u,50u,55u`` on commit d3a229c) gave tail currents of 2.743, 3.042 and 3.339 mA and tank amplitudes of 0.959, 1.011 and 1.058 V, so the amplitude rose by 0.50 % for each 1 % of tail current. A current-limited oscillator would follow in proportion, and a voltage-limited one would saturate against the supply. The attempts so far, each a ``signoff sim ... noise --corner tt`` run:
 
 .. list-table::
    :header-rows: 1
@@ -97,7 +97,7 @@ Four faults were found in the noise bench while it was brought up at tt. Holding
 Tail current pulls the carrier
 ------------------------------
 
-The lo bench at tt with tail codes 011, 100 and 101 gave 2.4906, 2.4390 and 2.3968 GHz, so the carrier moved by -56 to -69 MHz per mA of tail current. This is the path by which tail noise dominated the phase noise. ``make tail-split`` puts a 0 V probe in series with every branch on the tank, runs the whole circuit with 150 uA taken from or given to the pair at its tail node, and fits each branch current's fundamental against its node. With the first pairs (pfet 400/0.35, nfet 300/0.15 um) the equivalent capacitance on each tank node grew by 198 fF per mA, and 66 % of that was in the pfet pair and 35 % in the nfet pair. The varactor network, the bank and the buffer gave about 1 % each. The oscillation is current-limited (1.01 V differential peak), and at its peaks the swing drives each pair device into triode, where its gate-drain capacitance rises. The pairs were narrowed to pfet 240/0.35 and nfet 160/0.15 um, and the fixed MIM was enlarged from 10.79 to 14.4 um to keep the carrier. The same bench then gave 124 fF per mA and -36 MHz/mA (2.4387 GHz at tt in the lo bench), and the magnitude of the noise bench's injected tail K fell from 6.2e10 to 3.5e10 Hz/A. The tail headroom at ss_cold fell from 97 to 32 mV, because the narrower pfets need more gate drive, and that later cost supply pushing at ss_cold (see Supply pushing at ss_cold with narrower pairs).
+The lo bench at tt with tail codes 011, 100 and 101 gave 2.4906, 2.4390 and 2.3968 GHz, so the carrier moved by -56 to -69 MHz per mA of tail current. This is the path by which tail noise dominated the phase noise. ``make tail-split`` puts a 0 V probe in series with every branch on the tank, runs the whole circuit with 150 uA taken from or given to the pair at its tail node, and fits each branch current's fundamental against its node. With the first pairs (pfet 400/0.35, nfet 300/0.15 um) the equivalent capacitance on each tank node grew by 198 fF per mA, and 66 % of that was in the pfet pair and 35 % in the nfet pair. The varactor network, the bank and the buffer gave about 1 % each. The oscillation works at the edge of voltage limiting (1.01 V differential peak, with the amplitude rising half as fast as the tail current, see Phase noise), and at its peaks the swing drives each pair device into triode, where its gate-drain capacitance rises. The pairs were narrowed to pfet 240/0.35 and nfet 160/0.15 um, and the fixed MIM was enlarged from 10.79 to 14.4 um to keep the carrier. The same bench then gave 124 fF per mA and -36 MHz/mA (2.4387 GHz at tt in the lo bench), and the magnitude of the noise bench's injected tail K fell from 6.2e10 to 3.5e10 Hz/A. The tail headroom at ss_cold fell from 97 to 32 mV, because the narrower pfets need more gate drive, and that later cost supply pushing at ss_cold (see Supply pushing at ss_cold with narrower pairs).
 
 Varactor injection check at ss_cold
 -----------------------------------

@@ -30,7 +30,7 @@ The [AALIC datasheet](doc/datasheet.rst) is the user's guide to the macro and th
 
 The datasheet's Results table holds every row of the last sign-off run, the CI run on a clean clone of commit 8580105 (1720 s on 8 cores), which ran `signoff run signoff/vco_core.toml` and `signoff run signoff/aalic.toml`. Both ended SIGNOFF PASS. The core alone (signoff/vco_core.toml) started to 1.015 V at tt, 1.148 V at ss_cold and 0.926 V at ff_hot in that run, against the specification's 0.5 V.
 
-The drawn core is DRC clean in the kit's KLayout deck and in Magic's full rules, matches its schematic in LVS and covers 25,569 um2. All five planted faults were caught: a bank MIM unit drawn short fails LVS; the varactor bias resistors returned to vdd put the gates 1.62 to 1.98 V off vbias; band bits 2 and 3 swapped at the bank put the carrier at 2.3372 GHz at tt and the model 4.5 to 6.0 % off the transistors; and a band search that keeps the farther neighbour fails 40 checks of its bench. The model's largest error lies at the largest swing (ss_cold, code 0000, where it reads 0.362 % low and its harmonic shift is -0.879 %), and at ff_hot it reads high (0.155 % at code 0000). Each band folds at low Vtune (the trim and bands benches print it as fold_vtune_v), where the gain changes sign; see Using the band code.
+The drawn core is DRC clean in the kit's KLayout deck and in Magic's full rules, matches its schematic in LVS and covers 25,569 um2. All five planted faults were caught: a bank MIM unit drawn short fails LVS; the varactor bias resistors returned to vdd put the gates 1.62 to 1.98 V off vbias; band bits 2 and 3 swapped at the bank put the carrier at 2.3372 GHz at tt and the model 4.5 to 6.0 % off the transistors; and a band search that keeps the farther neighbour fails 40 checks of its bench. The model's largest error lies at the largest swing (ss_cold, code 0000, where it reads 0.362 % low and its harmonic shift is -0.879 %), and at ff_hot it reads high (0.155 % at code 0000). Each band folds at low Vtune (the trim and bands benches print it as fold_vtune_v), where the gain changes sign; the datasheet's Tuning range and band spans gives the usable range.
 
 ## Drawn core
 
