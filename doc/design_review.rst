@@ -176,3 +176,8 @@ Third review
      - high
      - Not fixed in the circuit. A bias-ready detector of kit devices could not place its trip point between the mirror's start and the lowest supply at every corner. The datasheet requires en to rise after vdd has reached 1.62 V and iref has settled.
      - ``make sequence`` (benches/sequence_ramp.sp and benches/sequence_iref.sp, outside CI, which record the failing sequences); the startup bench for the sequence that the datasheet allows
+   * - T6
+     - The datasheet gave Vtune as 0 to 1.8 V, although every band folds at low Vtune, below which the tuning gain changes sign and a loop that enters the fold latches. The lowest Vtune that the trim rows need at ss_cold (0.386 V) lies below the model's fold of the upper bands there (0.5 V).
+     - medium
+     - The datasheet's tuning section gives the fold and the usable Vtune range of each corner, the tuning gain at 0.9 V and the span of every band, which doc/datasheet.py renders from the model bench's parameters, and says how your loop must start, clamp and restart to stay out of the fold.
+     - tests/test_datasheet.py on a small case; the tables come from the model bench of the sign-off run
