@@ -28,7 +28,7 @@ extract: build/merged/vco_core.spice
 build/merged/vco_core.spice: build/gds/vco_core.gds circuits/vco_core.spice aalic/fingers.py
 	signoff extract layout/extract.toml vco_core
 	mkdir -p build/merged
-	$(PYTHON) aalic/fingers.py build/extracted/vco_core.spice $@
+	$(PYTHON) -m aalic.fingers build/extracted/vco_core.spice $@
 
 plot: layout
 	$(PYTHON_EXE) layout/plot.py build/gds/vco_core.gds doc/vco_core_layout.png

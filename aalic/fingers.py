@@ -6,6 +6,8 @@ import sys
 
 SIZES = ("w", "ad", "as", "pd", "ps")
 MOS = re.compile(r"sky130_fd_pr__[np]fet_01v8\w*$")
+SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
+JUNCTION_TOLERANCE = 1e-6
 
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
@@ -43,23 +45,74 @@ def parse_device(fields):
     return {"name": fields[0], "nets": (drain, gate, source, body), "model": fields[5], "sizes": sizes}
 
 
-def merge(text):
+def shared_junctions(devices):
+    """Give each device whose drain and source are one net its own diffusion on both terminals.
+
+    Magic lists such a device (a dummy, a varactor finger) with the area of one
+    terminal only, and puts the net's whole drawn diffusion on the source of
+    the first of them. The whole is kept as the net's total, the fingers' own
+    areas are subtracted from it, and what is left is shared among the
+    devices that lost a terminal in proportion to their width. Returns
+    (net, name of the device that held the whole, whole, total before, shared
+    area, device count) for each net repaired.
+    """
+    shorted = {}
+    for device in devices:
+        drain, _, source, _ = device["nets"]
+        if drain == source:
+            shorted.setdefault(drain, []).append(device)
+
+    moved = []
+    for net, group in shorted.items():
+        holders = [device for device in group if device["sizes"].get("as", 0) > 0 or device["sizes"].get("ps", 0) > 0]
+        if len(holders) != 1:
+            raise NetlistError(f"{net}: {len(holders)} devices with drain and source on it carry a source area, "
+                               "expected one holding the net's diffusion")
+        holder = holders[0]
+        whole = {"area": holder["sizes"].get("as", 0.0), "perimeter": holder["sizes"].get("ps", 0.0)}
+
+        # own terminal areas on the net, the holder's source left out
+        own = {"area": 0.0, "perimeter": 0.0}
+        for device in devices:
+            drain, _, source, _ = device["nets"]
+            if drain == net:
+                own["area"] += device["sizes"].get("ad", 0.0)
+                own["perimeter"] += device["sizes"].get("pd", 0.0)
+            if source == net and drain != net:
+                own["area"] += device["sizes"].get("as", 0.0)
+                own["perimeter"] += device["sizes"].get("ps", 0.0)
+        left = {key: whole[key] - own[key] for key in whole}
+        if min(left.values()) < -JUNCTION_TOLERANCE * max(whole.values()):
+            raise NetlistError(f"{net}: the fingers' own diffusion ({own['area']:.6g} um2) exceeds the "
+                               f"{whole['area']:.6g} um2 that {holder['name']} holds for the net")
+
+        width = sum(device["sizes"]["w"] for device in group)
+        for device in group:
+            device["sizes"]["as"] = max(left["area"], 0.0) * device["sizes"]["w"] / width
+            device["sizes"]["ps"] = max(left["perimeter"], 0.0) * device["sizes"]["w"] / width
+        moved.append((net, holder["name"], whole["area"], own["area"] + whole["area"], max(left["area"], 0.0), len(group)))
+    return moved
+
+
+def merge(text, report=None):
     """Netlist text with the MOS fingers that share every net, model and length as one device.
 
     Drain and source may be listed either way round. The merged device keeps
-    the first finger's name and orientation, sums w and the junction sizes,
-    and takes nf from the number of fingers.
+    the first finger's name and orientation, sums w and the junction sizes
+    (a reversed finger's drain sizes go to the source), and takes nf from the
+    number of fingers. report, if given, is called with each line of progress.
     """
     lines = text.splitlines()
     if any(line.lstrip().startswith("+") for line in lines):
         raise NetlistError("continuation lines are not merged")
-    groups, order, kept = {}, [], []
+    groups, order, kept, devices = {}, [], [], []
     for line in lines:
         fields = line.split()
         device = parse_device(fields) if fields else None
         if device is None:
             kept.append(line)
             continue
+        devices.append(device)
         drain, gate, source, body = device["nets"]
         key = (device["model"], device["sizes"]["l"], gate, body, frozenset((drain, source)))
         if key not in groups:
@@ -68,15 +121,25 @@ def merge(text):
             kept.append(key)
         groups[key].append(device)
 
+    # repair the diffusion of devices with drain and source on one net
+    for net, holder, whole, before, shared, count in shared_junctions(devices):
+        if report:
+            report(f"junction on {net}: {whole:.6g} um2 taken off {holder}, {shared:.6g} um2 shared among "
+                   f"{count} devices with drain and source on {net}, net total {before:.6g} to {whole:.6g} um2")
+
     merged = []
     for item in kept:
         if not isinstance(item, tuple):
             merged.append(item)
             continue
-        devices = groups[item]
-        first = devices[0]
-        total = {key: sum(device["sizes"].get(key, 0.0) for device in devices) for key in SIZES}
-        fingers = sum(int(device["sizes"].get("nf", 1)) for device in devices)
+        group = groups[item]
+        first = group[0]
+        total = dict.fromkeys(SIZES, 0.0)
+        for device in group:
+            reversed_ = device["nets"][0] != first["nets"][0]
+            for key in SIZES:
+                total[SWAPPED.get(key, key) if reversed_ else key] += device["sizes"].get(key, 0.0)
+        fingers = sum(int(device["sizes"].get("nf", 1)) for device in group)
         merged.append(f"{first['name']} {' '.join(first['nets'])} {first['model']} "
                       f"l={first['sizes']['l']:g} w={total['w']:g} nf={fingers} "
                       + " ".join(f"{key}={total[key]:.6g}" for key in SIZES[1:]))
@@ -87,7 +150,7 @@ def main(source, target):
     text = pathlib.Path(source).read_text()
     if not re.search(r"^\.subckt\s", text, re.MULTILINE | re.IGNORECASE):
         raise NetlistError(f"{source} holds no subcircuit")
-    result, count = merge(text)
+    result, count = merge(text, report=lambda line: print(f"fingers: {line}", flush=True))
     pathlib.Path(target).write_text(result)
     print(f"fingers: {source} merged into {count} devices in {target}", flush=True)
 
