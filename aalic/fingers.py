@@ -4,6 +4,8 @@ import pathlib
 import re
 import sys
 
+from aalic import trunk
+
 SIZES = ("w", "ad", "as", "pd", "ps")
 MOS = re.compile(r"sky130_fd_pr__[np]fet_01v8\w*$")
 SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
@@ -146,18 +148,26 @@ def merge(text, report=None):
     return "\n".join(merged) + "\n", len(order)
 
 
-def main(source, target):
+def main(source, target, trunks=None):
     text = pathlib.Path(source).read_text()
     if not re.search(r"^\.subckt\s", text, re.MULTILINE | re.IGNORECASE):
         raise NetlistError(f"{source} holds no subcircuit")
     result, count = merge(text, report=lambda line: print(f"fingers: {line}", flush=True))
+    print(f"fingers: {source} merged into {count} devices", flush=True)
+
+    # put each tank trunk's resistance between the core and the bank
+    for node, path in (trunk.load(trunks) if trunks else {}).items():
+        result, figures = trunk.split(result, node, f"{node}_bank", path)
+        print(f"fingers: {node} trunk {figures['squares']:.2f} squares, {figures['ohm']:.4f} ohm, "
+              f"{len(figures['moved'])} elements moved to {node}_bank", flush=True)
+
     pathlib.Path(target).write_text(result)
-    print(f"fingers: {source} merged into {count} devices in {target}", flush=True)
+    print(f"fingers: wrote {target}", flush=True)
 
 
 if __name__ == "__main__":
     try:
-        main(*sys.argv[1:3])
-    except (NetlistError, OSError, TypeError) as error:
+        main(*sys.argv[1:4])
+    except (NetlistError, trunk.TrunkError, OSError, TypeError) as error:
         print(f"fingers: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,5 +1,7 @@
 # VCO core layout
 
+import json
+import pathlib
 import sys
 
 import klayout.db as db
@@ -555,17 +557,25 @@ def main(path):
 
     # tank trunks, met4 under met5, with the bank's own pair beside its capacitors
     jog0, jog1 = bank1 + 2.2, bank1 + 4.6
+    leg0, leg1 = 15.1, 17.5
     top_y = top_tap + 2.5
-    for side in (-1, 1):
+    port_y = top_y - 1.2
+    trunks = {}
+    for side, net in ((-1, "tank_p"), (1, "tank_n")):
         for metal in ("met4", "met5"):
             box(metal, side * (trunk_x - trunk_half), jog0, side * (trunk_x + trunk_half), top_y)
-            box(metal, side * (trunk_x - trunk_half), jog0, side * 17.5, jog1)
-            box(metal, side * 15.1, bank0 + 0.3, side * 17.5, jog1)
+            box(metal, side * (trunk_x - trunk_half), jog0, side * leg1, jog1)
+            box(metal, side * leg0, bank0 + 0.3, side * leg1, jog1)
         cuts("via4", side * trunk_x - 0.89, jog0 + 0.31, side * trunk_x + 0.89, top_y - 0.31, 0.8, 0.8)
         cuts("via4", side * 16.3 - 0.89, bank0 + 0.61, side * 16.3 + 0.89, jog0 - 0.31, 0.8, 0.8)
         cuts("via4", side * 13.0 - 0.5, jog0 + 0.31, side * 13.0 + 0.5, jog1 - 0.31, 0.8, 0.8)
-    label("met5", "tank_p", -trunk_x, top_y - 1.2)
-    label("met5", "tank_n", trunk_x, top_y - 1.2)
+        label("met5", net, side * trunk_x, port_y)
+
+        # centreline from the coil port to the bank's centre, where every bit's centroid lies
+        jog_y, leg_x = (jog0 + jog1) / 2, side * (leg0 + leg1) / 2
+        points = [[side * trunk_x, port_y], [side * trunk_x, jog_y], [leg_x, jog_y], [leg_x, (bank0 + bank1) / 2]]
+        trunks[net] = {"layers": ["met4", "met5"], "points": [[round(x, 4), round(y, 4)] for x, y in points],
+                       "widths": [round(width, 4) for width in (2 * trunk_half, jog1 - jog0, leg1 - leg0)]}
 
     # coupling capacitors, varactors and bias resistors beside the bank
     print("vco_core: coupling capacitors, varactors and bias resistors")
@@ -623,6 +633,9 @@ def main(path):
     label("met4", "vbias", 0, -3.5)
 
     layout.write(path)
+    trunk_path = pathlib.Path(path).with_suffix(".trunks.json")
+    trunk_path.write_text(json.dumps(trunks) + "\n")
+    print(f"vco_core: wrote the tank trunks' centrelines to {trunk_path}")
     extent = top.dbbox()
     print(f"vco_core: wrote {path}, {extent.width():.1f} x {extent.height():.1f} um")
 

@@ -1,0 +1,65 @@
+import json
+import pathlib
+
+import pytest
+
+from aalic import trunk
+
+CASES = pathlib.Path(__file__).parent / "cases"
+CORE = (CASES / "trunk_core.spice").read_text()
+
+
+def path():
+    return trunk.load(CASES / "trunk_path.json")["tank_p"]
+
+
+def test_resistance_of_an_l_shaped_trunk():
+    # 10 um at 1 um and 4 um at 2 um make 12 squares, met4 0.046 and met5 0.0275 ohm/sq in parallel
+    values = trunk.resistances(path())
+    print(values)
+    assert trunk.squares(path()["points"], path()["widths"]) == pytest.approx(12)
+    assert values == pytest.approx({"met4": 0.552, "met5": 0.33})
+    assert trunk.parallel(values.values()) == pytest.approx(0.20653, abs=1e-5)
+
+
+def test_bank_moves_behind_the_trunk():
+    text, figures = trunk.split(CORE, "tank_p", "tank_p_bank", path())
+    print(text)
+    assert figures["moved"] == ["X2", "X4", "Cw0"]
+    assert figures["ohm"] == pytest.approx(0.20653, abs=1e-5)
+    for line in ("X2 switch tank_p_bank sky130_fd_pr__cap_mim_m3_1", "X4 gate tank_p_bank", "Cw0 switch tank_p_bank 6.5f",
+                 "X0 tank_p tank_n vss vss", "X1 tank_p tank_n", "Cw1 tank_p vss 12f", "Cw2 tank_p tank_n 3f",
+                 "Rtrunk_tank_p_met4 tank_p tank_p_bank 0.552 tc1=0.003424",
+                 "Rtrunk_tank_p_met5 tank_p tank_p_bank 0.33 tc1=0.0035"):
+        assert line in text
+    assert text.index("Rtrunk_tank_p_met5") < text.index(".ends")
+
+
+@pytest.mark.parametrize("node, far_node, text", [
+    ("tank_p", "tank_p_bank", CORE.replace("X2 switch", "X2 tank_p_bank")),
+    ("tank_p", "tank_p_bank", CORE.replace("cap_mim_m3_1 l=7.8 ", "cap_mim_m3_2 l=7.8 ").replace("X4 gate", "X4 tank_n")),
+    ("switch", "switch_bank", CORE),
+    ("tank_p", "tank_p_bank", CORE.replace(".ends", "")),
+])
+def test_netlist_that_can_not_be_split_fails(node, far_node, text):
+    with pytest.raises(trunk.TrunkError):
+        trunk.split(text, node, far_node, path())
+
+
+@pytest.mark.parametrize("change", [
+    {"points": [[0, 10], [1, 0], [4, 0]]},
+    {"widths": [1]},
+    {"widths": [1, 0]},
+    {"layers": ["met3"]},
+    {"layers": []},
+])
+def test_garbled_trunk_fails(change):
+    with pytest.raises(trunk.TrunkError):
+        trunk.resistances({**path(), **change})
+
+
+def test_garbled_trunk_file_fails(tmp_path):
+    broken = tmp_path / "trunks.json"
+    broken.write_text(json.dumps({"tank_p": path()})[:-5])
+    with pytest.raises(trunk.TrunkError):
+        trunk.load(broken)
