@@ -78,7 +78,7 @@ tail-split:
 gate-check:
 	PYTHONPATH=. $(PYTHON) benches/gate_check.py
 
-tank-loss:
+tank-loss: extract
 	PYTHONPATH=. $(PYTHON) benches/tank_loss.py
 
 crossings: SHELL := /bin/bash

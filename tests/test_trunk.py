@@ -27,7 +27,7 @@ def test_bank_moves_behind_the_trunk():
     print(text)
     assert figures["moved"] == ["X2", "X4", "Cw0"]
     assert figures["ohm"] == pytest.approx(0.20653, abs=1e-5)
-    for line in ("X2 switch tank_p_bank sky130_fd_pr__cap_mim_m3_1", "X4 gate tank_p_bank", "Cw0 switch tank_p_bank 6.5f",
+    for line in ("X2 switch tank_p_bank sky130_fd_pr__cap_mim_m3_1", "X4 vg_p tank_p_bank", "Cw0 switch tank_p_bank 6.5f",
                  "X0 tank_p tank_n vss vss", "X1 tank_p tank_n", "Cw1 tank_p vss 12f", "Cw2 tank_p tank_n 3f",
                  "Rtrunk_tank_p_met4 tank_p tank_p_bank 0.552 tc1=0.003424",
                  "Rtrunk_tank_p_met5 tank_p tank_p_bank 0.33 tc1=0.0035"):
@@ -37,7 +37,7 @@ def test_bank_moves_behind_the_trunk():
 
 @pytest.mark.parametrize("node, far_node, text", [
     ("tank_p", "tank_p_bank", CORE.replace("X2 switch", "X2 tank_p_bank")),
-    ("tank_p", "tank_p_bank", CORE.replace("cap_mim_m3_1 l=7.8 ", "cap_mim_m3_2 l=7.8 ").replace("X4 gate", "X4 tank_n")),
+    ("tank_p", "tank_p_bank", CORE.replace("cap_mim_m3_1 l=7.8 ", "cap_mim_m3_2 l=7.8 ").replace("X4 vg_p", "X4 tank_n")),
     ("switch", "switch_bank", CORE),
     ("tank_p", "tank_p_bank", CORE.replace(".ends", "")),
 ])
