@@ -158,3 +158,12 @@ The first circuit was read against its own benches once it met most rows on the 
      - medium
      - The varactor tones are 1 mV. Scratch runs of the ss_cold deck then agreed within 3.6 %.
      - varactor_injection_check at every corner
+
+Third review
+------------
+
+The merged netlist that every bench simulates was read against the drawn core. Each case below was found there, and the test or run that now covers it is named.
+
+T3, diffusion counted twice (medium). The tail-node dummy carried the whole drawn diffusion of the tail net (356.7 um2) on its source, besides each finger's own, which is about 0.4 pF on the tail node that the layout does not have. The varactors on vtune and the row-end dummies on vdd and vss had the same fault, because Magic gives a device whose drain and source are one net the area of one terminal and the net's whole diffusion on the source of the first such device. The merge now shares that diffusion so that every finger and dummy carries its own and each net's total equals its drawn diffusion, and it gives a reversed finger's drain sizes to the merged source. tests/test_fingers.py covers both on a small row, and ``make extract`` prints the area moved on each net.
+
+T4, tank trunks without resistance (medium). The met4 and met5 trunks from the coil ports to the bank's centre (70.19 squares, 1.208 ohm a side) were missing from the simulated netlist, because the extraction is capacitance only. The merge now splits each tank node at the bank and joins the parts with the trunk's resistance, computed from the centrelines that the layout script writes. tests/test_trunk.py covers the resistance and the split, and ``make tank-loss`` on commit 8b283c8 gives the trunks 6.70 % of the tank loss, with a loaded Q of 5.37 against 5.76 with the trunks shorted.

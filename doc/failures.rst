@@ -171,3 +171,13 @@ CI over 30 minutes
 ------------------
 
 The first whole CI run with the model, the band search and four planted faults (commit 819403a, clean clone) took 2049 s. The noise bench set the specification rows' length (1364 s), because it starts after the start-up samples, the bands and the trim bench and shares the cores with them. The faults ran 559 s, each in a quarter of the cores, and the varactor-resistor fault took longest because it ran the pushing bench at three corners. The carrier runs of the bands, trim and model benches were cut to 24 ns at a 3 ps step, which moves the carrier by at most 0.03 % (the ss_cold runs of that CI), and the model's block runs followed them. The varactor-resistor fault now aims at a row of the bias bench that holds both varactor gates at vbias, an .op figure.
+
+Tail-node diffusion counted twice
+---------------------------------
+
+In the merged core the tail-node dummy (X22, with tail on drain, gate and source) carried a source junction of 356.7 um2 and 2531 um, the whole drawn diffusion of the tail net, while each tail and pair finger already carried its own 1.45 um2 on that node. This put about 0.4 pF on the tail node that the layout does not have. The varactors carried the same on vtune (156.6 um2), as did the row-end dummies on vdd and vss. Magic lists a device whose drain and source are one net with the area of one terminal only, and puts the net's whole diffusion on the source of the first such device. The merge now takes that figure as the net's total, subtracts every finger's own area, and shares the rest among the devices that lost a terminal in proportion to their width, so each dummy keeps its outer strip and half of its inner one. The tail net now carries 356.7 um2 (123 strips of 0.29 by 10 um) against 709.05 um2 before, and ``make extract`` prints the area moved on each net. The merge had also added the drain sizes of a finger listed source first to the merged drain, and now adds them to the source. tests/test_fingers.py covers both on a small row. ``signoff sim ... lo --corner tt`` gave 2.4402 GHz, 0.7931 V and 10.16 mW with this change (commit 97ac949) against 2.4397 GHz, 0.7932 V and 10.16 mW before (commit b3357ca), and the bias bench at tt gave the same figures on both.
+
+Tank trunks without resistance
+------------------------------
+
+The met4 and met5 trunks from the coil ports to the bank's centre are 70.19 squares a side, which is 1.208 ohm with the kit's nominal sheet resistances in parallel, and the capacitance-only extraction left them out. ``make extract`` now splits each tank node at the bank and joins the two parts with the trunk's resistance, which it computes from the centrelines that the layout script writes (see the Tank loss document, section Tank trunks). tests/test_trunk.py checks the resistance against a hand calculation on an L-shaped trunk and the split on a small core. ``make tank-loss`` on commit 8b283c8 gives the trunks 6.70 % of the tank loss and a loaded Q of 5.37, against 5.76 with the trunks shorted.
