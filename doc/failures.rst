@@ -180,4 +180,4 @@ In the merged core the tail-node dummy (X22, with tail on drain, gate and source
 Tank trunks without resistance
 ------------------------------
 
-The met4 and met5 trunks from the coil ports to the bank's centre are 70.19 squares a side, which is 1.208 ohm with the kit's nominal sheet resistances in parallel, and the capacitance-only extraction left them out. ``make extract`` now splits each tank node at the bank and joins the two parts with the trunk's resistance, which it computes from the centrelines that the layout script writes (see the Tank loss document, section Tank trunks). tests/test_trunk.py checks the resistance against a hand calculation on an L-shaped trunk and the split on a small core. ``make tank-loss`` on commit 8b283c8 gives the trunks 6.70 % of the tank loss and a loaded Q of 5.37, against 5.76 with the trunks shorted.
+The met4 and met5 trunks from the coil ports to the bank's centre are 70.19 squares a side, which is 1.208 ohm with the kit's nominal sheet resistances in parallel, and the capacitance-only extraction left them out. ``make extract`` now splits each tank node at the bank and joins the two parts with the trunk's resistance, which it computes from the centrelines that the layout script writes (see the Tank loss document, section Tank trunks). tests/test_trunk.py checks the resistance against a hand calculation on an L-shaped trunk and the split on a small core. ``make tank-loss`` on commit 8b283c8 gives the trunks 6.70 % of the tank loss and a loaded Q of 5.37, against 5.76 with the trunks shorted. ``signoff sim ... lo --corner tt`` on commit 8d49202 gave 2.4578 GHz, 0.7907 V and 10.22 mW, against 2.4402 GHz without the trunks. The passive tank's zero phase moved by only 1.6 MHz, so most of the 17.6 MHz comes from the oscillating circuit. Scratch copies of that run gave 2.4577 GHz with a 0.5 ps step and 2.4573 GHz with Gear integration, and 2.4488 GHz with the trunk behind the bank units alone and 2.4419 GHz behind the coupling MIMs alone. The cause of the shift is not yet known.
