@@ -171,6 +171,16 @@ Third review
      - Severity
      - Fix
      - Covered by
+   * - T3
+     - The merged core gave the tail-node dummy the whole drawn diffusion of the tail net (356.7 um2) on its source, besides each finger's own, which is about 0.4 pF on the tail node that the layout does not have. The varactors on vtune and the row-end dummies on vdd and vss had the same fault, and reversed fingers had their drain and source sizes summed unswapped.
+     - medium
+     - Magic gives a device whose drain and source are one net the area of one terminal and the net's whole diffusion on the source of the first such device (a 'tool:' fault of the extraction). The merge in aalic/fingers.py shares that diffusion so that every finger and dummy carries its own and each net's total equals its drawn diffusion, and gives a reversed finger's drain sizes to the merged source.
+     - tests/test_fingers.py on a small row; ``make extract`` prints the area moved on each net
+   * - T4
+     - The met4 and met5 trunks from the coil ports to the bank's centre (70.19 squares, 1.208 ohm a side) were missing from the simulated netlist, because the extraction is capacitance only.
+     - medium
+     - The merge splits each tank node at the bank and joins the parts with the trunk's resistance, computed from the centrelines that the layout script writes. The added loss lowers the amplitude by 4 % and raises the carrier by 17.6 MHz at tt (see the failure notes).
+     - tests/test_trunk.py; ``make tank-loss`` (loaded Q 5.37 with the trunks, 5.76 with them shorted, on commit 8b283c8); every whole-circuit row
    * - T5
      - The start-up one-shot is timed from en alone. With en tied to vdd on a 10 us supply ramp, or with iref arriving 1 us after en, no useful pulse fires and the tail gate charges through its filter. At tt the tail gate stood 519 mV (ramp) and 670 mV (iref) below its final 0.682 V at the last input, and the tail current reached 90 % only after about 270 us.
      - high
