@@ -6,7 +6,7 @@ CONFIG := signoff/aalic.toml
 CROSSINGS := slow_cold,fast_hot_low,ff_passives_high,ss_passives_low
 CORE_CONFIG := signoff/vco_core.toml
 
-.PHONY: setup typical layout extract plot test signoff check model-parameters search flow datasheet tail-sweep tail-split gate-check tank-loss crossings bands-mismatch sequence iref-sensitivity band-step clean
+.PHONY: setup typical layout extract plot test signoff check model-parameters search flow datasheet tail-sweep tail-split tail-offset gate-check tank-loss crossings bands-mismatch sequence iref-sensitivity band-step clean
 
 setup:
 	@command -v ngspice >/dev/null || (apt-get update && apt-get install -y ngspice)
@@ -74,6 +74,14 @@ tail-sweep:
 
 tail-split:
 	PYTHONPATH=. $(PYTHON) benches/tail_split.py tt
+
+# Tail and tail-gate K at DC, 1, 6 and 10 MHz, against what the noise bench injects
+TAIL_OFFSET_CORNER ?= ss_cold
+tail-offset: SHELL := /bin/bash
+tail-offset: extract
+	rm -rf build/tail_offset
+	set -o pipefail; signoff sim benches/tail_offset.toml tail_offset --corner $(TAIL_OFFSET_CORNER) \
+		--out build/tail_offset 2>&1 | tee build/tail_offset.log
 
 gate-check:
 	PYTHONPATH=. $(PYTHON) benches/gate_check.py

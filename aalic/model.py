@@ -180,8 +180,46 @@ def code_table(condition, vtune=SEARCH_VTUNE):
     return [frequency(condition, code, vtune) for code in CODES]
 
 
+NOISE_OFFSETS_HZ = (10e3, 30e3, 100e3, 300e3, 1e6, 3e6, 10e6)
+
+
+def excess_name(offset):
+    """Name of the figure that holds A at an offset, such as A_30khz."""
+    return f"A_{offset / 1e3:g}khz"
+
+
+def excess_at(table, offset):
+    """A at an offset, with 1 + A interpolated on log scales between the offsets of table."""
+    offsets = sorted(table)
+    if not offsets[0] * (1 - 1e-9) <= offset <= offsets[-1] * (1 + 1e-9):
+        raise ModelError(f"A is known from {offsets[0]:g} to {offsets[-1]:g} Hz, not at {offset:g} Hz")
+    logs = [math.log(1 + table[point]) for point in offsets]
+    return math.exp(numpy.interp(math.log(offset), [math.log(point) for point in offsets], logs)) - 1
+
+
+def flicker_corner(table):
+    """Highest offset at which 1 + A is twice its value at the top offset, which counts as white.
+
+    Below it the phase noise falls faster than 20 dB a decade.
+    """
+    offsets = sorted(table)
+    white = 1 + table[offsets[-1]]
+    for low, high in zip(reversed(offsets[:-1]), reversed(offsets[1:])):
+        if 1 + table[low] >= 2 * white:
+            share = math.log(2 * white / (1 + table[high])) / math.log((1 + table[low]) / (1 + table[high]))
+            return math.exp(math.log(high) + share * (math.log(low) - math.log(high)))
+    raise ModelError(f"1 + A stays within twice its value at {offsets[-1]:g} Hz down to {offsets[0]:g} Hz")
+
+
 def phase_noise_dbc(f0, q_loaded, p_signal, excess, offsets, temp=300.0):
-    """Leeson's estimate at each offset, from the noise bench's figures."""
+    """Leeson's estimate at each offset, from the noise bench's figures.
+
+    excess is A, either one figure for every offset or a table of A at the
+    bench's offsets, which gives the curve its flicker and filter region.
+    """
+    if isinstance(excess, dict):
+        return [leeson.leeson_dbc(f0, q_loaded, p_signal, excess_at(excess, offset), offset, temp)
+                for offset in offsets]
     return [leeson.leeson_dbc(f0, q_loaded, p_signal, excess, offset, temp) for offset in offsets]
 
 

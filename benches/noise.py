@@ -7,12 +7,13 @@ import os
 import pathlib
 import sys
 
-from aalic import harness, leeson, ngspice, sidebands, tank, waveform
+from aalic import harness, leeson, model, ngspice, sidebands, tank, waveform
 from aalic.harness import VARACTOR_DRIVE
 from aalic.curves import CurveError
 from aalic.figures import report
 
 OFFSET_HZ = 1e6
+FLICKER_OFFSETS_HZ = tuple(offset for offset in model.NOISE_OFFSETS_HZ if offset != OFFSET_HZ)
 SETTLE_S = 170e-9
 STOP_S = SETTLE_S + sidebands.SPAN_S + 2e-9
 MAX_STEP_S = 2e-12
@@ -22,6 +23,11 @@ CHECK_PCT = 10.0
 MAX_DRIVE_A = 20e-6
 WORKERS = 2
 TAIL_NODE = "xdut.xcore.tail"
+
+# The pair mixes tail noise near twice the carrier down to the offset. A .noise
+# at the DC operating point reads its density there, at twice the nominal
+# carrier, because the tail's own thermal noise is white so far above flicker.
+SECOND_HARMONIC_HZ = 2 * 2.44e9
 
 # About 30 uA moves the carrier by some 3 MHz between the two runs, far
 # above the period measure's kHz resolution, at 1 % of the tail current.
@@ -40,6 +46,17 @@ class Injection:
     run: int
     amplitude: float
     varactor: bool = False
+    harmonic: int = 0
+
+    def injected_hz(self, f0_guess):
+        """Frequency of the injected tone, offset from a harmonic of the carrier guess."""
+        if self.harmonic and f0_guess is None:
+            raise ngspice.SimulationError(f"{self.name} needs a carrier frequency")
+        return self.harmonic * (f0_guess or 0.0) + self.tone_hz
+
+    def offset_hz(self, f0_guess, f0):
+        """Offset of the phase modulation that the tone makes on a carrier at f0."""
+        return abs(self.tone_hz + self.harmonic * (f0_guess - f0)) if self.harmonic else self.tone_hz
 
 
 @dataclasses.dataclass
@@ -50,7 +67,8 @@ class Source:
     sensitivity: str
 
 
-# Currents at the tank and tail are fixed. A bias node gets the current that
+# Currents at the tank and tail are fixed. Run 2 waits for run 1's carrier,
+# because its tail tones near 2 f0 must land a whole number of periods from it. A bias node gets the current that
 # puts `amplitude` volts of its own tone on it at this corner. The varactor
 # tones are 1 mV, because at ss_cold the carrier's phase still settles by a
 # few mrad early in the window, which swamped 0.2 mV tones (about 1 mrad).
@@ -62,6 +80,8 @@ INJECTIONS = [
     Injection("vtune", "vtune", "voltage", 14e6, 1, 1e-3, varactor=True),
     Injection("tail", TAIL_NODE, "current", 10e6, 2, 5e-6),
     Injection("tail_6m", TAIL_NODE, "current", 6e6, 2, 5e-6),
+    Injection("tail_2f0_upper", TAIL_NODE, "current", 14e6, 2, 10e-6, harmonic=2),
+    Injection("tail_2f0_lower", TAIL_NODE, "current", -18e6, 2, 10e-6, harmonic=2),
 ]
 
 # Noise is read where it acts. The gates, vbias and vtune all act through the
@@ -83,9 +103,13 @@ def injected(run):
 
 def probes():
     """Nodes that get an .ac and .noise probe, each named once."""
-    nodes = {node.node: node.name for node in INJECTIONS if node.name != "tail_6m"}
+    nodes = {node.node: node.name for node in INJECTIONS if node.name != "tail_6m" and not node.harmonic}
     nodes.update({source.node: source.name for source in SOURCES if source.drive == "current"})
     return {name: node for node, name in nodes.items()}
+
+
+def noise_file(name, offset):
+    return f"noise_{name}.raw" if offset == OFFSET_HZ else f"noise_{name}_{offset / 1e3:g}k.raw"
 
 
 # operating point, node noise and node impedance
@@ -103,9 +127,13 @@ def bias_deck(header, netlist, pair, pair_nodes):
     # save every generator at the offset, and the node impedance at the tone
     for source in SOURCES:
         probe = source.name if source.drive == "current" else "tank"
-        lines += [f"noise v({source.node}) iprobe_{probe} lin 1 {OFFSET_HZ:.6e} {OFFSET_HZ:.6e} 1",
-                  f"write noise_{source.name}.raw all",
-                  "destroy all"]
+        for offset in (OFFSET_HZ, *FLICKER_OFFSETS_HZ):
+            lines += [f"noise v({source.node}) iprobe_{probe} lin 1 {offset:.6e} {offset:.6e} 1",
+                      f"write {noise_file(source.name, offset)} all",
+                      "destroy all"]
+    lines += [f"noise v({TAIL_NODE}) iprobe_tail lin 1 {SECOND_HARMONIC_HZ:.6e} {SECOND_HARMONIC_HZ:.6e} 1",
+              "write noise_tail_2f0.raw all",
+              "destroy all"]
     for node in INJECTIONS:
         if node.name in probes():
             lines += [f"noise v({node.node}) iprobe_{node.name} lin 1 {node.tone_hz:.6e} {node.tone_hz:.6e}",
@@ -116,13 +144,13 @@ def bias_deck(header, netlist, pair, pair_nodes):
 
 
 # injection transient
-def injection_deck(header, netlist, run, currents):
+def injection_deck(header, netlist, run, currents, f0_guess=None):
     lines = harness.whole_circuit(f"AALIC sideband injection, run {run}", header, netlist)
     lines.append("* a large kick, because this bench does not judge start-up")
     lines.append("ikick xdut.tank_n xdut.tank_p pulse(0 1m 1n 20p 20p 200p 1)")
     nodes = injected(run)
     for index, node in enumerate(nodes):
-        lines.append(f"iinj{index} 0 {node.node} sin(0 {currents[node.name]:.6e} {node.tone_hz:.6e})")
+        lines.append(f"iinj{index} 0 {node.node} sin(0 {currents[node.name]:.6e} {node.injected_hz(f0_guess):.9e})")
     voltages = [node for node in nodes if node.drive == "voltage"]
     saves = {"v(xdut.tank_p)", "v(xdut.tank_n)"} | {f"v({node.node})" for node in voltages}
     lets = ["let tank = v(xdut.tank_p) - v(xdut.tank_n)"]
@@ -207,9 +235,9 @@ def read_tone(folder, name):
     return float(output[0]), float(inputs[0])
 
 
-def node_tone(times, values, tone_hz, run_tones, f0):
+def node_tone(times, values, tone_hz, run_tones, f0, span=sidebands.SPAN_S):
     """Phasor of one tone on a node, fitted with the carrier, the other tones and a trend."""
-    grid, samples = waveform.resample(times, values, sidebands.STEP_S, SETTLE_S, SETTLE_S + sidebands.SPAN_S)
+    grid, samples = waveform.resample(times, values, sidebands.STEP_S, SETTLE_S, SETTLE_S + span)
     frequencies = [tone_hz] + [tone for tone in run_tones if tone != tone_hz]
     frequencies += [harmonic * f0 for harmonic in range(1, HARMONICS + 1)]
     frequencies += [f0 + sign * tone for tone in run_tones for sign in (1, -1)]
@@ -218,7 +246,8 @@ def node_tone(times, values, tone_hz, run_tones, f0):
 
 def bias_point(folder, header, netlist, pair, pair_nodes):
     """Operating point of the pair's nodes and each pair device's gm."""
-    outputs = ["op.txt"] + [f"noise_{source.name}.raw" for source in SOURCES]
+    outputs = ["op.txt", "noise_tail_2f0.raw"]
+    outputs += [noise_file(source.name, offset) for source in SOURCES for offset in (OFFSET_HZ, *FLICKER_OFFSETS_HZ)]
     outputs += [f"tone_{node.name}.txt" for node in INJECTIONS if node.name in probes()]
     ngspice.run_deck(bias_deck(header, netlist, pair, pair_nodes), folder, outputs=outputs)
     columns = ngspice.read_wrdata(folder / "op.txt", len(pair_nodes) + len(pair), min_rows=1)
@@ -232,18 +261,36 @@ def bias_point(folder, header, netlist, pair, pair_nodes):
     return op_voltages, gm
 
 
-def node_noise(folder):
+def node_noise(folder, offset=OFFSET_HZ):
     """Every generator's density at each source node, in the node's own unit."""
     sources = {}
     for source in SOURCES:
-        frequency, output, inputs, generators = leeson.read_noise_summary(folder / f"noise_{source.name}.raw")
-        if abs(frequency / OFFSET_HZ - 1) > 1e-6 or inputs <= 0:
+        frequency, output, inputs, generators = leeson.read_noise_summary(folder / noise_file(source.name, offset))
+        if abs(frequency / offset - 1) > 1e-6 or inputs <= 0:
             raise ngspice.SimulationError(f"noise at {source.name}: frequency {frequency:.6g} Hz, input {inputs:.4g}")
         scale = output / inputs if source.drive == "current" else 1.0
         sources[source.name] = {name: value / scale for name, value in generators.items()}
         unit = "A" if source.drive == "current" else "V"
-        ngspice.progress(f"{source.name}: {output / scale:.4g} {unit}/rtHz at 1 MHz")
+        ngspice.progress(f"{source.name}: {output / scale:.4g} {unit}/rtHz at {offset / 1e3:g} kHz")
     return sources
+
+
+def tail_noise_2f0(folder, pair):
+    """Current density at the tail node near 2 f0 (A^2/Hz), without the pair's own devices.
+
+    The pair's noise is in gamma_eff already.
+    """
+    frequency, output, inputs, generators = leeson.read_noise_summary(folder / "noise_tail_2f0.raw")
+    if abs(frequency / SECOND_HARMONIC_HZ - 1) > 1e-6 or inputs <= 0:
+        raise ngspice.SimulationError(f"tail noise near 2 f0: frequency {frequency:.6g} Hz, input {inputs:.4g}")
+    pair_prefixes = tuple(f"m.xdut.xcore.{device['name'].lower()}." for device in pair)
+    own = {name: value * inputs / output for name, value in generators.items() if not name.startswith(pair_prefixes)}
+    if len(own) == len(generators):
+        raise ngspice.SimulationError("no pair device among the generators at the tail node near 2 f0")
+    density = sum(value ** 2 for value in own.values())
+    largest = sorted(own, key=lambda name: -own[name])[:3]
+    ngspice.progress(f"tail near 2 f0: {math.sqrt(density):.4g} A/rtHz without the pair, mostly {', '.join(largest)}")
+    return density
 
 
 def injection_currents(folder):
@@ -261,26 +308,33 @@ def injection_currents(folder):
     return currents
 
 
-def run_decks(folder, header, netlist, pair, pair_nodes, op_voltages, gm, currents):
-    """Injection, passive-tank, pair and static tail runs, two at a time.
+def run_decks(folder, header, netlist, pair, pair_nodes, op_voltages, gm, currents, sensitivity, varactor):
+    """Injection, passive-tank, pair and static tail runs, two at a time, with the injection runs fitted.
 
-    Returns the voltage nodes written by each injection run.
+    Run 2 starts once run 1 has given the carrier frequency.
     """
     cells = folder / "passive_cells.spice"
     cells.write_text(tank.cancel_pair(pathlib.Path(netlist).read_text(), pair, gm))
-    jobs, voltages = [], {}
-    for run in (1, 2):
-        text, voltages[run] = injection_deck(header, netlist, run, currents)
-        jobs.append((text, folder / f"run{run}", ["tank.txt"]))
-    jobs.append((tank_deck(header, netlist, cells, pair_nodes), folder / "tank", ["tank_op.txt", "tank_ac.txt"]))
-    jobs.append((gamma_deck(header, pair, op_voltages), folder / "gamma",
-                 [f"gamma{index}.txt" for index in range(len(pair))]))
+    text, first_voltages = injection_deck(header, netlist, 1, currents)
+    jobs = [(text, folder / "run1", ["tank.txt"]),
+            (tank_deck(header, netlist, cells, pair_nodes), folder / "tank", ["tank_op.txt", "tank_ac.txt"]),
+            (gamma_deck(header, pair, op_voltages), folder / "gamma",
+             [f"gamma{index}.txt" for index in range(len(pair))])]
     for name, current in (("plus", STATIC_A), ("minus", -STATIC_A)):
         jobs.append((static_deck(header, netlist, pair, current), folder / f"static_{name}", ["static.txt"]))
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-        for future in [pool.submit(ngspice.run_deck, *job) for job in jobs]:
+        futures = [pool.submit(ngspice.run_deck, *job) for job in jobs]
+        futures[0].result()
+        fits = {1: fit_run(folder / "run1", 1, first_voltages, currents, sensitivity, varactor)}
+
+        # place run 2's tones near 2 f0 from run 1's carrier
+        f0_guess = fits[1].f0_hz
+        text, second_voltages = injection_deck(header, netlist, 2, currents, f0_guess)
+        futures.append(pool.submit(ngspice.run_deck, text, folder / "run2", ["tank.txt"]))
+        for future in futures:
             future.result()
-    return voltages
+    fits[2] = fit_run(folder / "run2", 2, second_voltages, currents, sensitivity, varactor, f0_guess)
+    return fits
 
 
 def passive_tank(folder, pair_nodes, op_voltages):
@@ -309,35 +363,40 @@ def pair_gamma(folder, pair, temp_k):
     return noise_sum / (4 * leeson.BOLTZMANN * temp_k * gm_sum)
 
 
-def fit_run(folder, run, voltages, currents, sensitivity, varactor):
-    """Sidebands of one injection run, with each node's K added to sensitivity and varactor."""
+def fit_run(folder, run, voltages, currents, sensitivity, varactor, f0_guess=None):
+    """Sidebands of one injection run, with each node's K added to sensitivity and varactor.
+
+    A tone near 2 f0 is read at the offset it makes from the run's own
+    carrier, and only its magnitude counts, because its noise adds in power.
+    """
     nodes = injected(run)
     count = 1 + len(voltages) + any(node.varactor for node in nodes)
     vectors = ngspice.read_wrdata(folder / "tank.txt", count, min_rows=1000)
     times, values = vectors[0]
-    tones = [node.tone_hz for node in nodes]
+    f0_crossings = waveform.frequency(times, values, SETTLE_S, SETTLE_S + sidebands.SPAN_S)
+    tones = [node.offset_hz(f0_guess, f0_crossings) for node in nodes]
     if len(set(tones)) != len(tones):
         raise ngspice.SimulationError(f"run {run} repeats a tone")
     fit = sidebands.fit(times, values, tones, SETTLE_S)
     check = sidebands.crossing_phase(times, values, tones, SETTLE_S)
     ngspice.progress(f"run {run}: f0 {fit.f0_hz / 1e9:.6f} GHz, carrier {abs(fit.carrier):.4f} V, "
                      f"residual {fit.residual_rms:.3g} V")
-    for node in nodes:
-        band = fit.sidebands[node.tone_hz]
+    for node, tone in zip(nodes, tones):
+        band = fit.sidebands[tone]
         if node.drive == "current":
             drive = -1j * currents[node.name]
         else:
             node_times, node_values = vectors[1 + voltages.index(node)]
             drive = node_tone(node_times, node_values, node.tone_hz, tones, fit.f0_hz)
-        k = band.sensitivity(drive)
+        k = abs(band.sensitivity(drive)) if node.harmonic else band.sensitivity(drive)
         sensitivity[node.name] = k
         if node.varactor:
             drive_times, drive_values = vectors[-1]
             varactor[node.name] = band.sensitivity(node_tone(drive_times, drive_values, node.tone_hz,
                                                              tones, fit.f0_hz))
-        agreement = abs(check[node.tone_hz]) / band.beta - 1
+        agreement = abs(check[tone]) / band.beta - 1
         unit = "Hz/A" if node.drive == "current" else "Hz/V"
-        ngspice.progress(f"{node.name} at {node.tone_hz / 1e6:g} MHz: ratio {band.ratio_db:.1f} dB, "
+        ngspice.progress(f"{node.name} at {tone / 1e6:.4g} MHz: ratio {band.ratio_db:.1f} dB, "
                          f"beta {band.beta:.4g}, m {band.m:.4g}, drive {abs(drive):.4g}, K {k:.4g} {unit}, "
                          f"crossing beta off by {100 * agreement:+.1f} %")
         report(f"ratio_{node.name}_db", band.ratio_db)
@@ -414,6 +473,23 @@ def static_check(folder, k_tail):
           flush=True)
     report("tail_slope_hz_per_a", slope)
     report("tail_slope_ratio", ratio)
+    return slope
+
+
+def tail_at_offset(sensitivity, slope):
+    """Scale the tail and tail-gate K to the largest tail K of DC, 6 and 10 MHz.
+
+    The offset of 1 MHz lies between the static slope and the injected tones,
+    and K rises towards DC at some corners. The tail gate acts through the
+    tail's drain current, so its K takes the same scale.
+    """
+    largest = max((slope, sensitivity["tail_6m"]), key=abs)
+    scale = max(1.0, largest / sensitivity["tail"])
+    sensitivity["tail"] *= scale
+    sensitivity["tail_g"] *= scale
+    print(f"tail K at the offset: {scale:.3f} times the 10 MHz injection, {sensitivity['tail']:.4g} Hz/A "
+          f"(the largest of DC, 6 and 10 MHz)", flush=True)
+    report("tail_k_scale", scale)
 
 
 def gm_check(rp_ohm, pair, gm):
@@ -423,22 +499,35 @@ def gm_check(rp_ohm, pair, gm):
     report("gm_margin", margin)
 
 
-def leeson_estimate(sources, sensitivity, gamma_eff, passive, fit, temp_k):
-    """Phase noise at the offset, with each generator counted once."""
-    weights = {source.name: sensitivity[source.sensitivity] for source in SOURCES}
+def excess_at(sources, weights, gamma_eff, p_signal, q_loaded, f0, temp_k, harmonic_term=None):
+    """A and each node's share of it, with every generator counted once."""
     node_density, owner = leeson.assign_sources(sources, weights)
-    for source in SOURCES:
-        own = sorted((generator for generator, place in owner.items() if place == source.name),
-                     key=lambda generator: -sources[source.name][generator])
-        ngspice.progress(f"{source.name}: {math.sqrt(node_density[source.name]):.4g} per rtHz of its own, "
-                         f"mostly {', '.join(own[:3]) or 'none'}")
+    terms_in = {name: (weights[name], node_density[name]) for name in weights}
+    if harmonic_term:
+        terms_in["tail_2f0"] = harmonic_term
+    excess, terms = leeson.excess_noise(gamma_eff, terms_in, p_signal, q_loaded, f0, temp_k)
+    return excess, terms, node_density, owner
 
-    # add the node terms to the pair's
+
+def leeson_estimate(noise_by_offset, sensitivity, harmonic_density, gamma_eff, passive, fit, temp_k):
+    """Phase noise at the offset, A at each offset and the flicker corner."""
+    weights = {source.name: sensitivity[source.sensitivity] for source in SOURCES}
     rp_ohm, q_loaded, f_tank = passive
     f0, amplitude = fit.f0_hz, abs(fit.carrier)
     p_signal = leeson.signal_power(amplitude, rp_ohm)
-    terms_in = {name: (weights[name], node_density[name]) for name in weights}
-    excess, terms = leeson.excess_noise(gamma_eff, terms_in, p_signal, q_loaded, f0, temp_k)
+
+    # tail noise near 2 f0, from both sidebands
+    k_harmonic = math.hypot(sensitivity["tail_2f0_upper"], sensitivity["tail_2f0_lower"])
+    harmonic_term = (k_harmonic, harmonic_density)
+
+    # add the node terms to the pair's at the offset
+    excess, terms, node_density, owner = excess_at(noise_by_offset[OFFSET_HZ], weights, gamma_eff, p_signal,
+                                                   q_loaded, f0, temp_k, harmonic_term)
+    for source in SOURCES:
+        own = sorted((generator for generator, place in owner.items() if place == source.name),
+                     key=lambda generator: -noise_by_offset[OFFSET_HZ][source.name][generator])
+        ngspice.progress(f"{source.name}: {math.sqrt(node_density[source.name]):.4g} per rtHz of its own, "
+                         f"mostly {', '.join(own[:3]) or 'none'}")
     for name in weights:
         if node_density[name] > 0:
             own = leeson.node_dbc(weights[name], node_density[name], OFFSET_HZ)
@@ -446,6 +535,25 @@ def leeson_estimate(sources, sensitivity, gamma_eff, passive, fit, temp_k):
             report(f"term_{name}_dbc", own)
         else:
             ngspice.progress(f"{name}: no generator is counted here")
+    share = 100 * terms["tail_2f0"] / excess
+    print(f"tail noise near 2 f0: K {k_harmonic:.4g} Hz/A over both sidebands, A share {terms['tail_2f0']:.4g}, "
+          f"{share:.1f} % of A", flush=True)
+    report("term_tail_2f0_dbc", leeson.node_dbc(k_harmonic, harmonic_density, OFFSET_HZ))
+    report("tail_2f0_share_pct", share)
+
+    # A at each offset, and where it leaves its white level
+    excess_by_offset = {OFFSET_HZ: excess}
+    for offset in FLICKER_OFFSETS_HZ:
+        excess_by_offset[offset], terms_there = excess_at(noise_by_offset[offset], weights, gamma_eff, p_signal,
+                                                         q_loaded, f0, temp_k, harmonic_term)[:2]
+        largest = max(terms_there, key=terms_there.get)
+        ngspice.progress(f"A at {offset / 1e3:g} kHz: {excess_by_offset[offset]:.4g}, mostly {largest} "
+                         f"({terms_there[largest]:.4g})")
+    for offset in sorted(excess_by_offset):
+        report(model.excess_name(offset), excess_by_offset[offset])
+    corner = model.flicker_corner(excess_by_offset)
+    print(f"flicker corner: {corner / 1e3:.1f} kHz, where 1 + A is twice its 10 MHz value", flush=True)
+
     estimate = leeson.leeson_dbc(f0, q_loaded, p_signal, excess, OFFSET_HZ, temp_k)
     tank_only = leeson.leeson_dbc(f0, q_loaded, p_signal, 0.0, OFFSET_HZ, temp_k)
     ngspice.progress(f"tank alone {tank_only:.1f} dBc/Hz, with the pair {tank_only + 10 * math.log10(1 + gamma_eff):.1f}")
@@ -454,6 +562,7 @@ def leeson_estimate(sources, sensitivity, gamma_eff, passive, fit, temp_k):
           "because ngspice devices are silent in transient", flush=True)
     report("pn_1mhz_dbc", estimate)
     report("A", excess)
+    report("flicker_corner_khz", corner / 1e3)
     report("gamma_eff", gamma_eff)
     report("rp_ohm", rp_ohm)
     report("q_loaded", q_loaded)
@@ -473,23 +582,23 @@ def main():
 
     # find the bias point, node noise and injection currents
     op_voltages, gm = bias_point(folder / "bias", header, netlist, pair, pair_nodes)
-    sources = node_noise(folder / "bias")
+    noise_by_offset = {offset: node_noise(folder / "bias", offset) for offset in (OFFSET_HZ, *FLICKER_OFFSETS_HZ)}
+    harmonic_density = tail_noise_2f0(folder / "bias", pair)
     currents = injection_currents(folder / "bias")
 
-    # simulate, then read each run
-    voltages = run_decks(folder, header, netlist, pair, pair_nodes, op_voltages, gm, currents)
+    # simulate and fit each run
+    sensitivity, varactor = {}, {}
+    fits = run_decks(folder, header, netlist, pair, pair_nodes, op_voltages, gm, currents, sensitivity, varactor)
     passive = passive_tank(folder / "tank", pair_nodes, op_voltages)
     gamma_eff = pair_gamma(folder / "gamma", pair, temp_k)
-    sensitivity, varactor = {}, {}
-    fits = {run: fit_run(folder / f"run{run}", run, voltages[run], currents, sensitivity, varactor)
-            for run in (1, 2)}
 
     # check the injections, the gm margin and the static tail slope
     injection_checks(sensitivity, varactor)
     gm_check(passive[0], pair, gm)
-    static_check(folder, sensitivity["tail"])
+    slope = static_check(folder, sensitivity["tail"])
+    tail_at_offset(sensitivity, slope)
 
-    leeson_estimate(sources, sensitivity, gamma_eff, passive, fits[1], temp_k)
+    leeson_estimate(noise_by_offset, sensitivity, harmonic_density, gamma_eff, passive, fits[1], temp_k)
 
 
 if __name__ == "__main__":

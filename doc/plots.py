@@ -21,7 +21,8 @@ from benches import trim  # noqa: E402
 DOC = ROOT / "doc"
 PROCESS_CORNERS = ("tt", "ss_cold", "ff_hot")
 NOISE_CORNERS = ("tt", "ss_cold", "ff_hot")
-NOISE_FIGURES = ("f0_ghz", "q_loaded", "p_sig_mw", "A", "pn_1mhz_dbc")
+NOISE_FIGURES = ("f0_ghz", "q_loaded", "p_sig_mw", "A", "flicker_corner_khz", "pn_1mhz_dbc",
+                 *(model.excess_name(offset) for offset in model.NOISE_OFFSETS_HZ))
 VTUNE_STEP = 0.01
 BRACKET_STEP = 0.05
 BISECTION_STEPS = 40
@@ -200,16 +201,18 @@ def noise_plot(run, config, run_name):
         temp_k = corner_of(config, corner)["temp"] + 273.15
         f0 = figures["f0_ghz"] * 1e9
         p_signal = figures["p_sig_mw"] * 1e-3
-        curve = model.phase_noise_dbc(f0, figures["q_loaded"], p_signal, figures["A"], OFFSETS_HZ, temp_k)
+        excess = {offset: figures[model.excess_name(offset)] for offset in model.NOISE_OFFSETS_HZ}
+        curve = model.phase_noise_dbc(f0, figures["q_loaded"], p_signal, excess, OFFSETS_HZ, temp_k)
 
         # the bench's own 1 MHz figure must come back
-        check = model.phase_noise_dbc(f0, figures["q_loaded"], p_signal, figures["A"], [LIMIT_OFFSET_HZ], temp_k)[0]
+        check = model.phase_noise_dbc(f0, figures["q_loaded"], p_signal, excess, [LIMIT_OFFSET_HZ], temp_k)[0]
         if abs(check - figures["pn_1mhz_dbc"]) > AGREEMENT_DB:
             raise PlotError(f"{corner}: Leeson's formula gives {check:.3f} dBc/Hz at 1 MHz from the printed figures, "
                             f"the bench printed {figures['pn_1mhz_dbc']:.3f}")
         print(f"plots: noise at {corner}: {check:.2f} dBc/Hz at 1 MHz", flush=True)
         axes.semilogx(OFFSETS_HZ, curve, label=f"{corner}: f0 {figures['f0_ghz']:.4f} GHz, Q_L {figures['q_loaded']:.2f}, "
-                                               f"A {figures['A']:.1f}, {check:.1f} dBc/Hz at 1 MHz")
+                                               f"A {figures['A']:.1f}, corner {figures['flicker_corner_khz']:.0f} kHz, "
+                                               f"{check:.1f} dBc/Hz at 1 MHz")
     axes.plot([LIMIT_OFFSET_HZ], [limit], marker="x", color="red", markersize=9, linestyle="none",
               label=f"specification's limit, {limit:g} dBc/Hz at 1 MHz")
     axes.set_xlabel("Offset from the carrier (Hz)")
@@ -218,8 +221,9 @@ def noise_plot(run, config, run_name):
                    fontsize=9.5)
     axes.grid(alpha=0.3, which="both")
     axes.legend(fontsize=7.5, loc="upper right")
-    footnote(figure, f"Figures of the noise bench (band 0111, Vtune 0.9 V) in the run \"{run_name}\". The formula has no "
-                     "flicker corner and no floor, so each line falls 20 dB a decade.")
+    footnote(figure, f"Figures of the noise bench (band 0111, Vtune 0.9 V) in the run \"{run_name}\". A is read at "
+                     "seven offsets from 10 kHz to 10 MHz and interpolated between them; the corner is where 1 + A "
+                     "doubles from its 10 MHz value. The formula has no floor.")
     figure.subplots_adjust(bottom=0.2, top=0.92, left=0.1, right=0.97)
     return figure
 

@@ -201,3 +201,36 @@ def test_committed_parameters_give_falling_tables():
 def test_condition_names():
     assert model.condition_name("ss", -40.0, 1.62) == "ss_m40c_162"
     assert model.condition_name("ff", 105.0, 1.98) == "ff_105c_198"
+
+
+def test_phase_noise_follows_a_table_of_a():
+    print("model: Leeson's curve with A read at each offset")
+    table = {offset: 40 * (1 + 100e3 / offset) - 1 for offset in model.NOISE_OFFSETS_HZ}
+    white = model.phase_noise_dbc(2.44e9, 6.0, 3e-3, 39.0, [1e4, 1e5, 1e7], 300.0)
+    curve = model.phase_noise_dbc(2.44e9, 6.0, 3e-3, table, [1e4, 1e5, 1e7], 300.0)
+    assert curve[1] - white[1] == pytest.approx(10 * math.log10(2), abs=1e-9)
+    assert curve[0] - white[0] == pytest.approx(10 * math.log10(11), abs=1e-9)
+    assert curve[2] - white[2] == pytest.approx(10 * math.log10(1.01), abs=1e-9)
+
+
+def test_a_between_offsets_on_log_scales():
+    table = {10e3: 99.0, 100e3: 9.0}
+    assert model.excess_at(table, 10 ** 4.5) == pytest.approx(math.sqrt(1000) - 1, rel=1e-9)
+    with pytest.raises(model.ModelError):
+        model.excess_at(table, 1e6)
+
+
+def test_flicker_corner_where_1_plus_a_doubles():
+    # 1 + A = 40 (1 + 50 kHz / f) doubles at 50 kHz against a white level of 40
+    table = {offset: 40 * (1 + 50e3 / offset) - 1 for offset in (10e3, 100e3, 1e6, 1e9)}
+    corner = model.flicker_corner(table)
+    assert 40e3 < corner < 70e3
+    # the corner of a steeper rise lies where the table doubles, in either order of the points
+    table = {1e4: 1000.0, 1e5: 30.0, 1e6: 9.0, 1e7: 9.0}
+    corner = model.flicker_corner(dict(reversed(list(table.items()))))
+    assert corner == pytest.approx(1e6 * 10 ** -(math.log(2) / math.log(3.1)), rel=1e-9)
+
+
+def test_flicker_corner_refuses_a_flat_a():
+    with pytest.raises(model.ModelError):
+        model.flicker_corner({1e4: 15.0, 1e5: 12.0, 1e6: 10.0, 1e7: 10.0})

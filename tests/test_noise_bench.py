@@ -69,3 +69,24 @@ def test_static_deck_adds_current_into_the_tail(monkeypatch):
     assert "let pair_a = abs(@m.xdut.xcore.xmn_p.msky130_fd_pr__nfet_01v8_lvt[id]) + " \
            "abs(@m.xdut.xcore.xmn_n.msky130_fd_pr__nfet_01v8_lvt[id])" in text
     assert "tran 2p 80n 0 2p" in text and ".param vtune_v=0.9000" in text
+
+
+def test_tone_near_2f0_lands_at_its_offset_from_the_carrier():
+    tone = next(node for node in noise.INJECTIONS if node.name == "tail_2f0_lower")
+    injected = tone.injected_hz(2.44e9)
+    assert injected == pytest.approx(4.88e9 - 18e6)
+    # a carrier 1 kHz below the guess puts the phase modulation 2 kHz further out
+    assert tone.offset_hz(2.44e9, 2.44e9 - 1e3) == pytest.approx(18e6 - 2e3)
+    with pytest.raises(ngspice.SimulationError):
+        tone.injected_hz(None)
+
+
+def test_tail_k_takes_the_largest_of_dc_6_and_10_mhz():
+    sensitivity = {"tail": -2.0e10, "tail_6m": -2.1e10, "tail_g": 3.0e8}
+    noise.tail_at_offset(sensitivity, -2.3e10)
+    assert sensitivity["tail"] == pytest.approx(-2.3e10)
+    assert sensitivity["tail_g"] == pytest.approx(3.0e8 * 1.15)
+    # a smaller static slope leaves the injected K
+    sensitivity = {"tail": -2.0e10, "tail_6m": -1.9e10, "tail_g": 3.0e8}
+    noise.tail_at_offset(sensitivity, -1.8e10)
+    assert sensitivity["tail"] == pytest.approx(-2.0e10) and sensitivity["tail_g"] == pytest.approx(3.0e8)

@@ -49,7 +49,8 @@ def make_inputs(folder, drop_figure=None, noise_offset_db=0.0):
     (run / "spec" / "values.csv").write_text("\n".join(rows) + "\n")
     corners = load_config().corners
     for corner in plots.NOISE_CORNERS:
-        figures = {"f0_ghz": 2.44, "q_loaded": 6.0, "p_sig_mw": 3.0, "A": 70.0}
+        figures = {"f0_ghz": 2.44, "q_loaded": 6.0, "p_sig_mw": 3.0, "A": 70.0, "flicker_corner_khz": 100.0}
+        figures.update({model.excess_name(offset): 35.5 * (1 + 1e6 / offset) - 1 for offset in model.NOISE_OFFSETS_HZ})
         figures["pn_1mhz_dbc"] = leeson.leeson_dbc(2.44e9, 6.0, 3e-3, 70.0, 1e6, corners[corner]["temp"] + 273.15)
         figures["pn_1mhz_dbc"] += noise_offset_db
         log = run / "spec" / "noise" / corner / "command.log"
