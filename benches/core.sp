@@ -74,8 +74,9 @@ echo "core90_ns = $&core90_ns"
 echo "kick_ns = $&kick_ns"
 
 * kick once the tail is within 10 % of final, then judge 200 ns after enable
+* a 10 ps cap moved the amplitude by under 0.001 % against 5 ps, because the step is error-controlled
 alter @ikick[pulse] = [ 0 1u $kick_at 10p 10p 100p 1 ]
-tran 5p 212n 0 5p
+tran 10p 212n 0 10p
 let tank = v(tank_p) - v(tank_n)
 let tank_abs = abs(tank)
 meas tran amplitude_v max tank_abs from=200n to=210n

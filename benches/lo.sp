@@ -17,17 +17,18 @@ ikick xdut.tank_n xdut.tank_p pulse(0 1m 1n 20p 20p 200p 1)
 .control
 set num_threads=1
 save v(lo_p) v(lo_n) v(vdd) i(vdd)
-tran 2p 80n 0 2p
+tran 3p 37n 0 3p
 let lo = v(lo_p) - v(lo_n)
 let supply_w = -v(vdd) * i(vdd)
 let common = (v(lo_p) + v(lo_n)) / 2
 
-* measure carrier, swing and power over the last 20 ns
-meas tran period40 trig lo val=0 rise=1 td=60n targ lo val=0 rise=41 td=60n
-meas tran lo_max max lo from=60n to=80n
-meas tran lo_min min lo from=60n to=80n
-meas tran supply_w_avg avg supply_w from=60n to=80n
-meas tran common_v avg common from=60n to=80n
+* measure carrier, swing and power from 18 ns, where the kick has settled
+* (against 80 ns at 2 ps the carrier moved by 0.07 MHz and the power by 0.1 %)
+meas tran period40 trig lo val=0 rise=1 td=18n targ lo val=0 rise=41 td=18n
+meas tran lo_max max lo from=18n to=37n
+meas tran lo_min min lo from=18n to=37n
+meas tran supply_w_avg avg supply_w from=18n to=37n
+meas tran common_v avg common from=18n to=37n
 let freq_ghz = 40 / period40 / 1e9
 let swing_v = (lo_max - lo_min) / 2
 let power_mw = supply_w_avg * 1e3

@@ -30,11 +30,12 @@ foreach level 1.62 1.71 1.80 1.89 1.98
   alter vband1 dc = $level
   alter vband0 dc = $level
   alter vtail2 dc = $level
-  tran 2p 80n 0 2p
+  * the kick settles by 18 ns, and each carrier moved by under 0.1 MHz against 80 ns at 2 ps
+  tran 3p 37n 0 3p
   let lo = v(lo_p) - v(lo_n)
   * drop the last step's period, so a step whose measure finds nothing stops the run
   unlet period40
-  meas tran period40 trig lo val=0 rise=1 td=60n targ lo val=0 rise=41 td=60n
+  meas tran period40 trig lo val=0 rise=1 td=18n targ lo val=0 rise=41 td=18n
   let supply[index] = $level
   let freq[index] = 40 / period40
   let freq_mhz = freq[index] / 1e6

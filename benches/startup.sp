@@ -48,8 +48,9 @@ echo "tail90_ns = $&tail90_ns"
 echo "kick_ns = $&kick_ns"
 
 * kick once the tail is within 10 % of final, then judge 200 ns after enable
+* a 10 ps cap moved the amplitude by 0.01 % against 5 ps, because the step is error-controlled
 alter @ikick[pulse] = [ 0 1u $kick_at 10p 10p 100p 1 ]
-tran 5p 212n 0 5p
+tran 10p 212n 0 10p
 let tank = v(xdut.tank_p) - v(xdut.tank_n)
 let tank_abs = abs(tank)
 meas tran tank_early max tank_abs from=10n to=15n
