@@ -15,8 +15,9 @@ from aalic.figures import report
 OFFSET_HZ = 1e6
 FLICKER_OFFSETS_HZ = tuple(offset for offset in model.NOISE_OFFSETS_HZ if offset != OFFSET_HZ)
 SETTLE_S = 170e-9
-STOP_S = SETTLE_S + sidebands.SPAN_S + 2e-9
-MAX_STEP_S = 2e-12
+# The tail's run is 1 us long, so its K is read at the 1 MHz offset itself.
+SPANS_S = {1: sidebands.SPAN_S, 2: 1e-6}
+MAX_STEP_S = 3e-12
 GAMMA_HZ = 200e6
 HARMONICS = 3
 CHECK_PCT = 10.0
@@ -67,8 +68,14 @@ class Source:
     sensitivity: str
 
 
-# Currents at the tank and tail are fixed. Run 2 waits for run 1's carrier,
-# because its tail tones near 2 f0 must land a whole number of periods from it. A bias node gets the current that
+# Two injection runs go side by side, each tone a whole number of periods in
+# its span. The tail has a run of its own, because products of its tones
+# would fall on the bias nodes' tones (a single run with the gate moved to
+# 18 MHz spread the varactor check to 17 % at ss_cold). Its 1 us span holds
+# a 1 MHz tone, so the tail's K is read at the offset where its noise acts.
+# The tones near 2 f0 are placed from the static runs' carrier.
+#
+# Currents at the tank and tail are fixed. A bias node gets the current that
 # puts `amplitude` volts of its own tone on it at this corner. The varactor
 # tones are 1 mV, because at ss_cold the carrier's phase still settles by a
 # few mrad early in the window, which swamped 0.2 mV tones (about 1 mrad).
@@ -80,9 +87,14 @@ INJECTIONS = [
     Injection("vtune", "vtune", "voltage", 14e6, 1, 1e-3, varactor=True),
     Injection("tail", TAIL_NODE, "current", 10e6, 2, 5e-6),
     Injection("tail_6m", TAIL_NODE, "current", 6e6, 2, 5e-6),
+    Injection("tail_1m", TAIL_NODE, "current", 1e6, 2, 5e-6),
     Injection("tail_2f0_upper", TAIL_NODE, "current", 14e6, 2, 10e-6, harmonic=2),
     Injection("tail_2f0_lower", TAIL_NODE, "current", -18e6, 2, 10e-6, harmonic=2),
 ]
+
+
+def injected(run):
+    return [node for node in INJECTIONS if node.run == run]
 
 # Noise is read where it acts. The gates, vbias and vtune all act through the
 # varactors, whose drive (both gates against vtune) is one node with one K.
@@ -97,13 +109,9 @@ SOURCES = [
 ]
 
 
-def injected(run):
-    return [node for node in INJECTIONS if node.run == run]
-
-
 def probes():
     """Nodes that get an .ac and .noise probe, each named once."""
-    nodes = {node.node: node.name for node in INJECTIONS if node.name != "tail_6m" and not node.harmonic}
+    nodes = {node.node: node.name for node in INJECTIONS if node.name not in ("tail_6m", "tail_1m") and not node.harmonic}
     nodes.update({source.node: source.name for source in SOURCES if source.drive == "current"})
     return {name: node for node, name in nodes.items()}
 
@@ -144,7 +152,7 @@ def bias_deck(header, netlist, pair, pair_nodes):
 
 
 # injection transient
-def injection_deck(header, netlist, run, currents, f0_guess=None):
+def injection_deck(header, netlist, run, currents, f0_guess):
     lines = harness.whole_circuit(f"AALIC sideband injection, run {run}", header, netlist)
     lines.append("* a large kick, because this bench does not judge start-up")
     lines.append("ikick xdut.tank_n xdut.tank_p pulse(0 1m 1n 20p 20p 200p 1)")
@@ -161,7 +169,7 @@ def injection_deck(header, netlist, run, currents, f0_guess=None):
         written.append("varactor")
     lines += [".control",
               "save " + " ".join(sorted(saves)),
-              f"tran {MAX_STEP_S:.3e} {STOP_S:.6e} {SETTLE_S - 5e-9:.6e} {MAX_STEP_S:.3e}",
+              f"tran {MAX_STEP_S:.3e} {SETTLE_S + SPANS_S[run] + 2e-9:.6e} {SETTLE_S - 5e-9:.6e} {MAX_STEP_S:.3e}",
               *lets,
               "wrdata tank.txt " + " ".join(written),
               ".endc", ".end"]
@@ -217,11 +225,11 @@ def static_deck(header, netlist, pair, current):
               "let pair_a = " + " + ".join(f"abs({tank.device_vector(device, 'id')})" for device in lower),
               "print pair_a > static.txt",
               "save v(lo_p) v(lo_n)",
-              "tran 2p 80n 0 2p",
+              "tran 3p 37n 0 3p",
               "let lo = v(lo_p) - v(lo_n)",
-              "meas tran period40 trig lo val=0 rise=1 td=60n targ lo val=0 rise=41 td=60n",
-              "meas tran lo_max max lo from=60n to=80n",
-              "meas tran lo_min min lo from=60n to=80n",
+              "meas tran period40 trig lo val=0 rise=1 td=18n targ lo val=0 rise=41 td=18n",
+              "meas tran lo_max max lo from=18n to=37n",
+              "meas tran lo_min min lo from=18n to=37n",
               "let freq_hz = 40 / period40",
               "let swing_v = (lo_max - lo_min) / 2",
               "print freq_hz >> static.txt",
@@ -309,32 +317,33 @@ def injection_currents(folder):
 
 
 def run_decks(folder, header, netlist, pair, pair_nodes, op_voltages, gm, currents, sensitivity, varactor):
-    """Injection, passive-tank, pair and static tail runs, two at a time, with the injection runs fitted.
+    """Static, passive-tank, pair and injection runs, two at a time, with the injection runs fitted.
 
-    Run 2 starts once run 1 has given the carrier frequency.
+    The injection runs start once the static runs have given the carrier frequency.
     """
     cells = folder / "passive_cells.spice"
     cells.write_text(tank.cancel_pair(pathlib.Path(netlist).read_text(), pair, gm))
-    text, first_voltages = injection_deck(header, netlist, 1, currents)
-    jobs = [(text, folder / "run1", ["tank.txt"]),
-            (tank_deck(header, netlist, cells, pair_nodes), folder / "tank", ["tank_op.txt", "tank_ac.txt"]),
-            (gamma_deck(header, pair, op_voltages), folder / "gamma",
-             [f"gamma{index}.txt" for index in range(len(pair))])]
-    for name, current in (("plus", STATIC_A), ("minus", -STATIC_A)):
-        jobs.append((static_deck(header, netlist, pair, current), folder / f"static_{name}", ["static.txt"]))
+    jobs = [(static_deck(header, netlist, pair, current), folder / f"static_{name}", ["static.txt"])
+            for name, current in (("plus", STATIC_A), ("minus", -STATIC_A))]
+    jobs += [(tank_deck(header, netlist, cells, pair_nodes), folder / "tank", ["tank_op.txt", "tank_ac.txt"]),
+             (gamma_deck(header, pair, op_voltages), folder / "gamma",
+              [f"gamma{index}.txt" for index in range(len(pair))])]
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
         futures = [pool.submit(ngspice.run_deck, *job) for job in jobs]
-        futures[0].result()
-        fits = {1: fit_run(folder / "run1", 1, first_voltages, currents, sensitivity, varactor)}
+        for future in futures[:2]:
+            future.result()
 
-        # place run 2's tones near 2 f0 from run 1's carrier
-        f0_guess = fits[1].f0_hz
-        text, second_voltages = injection_deck(header, netlist, 2, currents, f0_guess)
-        futures.append(pool.submit(ngspice.run_deck, text, folder / "run2", ["tank.txt"]))
+        # place the tones near 2 f0 from the static runs' carrier
+        f0_guess = sum(read_static(folder / f"static_{name}" / "static.txt")["freq_hz"]
+                       for name in ("plus", "minus")) / 2
+        voltages = {}
+        for run in (1, 2):
+            text, voltages[run] = injection_deck(header, netlist, run, currents, f0_guess)
+            futures.append(pool.submit(ngspice.run_deck, text, folder / f"run{run}", ["tank.txt"]))
         for future in futures:
             future.result()
-    fits[2] = fit_run(folder / "run2", 2, second_voltages, currents, sensitivity, varactor, f0_guess)
-    return fits
+    return {run: fit_run(folder / f"run{run}", run, voltages[run], currents, sensitivity, varactor, f0_guess)
+            for run in (1, 2)}
 
 
 def passive_tank(folder, pair_nodes, op_voltages):
@@ -363,7 +372,7 @@ def pair_gamma(folder, pair, temp_k):
     return noise_sum / (4 * leeson.BOLTZMANN * temp_k * gm_sum)
 
 
-def fit_run(folder, run, voltages, currents, sensitivity, varactor, f0_guess=None):
+def fit_run(folder, run, voltages, currents, sensitivity, varactor, f0_guess):
     """Sidebands of one injection run, with each node's K added to sensitivity and varactor.
 
     A tone near 2 f0 is read at the offset it makes from the run's own
@@ -373,27 +382,28 @@ def fit_run(folder, run, voltages, currents, sensitivity, varactor, f0_guess=Non
     count = 1 + len(voltages) + any(node.varactor for node in nodes)
     vectors = ngspice.read_wrdata(folder / "tank.txt", count, min_rows=1000)
     times, values = vectors[0]
-    f0_crossings = waveform.frequency(times, values, SETTLE_S, SETTLE_S + sidebands.SPAN_S)
+    span = SPANS_S[run]
+    f0_crossings = waveform.frequency(times, values, SETTLE_S, SETTLE_S + span)
     tones = [node.offset_hz(f0_guess, f0_crossings) for node in nodes]
     if len(set(tones)) != len(tones):
-        raise ngspice.SimulationError(f"run {run} repeats a tone")
-    fit = sidebands.fit(times, values, tones, SETTLE_S)
-    check = sidebands.crossing_phase(times, values, tones, SETTLE_S)
-    ngspice.progress(f"run {run}: f0 {fit.f0_hz / 1e9:.6f} GHz, carrier {abs(fit.carrier):.4f} V, "
-                     f"residual {fit.residual_rms:.3g} V")
+        raise ngspice.SimulationError(f"run {run} repeats a tone: {tones}")
+    fit = sidebands.fit(times, values, tones, SETTLE_S, span=span)
+    check = sidebands.crossing_phase(times, values, tones, SETTLE_S, span=span)
+    ngspice.progress(f"run {run}: f0 {fit.f0_hz / 1e9:.6f} GHz (tones placed from {f0_guess / 1e9:.6f}), "
+                     f"carrier {abs(fit.carrier):.4f} V, residual {fit.residual_rms:.3g} V")
     for node, tone in zip(nodes, tones):
         band = fit.sidebands[tone]
         if node.drive == "current":
             drive = -1j * currents[node.name]
         else:
             node_times, node_values = vectors[1 + voltages.index(node)]
-            drive = node_tone(node_times, node_values, node.tone_hz, tones, fit.f0_hz)
+            drive = node_tone(node_times, node_values, node.tone_hz, tones, fit.f0_hz, span)
         k = abs(band.sensitivity(drive)) if node.harmonic else band.sensitivity(drive)
         sensitivity[node.name] = k
         if node.varactor:
             drive_times, drive_values = vectors[-1]
             varactor[node.name] = band.sensitivity(node_tone(drive_times, drive_values, node.tone_hz,
-                                                             tones, fit.f0_hz))
+                                                             tones, fit.f0_hz, span))
         agreement = abs(check[tone]) / band.beta - 1
         unit = "Hz/A" if node.drive == "current" else "Hz/V"
         ngspice.progress(f"{node.name} at {tone / 1e6:.4g} MHz: ratio {band.ratio_db:.1f} dB, "
@@ -473,22 +483,21 @@ def static_check(folder, k_tail):
           flush=True)
     report("tail_slope_hz_per_a", slope)
     report("tail_slope_ratio", ratio)
-    return slope
 
 
-def tail_at_offset(sensitivity, slope):
-    """Scale the tail and tail-gate K to the largest tail K of DC, 6 and 10 MHz.
+def tail_at_offset(sensitivity):
+    """Scale the tail and tail-gate K to the tail's K at 1 MHz, where the noise is read.
 
-    The offset of 1 MHz lies between the static slope and the injected tones,
-    and K rises towards DC at some corners. The tail gate acts through the
-    tail's drain current, so its K takes the same scale.
+    The tail gate acts through the tail's drain current, so its K, injected
+    at 12 MHz, takes the same scale.
     """
-    largest = max((slope, sensitivity["tail_6m"]), key=abs)
-    scale = max(1.0, largest / sensitivity["tail"])
+    scale = sensitivity["tail_1m"] / sensitivity["tail"]
+    if scale <= 0:
+        raise ngspice.SimulationError(f"the tail K at 1 MHz ({sensitivity['tail_1m']:.4g} Hz/A) and at 10 MHz "
+                                      f"({sensitivity['tail']:.4g} Hz/A) differ in sign")
     sensitivity["tail"] *= scale
     sensitivity["tail_g"] *= scale
-    print(f"tail K at the offset: {scale:.3f} times the 10 MHz injection, {sensitivity['tail']:.4g} Hz/A "
-          f"(the largest of DC, 6 and 10 MHz)", flush=True)
+    print(f"tail K at the offset: {scale:.3f} times the 10 MHz injection, {sensitivity['tail']:.4g} Hz/A", flush=True)
     report("tail_k_scale", scale)
 
 
@@ -586,7 +595,7 @@ def main():
     harmonic_density = tail_noise_2f0(folder / "bias", pair)
     currents = injection_currents(folder / "bias")
 
-    # simulate and fit each run
+    # simulate and fit the injection runs
     sensitivity, varactor = {}, {}
     fits = run_decks(folder, header, netlist, pair, pair_nodes, op_voltages, gm, currents, sensitivity, varactor)
     passive = passive_tank(folder / "tank", pair_nodes, op_voltages)
@@ -595,8 +604,8 @@ def main():
     # check the injections, the gm margin and the static tail slope
     injection_checks(sensitivity, varactor)
     gm_check(passive[0], pair, gm)
-    slope = static_check(folder, sensitivity["tail"])
-    tail_at_offset(sensitivity, slope)
+    static_check(folder, sensitivity["tail"])
+    tail_at_offset(sensitivity)
 
     leeson_estimate(noise_by_offset, sensitivity, harmonic_density, gamma_eff, passive, fits[1], temp_k)
 

@@ -49,8 +49,9 @@ xtail_ref tail_ref tail_ref vss vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=8 ad=11.
 xtail_ref_off tail_ref en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * tail gate filter
-* 4 mm of 0.35 um poly, because the filter corner sets the tail-gate noise term of the phase noise
-xfilter_res tail_ref tail_g vss sky130_fd_pr__res_high_po w=0.35 l=4000
+* 16 mm of 0.35 um poly (14.6 Mohm), because the filter corner sets the tail-gate noise term of the phase noise.
+* res_xhigh_po would be shorter, but its kit model is a voltage-dependent resistor that ngspice counts as noiseless.
+xfilter_res tail_ref tail_g vss sky130_fd_pr__res_high_po w=0.35 l=16000
 xfilter_cap tail_g vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 xtail_g_off tail_g en_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -103,7 +104,7 @@ xvbias_cap vbias vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 * wire load estimate
 * 100 um of met1 on each filter node
 * The meanders' poly-to-substrate capacitance is in the kit's res_high_po model, half at
-* each end (about 74 fF each end for the 4 mm filter resistor), so it is not repeated here.
+* each end (about 300 fF each end for the 16 mm filter resistor), so it is not repeated here.
 cw_tail_ref tail_ref vss 10f
 cw_tail_g tail_g vss 10f
 cw_vbias vbias vss 10f

@@ -163,7 +163,7 @@ Power-up sequencing
 
 The start-up one-shot that bypasses the tail-gate filter is timed from the rising edge of en. You must therefore raise en only after vdd has reached 1.62 V and the 50 uA into iref has settled, in that order or with vdd and iref together. With en low the macro draws at most a few microamperes, and iref may be applied at any time. The startup bench checks this sequence (vdd and iref up, en stepped with a 100 ps edge through 1 kohm). In ``signoff sim signoff/aalic.toml startup --corner tt --samples 0`` on commit b3357ca the tail reached 90 % of its current 30.9 ns after en rose, and the differential amplitude 200 ns after en rose was 1.011 V.
 
-Do not tie en to vdd, and do not raise en before iref is present. In either case the tail gate charges through its filter (about 3.7 Mohm into 20 pF), and the carrier takes hundreds of microseconds to reach its amplitude. ``make sequence`` runs both cases at tt on commit b3357ca:
+Do not tie en to vdd, and do not raise en before iref is present. In either case the tail gate charges through its filter (about 14.6 Mohm into 20 pF), and the carrier takes about a millisecond to reach its amplitude. ``make sequence`` runs both cases at tt. The table gives its run on commit b3357ca, whose filter was 3.65 Mohm, so the times in the last column now grow about four times with the filter's time constant:
 
 .. list-table::
    :header-rows: 1

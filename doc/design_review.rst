@@ -171,6 +171,16 @@ Third review
      - Severity
      - Fix
      - Covered by
+   * - T1
+     - The tail and tail-gate sensitivities were injected at 10 and 12 MHz and applied to noise at 1 MHz, while the bench's own static slope was 1.05 to 1.16 times the injected tail K. ``make tail-offset`` at ss_cold (a 1 us span, on the netlist of commit b3357ca) gave the tail K at DC, 1, 6 and 10 MHz as 1.146, 1.099, 0.963 and 1.000 times the 10 MHz figure, and the tail-gate K at 1, 6 and 12 MHz as 0.830, 0.981 and 1.000 times the 12 MHz figure.
+     - medium
+     - The tail's injection run is 1 us long and carries a 1 MHz tone, so the tail K is read at the offset itself, and the tail-gate K (injected at 12 MHz) takes the same scale, because the gate acts through the tail current. At ss_cold this gave 1.096 times the 10 MHz figure, in line with the 1 us run above. The tail_slope_check window was tightened from 0.8 to 0.9 at its lower end, where every run gave 1.04 or more, and kept at 1.25 at its upper end, because ss_cold reached 1.16.
+     - the noise bench's tail_k_scale and k_tail_1m at every corner; ``make tail-offset`` outside CI, which adds the static slope
+   * - T2
+     - A .noise at the DC operating point cannot see the tail's thermal noise near 2 f0, which the switching pair mixes down to the offset.
+     - medium
+     - The tail's injection run also adds 10 uA at the tail node at 2 f0 + 14 MHz and 2 f0 - 18 MHz, placed from the static runs' carrier, and reads each one's K at the offset that it makes. The term is the tail node's current density at 4.88 GHz (a .noise at the operating point, without the pair's own devices, which gamma_eff holds) times the sum of both squared K. It was 2.1 % of A at tt in ``signoff sim signoff/aalic.toml noise --corner tt`` on commit adfd8d8 (the tones placed from the first injection run's carrier).
+     - the noise bench's tail_2f0_share_pct and term_tail_2f0_dbc at every corner
    * - T3
      - The merged core gave the tail-node dummy the whole drawn diffusion of the tail net (356.7 um2) on its source, besides each finger's own, which is about 0.4 pF on the tail node that the layout does not have. The varactors on vtune and the row-end dummies on vdd and vss had the same fault, and reversed fingers had their drain and source sizes summed unswapped.
      - medium

@@ -189,7 +189,7 @@ Tank trunks without resistance
 
 The met4 and met5 trunks from the coil ports to the bank's centre are 70.19 squares a side, which is 1.208 ohm with the kit's nominal sheet resistances in parallel, and the capacitance-only extraction left them out. ``make extract`` now splits each tank node at the bank and joins the two parts with the trunk's resistance, which it computes from the centrelines that the layout script writes (see the Tank loss document, section Tank trunks). tests/test_trunk.py checks the resistance against a hand calculation on an L-shaped trunk and the split on a small core. ``make tank-loss`` on commit 8b283c8 gives the trunks 6.70 % of the tank loss and a loaded Q of 5.37, against 5.76 with the trunks shorted. ``signoff sim ... lo --corner tt`` on commit 8d49202 gave 2.4578 GHz, 0.7907 V and 10.22 mW, against 2.4402 GHz without the trunks. The passive tank's zero phase moved by only 1.6 MHz, so most of the 17.6 MHz comes from the oscillating circuit. Scratch copies of that run gave 2.4577 GHz with a 0.5 ps step and 2.4573 GHz with Gear integration, and 2.4488 GHz with the trunk behind the bank units alone and 2.4419 GHz behind the coupling MIMs alone.
 
-The shift is a property of the circuit with the trunks, and the split is not in error. The oscillation is current-limited, so the trunks' loss lowers the tank's amplitude, and the pair's large-signal capacitance falls with the amplitude because the pair spends less of each peak in triode (see Tail current pulls the carrier). Copies of the lo bench's tt deck on commit 4682b9d were run to 120 ns, and the carrier and the tank's differential amplitude were taken from the tank nodes over 60 to 80 ns. The carrier rises linearly with the trunk resistance, by 14.5 MHz per ohm. An ideal 2567 ohm resistor across the tank of the core with 0.001 ohm trunks adds the trunks' loss at the zero phase (from 182.4 to 170.3 ohm in the Tank loss document) and gives 16.2 MHz of the 17.5 MHz. The same resistor made negative in the core with the 1.208 ohm trunks cancels their loss and leaves 1.2 MHz, close to the 1.6 MHz of the passive tank. The trunks' reactance therefore accounts for about 1 MHz, and the rest comes from their loss through the amplitude.
+The shift is a property of the circuit with the trunks, and the split is not in error. The oscillator works at the edge of voltage limiting (see Phase noise), so the trunks' 6.7 % of added loss lowers the tank's amplitude by 4.0 %, 0.6 % for each 1 % of loss where a current-limited one would lose 1 %, and the pair's large-signal capacitance falls with the amplitude because the pair spends less of each peak in triode (see Tail current pulls the carrier). Copies of the lo bench's tt deck on commit 4682b9d were run to 120 ns, and the carrier and the tank's differential amplitude were taken from the tank nodes over 60 to 80 ns. The carrier rises linearly with the trunk resistance, by 14.5 MHz per ohm. An ideal 2567 ohm resistor across the tank of the core with 0.001 ohm trunks adds the trunks' loss at the zero phase (from 182.4 to 170.3 ohm in the Tank loss document) and gives 16.2 MHz of the 17.5 MHz. The same resistor made negative in the core with the 1.208 ohm trunks cancels their loss and leaves 1.2 MHz, close to the 1.6 MHz of the passive tank. The trunks' reactance therefore accounts for about 1 MHz, and the rest comes from their loss through the amplitude.
 
 .. list-table::
    :header-rows: 1

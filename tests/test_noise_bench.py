@@ -68,7 +68,7 @@ def test_static_deck_adds_current_into_the_tail(monkeypatch):
     assert f"istatic 0 {noise.TAIL_NODE} dc {STATIC:.6e}" in text
     assert "let pair_a = abs(@m.xdut.xcore.xmn_p.msky130_fd_pr__nfet_01v8_lvt[id]) + " \
            "abs(@m.xdut.xcore.xmn_n.msky130_fd_pr__nfet_01v8_lvt[id])" in text
-    assert "tran 2p 80n 0 2p" in text and ".param vtune_v=0.9000" in text
+    assert "tran 3p 37n 0 3p" in text and ".param vtune_v=0.9000" in text
 
 
 def test_tone_near_2f0_lands_at_its_offset_from_the_carrier():
@@ -81,12 +81,17 @@ def test_tone_near_2f0_lands_at_its_offset_from_the_carrier():
         tone.injected_hz(None)
 
 
-def test_tail_k_takes_the_largest_of_dc_6_and_10_mhz():
-    sensitivity = {"tail": -2.0e10, "tail_6m": -2.1e10, "tail_g": 3.0e8}
-    noise.tail_at_offset(sensitivity, -2.3e10)
-    assert sensitivity["tail"] == pytest.approx(-2.3e10)
-    assert sensitivity["tail_g"] == pytest.approx(3.0e8 * 1.15)
-    # a smaller static slope leaves the injected K
-    sensitivity = {"tail": -2.0e10, "tail_6m": -1.9e10, "tail_g": 3.0e8}
-    noise.tail_at_offset(sensitivity, -1.8e10)
-    assert sensitivity["tail"] == pytest.approx(-2.0e10) and sensitivity["tail_g"] == pytest.approx(3.0e8)
+def test_tail_k_scaled_to_its_1_mhz_figure():
+    sensitivity = {"tail": -2.0e10, "tail_1m": -2.2e10, "tail_g": 3.0e8}
+    noise.tail_at_offset(sensitivity)
+    assert sensitivity["tail"] == pytest.approx(-2.2e10)
+    assert sensitivity["tail_g"] == pytest.approx(3.0e8 * 1.1)
+    # a smaller figure at 1 MHz lowers both
+    sensitivity = {"tail": -2.0e10, "tail_1m": -1.9e10, "tail_g": 3.0e8}
+    noise.tail_at_offset(sensitivity)
+    assert sensitivity["tail"] == pytest.approx(-1.9e10) and sensitivity["tail_g"] == pytest.approx(3.0e8 * 0.95)
+
+
+def test_tail_k_refuses_a_sign_change_at_1_mhz():
+    with pytest.raises(ngspice.SimulationError):
+        noise.tail_at_offset({"tail": -2.0e10, "tail_1m": 1.0e9, "tail_g": 3.0e8})
