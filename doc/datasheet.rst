@@ -145,7 +145,7 @@ The first three pictures are drawn by doc/plots.py, and each names in its footno
 
 .. figure:: phase_noise.png
 
-   The phase-noise estimate against offset from the noise bench's figures at tt, ss_cold and ff_hot.
+   The phase-noise estimate against offset from the noise bench's figures at tt, ss_cold and ff_hot. The bench reads the excess noise factor A at seven offsets from 10 kHz to 10 MHz, and each line names its flicker corner, the offset below which 1 + A is more than twice its 10 MHz value. Below that corner the estimate falls faster than 20 dB a decade, because the tail's flicker noise and the tail-gate filter's noise rise towards low offsets, so your loop bandwidth should lie above it where close-in noise matters.
 
 .. figure:: vco_core_layout.png
 
