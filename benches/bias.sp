@@ -60,7 +60,7 @@ echo "supply_ma = $&supply_ma"
 echo "varactor_gate_offset_v = $&varactor_gate_offset_v"
 
 * tail-gate filter from the replica node to the tail gate
-ac dec 20 1k 100meg
+ac dec 20 10 100meg
 let filter_gain = v(xdut.tail_g) / v(xdut.xdac.tail_ref)
 let filter_gain_db = db(filter_gain)
 meas ac filter_corner when filter_gain_db=-3 fall=1

@@ -219,3 +219,38 @@ The shift is a property of the circuit with the trunks, and the split is not in 
 The carrier moves by about 0.4 MHz per mV of differential amplitude, which is 2.3 MHz per percent of the tank's conductance, wherever the loss sits. The lo bench hides the change of amplitude, because the buffer limits. Its swing fell by 0.3 % while the tank's fell by 4.0 %. The loss of a series resistor grows with the square of the capacitance behind it, so the bank alone and the coupling MIMs alone (8.6 and 1.7 MHz) add up to less than the whole. A copy of ``make tail-split`` on the schematic core, with the 2567 ohm resistor across the tank in place of the tail step, moved the carrier from 2.59872 to 2.61965 GHz and lowered the tank's equivalent capacitance by 58.7 fF a side, of which 62 % was in the pfet pair and 37 % in the nfet pair. The varactor network, the bank and the buffer moved by less than 2.5 % each.
 
 The lo bench at tt stays within 2.40 to 2.48 GHz, 17.8 MHz above the 2.44 GHz that the fixed MIM was sized for. Note that the trunk resistors carry the nominal sheet resistances, so they do not follow the res corners, where the kit moves met4 and met5 by 15 to 20 %. At 14.5 MHz per ohm that is worth about 3 MHz of carrier.
+
+Phase noise held at 1 MHz
+-------------------------
+
+The landed estimate applied tail and tail-gate sensitivities injected at 10 and 12 MHz to noise at 1 MHz, left out the tail's thermal noise near 2 f0, and ran on a merged core with the tail node's diffusion counted twice and no trunk resistance (see the Third review in the design review). Counting all four moved the estimate past the specification's -110 dBc/Hz at tt and ss_cold, mostly because the trunks lowered the loaded Q from 5.76 to 5.37 at tt. Each run below is ``signoff sim signoff/aalic.toml noise`` at the corner named:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and circuit
+     - Estimate (dBc/Hz)
+     - Outcome
+   * - Landed bench and merge (CI run on commit 0a3f1ae)
+     - -110.72 at tt, -110.94 at ss_cold, -112.35 at ff_hot
+     - met, but not at 1 MHz
+   * - Tail K scaled to the largest of its static slope and the 6 and 10 MHz injections, the tail-gate K with it, tail noise near 2 f0 counted, own diffusion and trunk resistance in the merge (commit adfd8d8 at tt, 02084e6 at ss_cold)
+     - -109.96 at tt (A 72.7, Q_L 5.37), -109.41 at ss_cold (A 163)
+     - missed
+   * - Same, with both injection runs side by side at a 3 ps step and the tones near 2 f0 placed from the static runs (a scratch copy of the bench on commit 02084e6)
+     - -109.91 at tt, -109.30 at ss_cold
+     - missed; the method was kept
+   * - Same, all tones in one run, gate tone at 18 MHz (scratch copy)
+     - -109.96 at tt
+     - not kept, because the varactor check spread 8.6 % at tt and 17.5 % at ss_cold against 0.6 and 3.0 % in two runs
+   * - Tail-gate filter 8 mm of res_high_po, tail K injected at 1 MHz in a 1 us run (scratch copy at ss_cold)
+     - -110.24 at ss_cold
+     - met by 0.24 dB, not kept
+   * - Tail-gate filter 4 mm of res_xhigh_po (scratch copy at ss_cold)
+     - -110.26 at ss_cold
+     - not kept, because the kit models the resistor's body as a voltage-dependent resistor, which ngspice counts as noiseless, so the filter's own noise was missing
+   * - Tail-gate filter 16 mm of res_high_po, tail K injected at 1 MHz (commit e941214)
+     - -111.17 at tt, -110.45 at ss_cold, -112.64 at ff_hot
+     - met, kept
+
+The tail's K at 1 MHz came to 0.99, 1.10 and 0.97 times its 10 MHz figure at tt, ss_cold and ff_hot in the last runs, so the static slope (1.06 to 1.16 times) overstated it. With the 16 mm filter the tail-gate term fell from -116.4 to -123.0 dBc/Hz at ss_cold, and the tail device itself now carries most of A. The filter now turns over at about 0.55 kHz (14.6 Mohm into 20 pF), and its meander needs an estimated 20,000 um2 in the tail DAC, which is not drawn.

@@ -42,7 +42,7 @@ Magic finds about 450 fF more on each tank node than the schematic's old wire-lo
 
 ## Frequency model
 
-The frequency model (`aalic/model.py`) gives the carrier at any band code and Vtune, at the process, temperature and supply of its parameters. The carrier is the zero-phase frequency of the tank admittance: the coil with its series resistance at the corner's temperature, the core's large-signal admittance at code 0000, the bank unit's admittance times its intended binary weight, and the varactor networks' large-signal change with Vtune. The harmonic (Groszkowski) shift is then added from the core's third and fifth harmonic currents. The core's admittance comes from runs that force a sine of 0.4 to 1.6 V across the tank, with the coil taken out. The amplitude at which everything is read is that of the oscillating tank at code 0111, from one whole-circuit run at the same corner, moved from code to code by the change of the balance between the core's conductance and the tank loss. The model also carries Leeson's estimate against offset (`model.phase_noise_dbc`) from the noise bench's figures.
+The frequency model (`aalic/model.py`) gives the carrier at any band code and Vtune, at the process, temperature and supply of its parameters. The carrier is the zero-phase frequency of the tank admittance: the coil with its series resistance at the corner's temperature, the core's large-signal admittance at code 0000, the bank unit's admittance times its intended binary weight, and the varactor networks' large-signal change with Vtune. The harmonic (Groszkowski) shift is then added from the core's third and fifth harmonic currents. The core's admittance comes from runs that force a sine of 0.4 to 1.6 V across the tank, with the coil taken out. The amplitude at which everything is read is that of the oscillating tank at code 0111, from one whole-circuit run at the same corner, moved from code to code by the change of the balance between the core's conductance and the tank loss. The model also carries Leeson's estimate against offset (`model.phase_noise_dbc`) from the noise bench's figures, with the excess noise factor read at seven offsets from 10 kHz to 10 MHz, which gives the curve its flicker region.
 
 The model bench runs those block runs at each corner, then the whole circuit at all 16 codes at Vtune 0.9 V, and prints the largest difference as freq_error_pct. The band-search bench runs on tables that the model makes from the committed parameters in `aalic/model_parameters.json`, which `make model-parameters` writes for the five trim conditions of tt, ss and ff (about 8 minutes on 6 cores). The CI checks those parameters only at its three corner conditions, so after a design change rerun it and commit the file. The model bench also prints table_drift_pct, the largest change of its corner's table between the committed parameters and its own, so CI fails when a design change leaves them stale.
 
@@ -60,7 +60,7 @@ Run the tests and the sign-off on every corner:
 
 `make check` also draws and extracts the core (`make extract`) and runs `signoff run signoff/vco_core.toml` before the whole circuit. On the 8-core machine used for development, the whole CI (.ci/run on a clean clone of commit 8580105) took 1720 s. The whole-circuit specification rows took 1255 s of that, and the four faults of signoff/aalic.toml 333 s. A second whole run, on a clean clone of commit 9804927 after a review of the model and search benches, gave the same figures in 1796 s, close to the 30 minutes that CI aims at.
 
-`make tail-sweep` repeats the tail study (doc/tail_sweep.csv and doc/tail_sweep.png, last recorded on commit 0215f39 with the schematic core of that time, pfet pair 240/0.35 and nfet pair 160/0.15 um), which takes about 20 minutes on two cores. `make tail-split` prints how much of the tank's capacitance moves with the pair current, branch by branch, on the schematic core. `make gate-check` injects at a varactor gate at 1 and 10 MHz, which takes about 12 minutes.
+`make tail-sweep` repeats the tail study (doc/tail_sweep.csv and doc/tail_sweep.png, last recorded on commit 0215f39 with the schematic core of that time, pfet pair 240/0.35 and nfet pair 160/0.15 um), which takes about 20 minutes on two cores. `make tail-split` prints how much of the tank's capacitance moves with the pair current, branch by branch, on the schematic core. `make gate-check` injects at a varactor gate at 1 and 10 MHz, which takes about 12 minutes. `make tail-offset` injects at the tail node and at the tail gate over a 1 us span at ss_cold (set TAIL_OFFSET_CORNER for another corner) and prints each K at 1, 6 and 10 or 12 MHz, and the tail's static slope, against the figures that the noise bench uses; it takes about 25 CPU-minutes, and its last result is in the design review (case T1). `make sequence` runs the two power-up sequences that the datasheet forbids (en tied to vdd on a supply ramp, iref after en) at SEQUENCE_CORNERS (tt by default).
 
 `make search` runs the band search in Icarus (iverilog and vvp, version 13) on every table of tests/cases/search_*.txt and on the frequency model's tables, then its reset test, which takes a few seconds. A table holds the carrier of codes 0 to 15 in Hz, one a line. The testbench accepts a code whose distance from 2.44 GHz exceeds the nearest code's by at most 2 MHz, two counts' worth, because each of the two counts compared last is off by less than one count.
 
