@@ -58,7 +58,7 @@ Run the band bank over mismatch with::
 
     make bands-mismatch
 
-This runs the bands testbench at tt on 10 mismatch samples from benches/bands_mismatch.toml. The sample number is the seed, so a repeated run draws the same devices. Each sample runs two simulations at once, so signoff runs one sample at a time. A sample takes about 4 minutes and the whole target about 42 minutes. The coverage and overlap of each sample are printed at the end and kept in build/bands_mismatch/samples.txt. The target fails when a sample fails or misses a row.
+This runs the bands testbench at tt on 10 mismatch samples from benches/bands_mismatch.toml. The sample number is the seed, so a repeated run draws the same devices. Each sample runs two simulations at once, so signoff runs one sample at a time. With the 16-code table that each sample adds for the bank's steps, the whole target took 45 minutes on commit 8ba0927. The coverage and overlap of each sample are printed at the end and kept in build/bands_mismatch/samples.txt. The target fails when a sample fails or misses a row.
 
 Results at the crossings
 ------------------------
@@ -200,92 +200,92 @@ With band 0111 at Vtune 0.9 V, the carrier moves from 2.3219 GHz (ff_passives_hi
 Band bank over mismatch
 -----------------------
 
-The table below comes from one run of ``make bands-mismatch`` on commit ad84cc4, at tt with the schematic blocks. The coverage is the Vtune at which the chosen code places 2.44 GHz, and the overlap is the least overlap of the adjacent pairs that the band overlap row names.
+The table below comes from one run of ``make bands-mismatch`` on commit 8ba0927, at tt on the drawn core, extracted and merged with each finger's own diffusion and the tank trunks' resistance (2693 s on a loaded 8-core machine). Its tail-gate filter was still the 4 mm one, which does not change these frequencies. The coverage is the Vtune at which the chosen code places 2.44 GHz, and the overlap is the least overlap of the adjacent pairs that the band overlap row names. The last column is the largest difference of one code step at Vtune 0.9 V from the mean step, as a share of the mean step (benches/bank_dnl.py).
 
 .. list-table::
    :header-rows: 1
 
    * - Sample
-     - Seed
      - Nearest code at 0.9 V
      - Band 0111 at 0.9 V (GHz)
      - Code placing 2.44 GHz
      - Coverage, ``cover_vtune_v`` (V)
      - Overlap, ``overlap_pct`` (%)
+     - Largest step error (share of the mean step)
    * - 1
-     - 1
-     - 0111
-     - 2.4358
-     - 0111
-     - 0.862
-     - 66.82
+     - 1000
+     - 2.4567
+     - 1000
+     - 0.837
+     - 75.15
+     - 0.240
    * - 2
-     - 2
      - 0111
-     - 2.4416
+     - 2.4510
      - 0111
-     - 0.915
-     - 66.96
+     - 0.974
+     - 75.13
+     - 0.240
    * - 3
-     - 3
-     - 0111
-     - 2.4366
-     - 0111
-     - 0.869
-     - 66.74
+     - 1000
+     - 2.4596
+     - 1000
+     - 0.857
+     - 75.23
+     - 0.239
    * - 4
-     - 4
-     - 0111
-     - 2.4370
-     - 0111
-     - 0.873
-     - 66.89
-   * - 5
-     - 5
-     - 0111
-     - 2.4388
-     - 0111
+     - 1000
+     - 2.4642
+     - 1000
      - 0.889
-     - 66.87
+     - 75.26
+     - 0.240
+   * - 5
+     - 1000
+     - 2.4580
+     - 1000
+     - 0.846
+     - 75.18
+     - 0.240
    * - 6
-     - 6
-     - 0111
-     - 2.4334
-     - 0111
-     - 0.841
-     - 66.81
+     - 1000
+     - 2.4551
+     - 1000
+     - 0.826
+     - 75.16
+     - 0.240
    * - 7
-     - 7
-     - 0111
-     - 2.4387
-     - 0111
-     - 0.888
-     - 66.84
+     - 1000
+     - 2.4575
+     - 1000
+     - 0.843
+     - 75.19
+     - 0.240
    * - 8
-     - 8
-     - 0111
-     - 2.4368
-     - 0111
-     - 0.871
-     - 66.88
+     - 1000
+     - 2.4571
+     - 1000
+     - 0.839
+     - 75.21
+     - 0.240
    * - 9
-     - 9
-     - 0111
-     - 2.4430
-     - 0111
-     - 0.927
-     - 66.92
+     - 1000
+     - 2.4570
+     - 1000
+     - 0.839
+     - 75.18
+     - 0.240
    * - 10
-     - 10
-     - 0111
-     - 2.4431
-     - 0111
-     - 0.927
-     - 66.95
+     - 1000
+     - 2.4590
+     - 1000
+     - 0.853
+     - 75.18
+     - 0.240
 
-Every sample meets the specification's band coverage (0.4 to 1.4 V) and band overlap (at least 20 %). The coverage spreads from 0.841 to 0.927 V (sigma 0.029 V) and the overlap from 66.74 to 66.96 %. Every sample picks code 0111, and no sample shows a fold between Vtune 0.4 and 1.4 V (``fold_vtune_v`` prints its lowest value, 0.400).
+Every sample meets the specification's band coverage (0.4 to 1.4 V) and band overlap (at least 20 %). The coverage spreads from 0.826 to 0.974 V (sigma 0.041 V) and the overlap from 75.13 to 75.26 %. Samples pick code 0111 or 1000, because at 0.9 V band 0111 lies 11 to 24 MHz above 2.44 GHz, near half a step, so mismatch decides between the two. No sample shows a fold between Vtune 0.4 and 1.4 V (``fold_vtune_v`` prints its lowest value, 0.400). Every sample's bank is monotone. The steps fall steadily from the lowest code to the highest (sample 1: 1.240 1.198 1.147 1.115 1.080 1.043 1.010 0.985 0.959 0.933 0.902 0.877 0.861 0.835 0.814 of the mean step from 0000-0001 to 1110-1111), because the carrier falls as the square root of the capacitance, so the largest step error is this slope of about 0.24 and not mismatch, which moves each step by under 0.005.
 
 What these runs leave out
 -------------------------
 
-The bands, trim, pushing and noise testbenches were not run at the crossings, so band coverage, trim range, supply pushing and phase noise are judged at the CI corners alone. The crossings are run without mismatch, and the mismatch run covers tt alone. The crossing figures are from the extracted core of commit 2723b71. The mismatch figures are still from the schematic blocks of commit ad84cc4, with the first varactors and nfet pair, before the core was drawn, and ``make bands-mismatch`` has not been run on the drawn core.
+The bands, trim, pushing and noise testbenches were not run at the crossings, so band coverage, trim range, supply pushing and phase noise are judged at the CI corners alone. The crossings are run without mismatch, and the mismatch run covers tt alone. The crossing figures are from the extracted core of commit 2723b71. The mismatch figures are from the drawn and extracted core of commit 8ba0927.

@@ -249,8 +249,45 @@ The landed estimate applied tail and tail-gate sensitivities injected at 10 and 
    * - Tail-gate filter 4 mm of res_xhigh_po (scratch copy at ss_cold)
      - -110.26 at ss_cold
      - not kept, because the kit models the resistor's body as a voltage-dependent resistor, which ngspice counts as noiseless, so the filter's own noise was missing
-   * - Tail-gate filter 16 mm of res_high_po, tail K injected at 1 MHz (commit e941214)
+   * - Tail-gate filter 16 mm of res_high_po, tail K injected at 1 MHz (commit e941214 at tt and ff_hot, a scratch copy of it at ss_cold)
      - -111.17 at tt, -110.45 at ss_cold, -112.64 at ff_hot
      - met, kept
+   * - The same circuit and bench (CI run on a clean clone of commit 1690f19)
+     - -111.17 at tt, -110.45 at ss_cold, -112.64 at ff_hot
+     - met at every corner
 
 The tail's K at 1 MHz came to 0.99, 1.10 and 0.97 times its 10 MHz figure at tt, ss_cold and ff_hot in the last runs, so the static slope (1.06 to 1.16 times) overstated it. With the 16 mm filter the tail-gate term fell from -116.4 to -123.0 dBc/Hz at ss_cold, and the tail device itself now carries most of A. The filter now turns over at about 0.55 kHz (14.6 Mohm into 20 pF), and its meander needs an estimated 20,000 um2 in the tail DAC, which is not drawn.
+
+Bias bench missed the longer filter's corner
+--------------------------------------------
+
+The first CI run with the 16 mm tail-gate filter (clean clone of commit 88e36cb) failed five rows of the bias bench at every corner, because its AC sweep started at 1 kHz and the filter's -3 dB point now lies at about 0.55 kHz, so the corner measure found nothing and the bench printed no figure. The sweep now starts at 10 Hz. ``signoff sim signoff/aalic.toml bias --corner tt,ss_cold,ff_hot`` then met every row, with 63.6 to 66.5 dB of filter attenuation at 1 MHz.
+
+CI CPU time
+-----------
+
+A clean-clone CI run of commit 0a3f1ae took 181.7 CPU-minutes on the 8-core development machine, and the runs of its benches showed where they went: the noise bench's injection runs, the 20 start-up samples, and the carrier runs of the trim, bands and model benches and of the model fault. Each change below was run once against the old setting, with one bench at tt on the same circuit:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Figures, old against new
+     - CPU at tt, old against new
+   * - lo bench from 80 ns at 2 ps to 37 ns at 3 ps, measured from 18 ns
+     - 2.45782 against 2.45775 GHz, 0.7907 against 0.7909 V, 10.217 against 10.208 mW
+     - 54 against 21 s
+   * - pushing bench, the same
+     - 19.86 against 20.06 MHz/V, each supply step's carrier within 0.07 MHz
+     - 263 against 98 s
+   * - start-up deck capped at 10 ps instead of 5 ps
+     - 1.01051 against 1.01044 V (a 20 ps cap gave 0.95895 V and was not kept)
+     - 84 against 74 s
+   * - core start-up deck, the same
+     - 0.962498 against 0.962493 V
+     - 89 against 74 s
+   * - noise bench's injection runs side by side at 3 ps, static runs from 80 to 37 ns
+     - -109.956 against -109.909 dBc/Hz at tt, -109.411 against -109.304 at ss_cold
+     - not timed alone
+
+A single injection run for every node was tried and dropped, because moving the gate's tone spread the varactor check (see Phase noise held at 1 MHz). The noise bench then gained a 1 us run for the tail's K at 1 MHz, which took back most of its saving. The CI run on a clean clone of commit 1690f19 took 153.4 CPU-minutes, 84 % of the old run, so the aim of half was not reached. Shorter carrier runs were not tried, because the carrier still drifts by about 0.1 MHz per 4 ns at the end of the 24 ns window, and the model agreement row is met by only 0.02 % at ss_cold.

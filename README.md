@@ -28,13 +28,15 @@ The [AALIC datasheet](doc/datasheet.rst) is the user's guide to the macro and th
 
 ## Results
 
-The datasheet's Results table holds every row of the last sign-off run, the CI run on a clean clone of commit 8580105 (1720 s on 8 cores), which ran `signoff run signoff/vco_core.toml` and `signoff run signoff/aalic.toml`. Both ended SIGNOFF PASS. The core alone (signoff/vco_core.toml) started to 1.015 V at tt, 1.148 V at ss_cold and 0.926 V at ff_hot in that run, against the specification's 0.5 V.
+The datasheet's Results table holds every row of the last sign-off run, the CI run on a clean clone of commit 1690f19 (1619 s and 153 CPU-minutes on 8 cores), which ran `signoff run signoff/vco_core.toml` and `signoff run signoff/aalic.toml`. Both ended SIGNOFF PASS. The core alone (signoff/vco_core.toml) started to 0.964 V at tt, 1.100 V at ss_cold and 0.872 V at ff_hot in that run, against the specification's 0.5 V, and the datasheet's table gives the whole circuit's start-up figures of the same run.
 
-The drawn core is DRC clean in the kit's KLayout deck and in Magic's full rules, matches its schematic in LVS and covers 25,569 um2. All five planted faults were caught: a bank MIM unit drawn short fails LVS; the varactor bias resistors returned to vdd put the gates 1.62 to 1.98 V off vbias; band bits 2 and 3 swapped at the bank put the carrier at 2.3372 GHz at tt and the model 4.5 to 6.0 % off the transistors; and a band search that keeps the farther neighbour fails 40 checks of its bench. The model's largest error lies at the largest swing (ss_cold, code 0000, where it reads 0.362 % low and its harmonic shift is -0.879 %), and at ff_hot it reads high (0.155 % at code 0000). Each band folds at low Vtune (the trim and bands benches print it as fold_vtune_v), where the gain changes sign; the datasheet's Tuning range and band spans gives the usable range.
+The phase-noise estimate of that run is -111.17 dBc/Hz at tt, -110.45 at ss_cold and -112.64 at ff_hot, against the specification's -110. It reads the tail's sensitivity at 1 MHz, counts the tail's noise near twice the carrier, and runs on a merged core that carries each finger's own diffusion and the tank trunks' resistance (see Phase noise held at 1 MHz in the design failures). ss_cold is met by 0.45 dB only, and the tail device now carries most of the excess noise factor there.
+
+The drawn core is DRC clean in the kit's KLayout deck and in Magic's full rules, matches its schematic in LVS and covers 25,569 um2. All five planted faults were caught: a bank MIM unit drawn short fails LVS; the varactor bias resistors returned to vdd put the gates 1.62 to 1.98 V off vbias; band bits 2 and 3 swapped at the bank put the carrier at 2.3602 GHz at tt and the model 4.5 to 6.0 % off the transistors; and a band search that keeps the farther neighbour fails 36 checks of its bench. The model's largest error lies at the largest swing (ss_cold, code 1111, where it reads 0.481 % low against the row's 0.5 %), and at ff_hot it reads 0.171 % low at the same code. Each band folds at low Vtune (the trim and bands benches print it as fold_vtune_v), where the gain changes sign; the datasheet's Tuning range and band spans gives the usable range.
 
 ## Drawn core
 
-The core is drawn by one klayout.db script, `layout/vco_core.py`, which `make layout` runs to write `build/gds/vco_core.gds`. Every device size sits in one table at the top of the script, copied from `circuits/vco_core.spice`, and the rows, patterns and positions are derived from it, so a size change in the schematic is a one-line edit in that table. `make extract` extracts the core with Magic (capacitance only) and merges its parallel fingers into one device each (`aalic/fingers.py`), because the finger-by-finger netlist made every whole-circuit run several times slower. Both configurations simulate that netlist, so every bench of signoff/aalic.toml runs on the extracted core. The tail DAC, buffer and coil are not drawn and keep their schematics, with the top-level wire loads of `circuits/aalic.spice`.
+The core is drawn by one klayout.db script, `layout/vco_core.py`, which `make layout` runs to write `build/gds/vco_core.gds`. Every device size sits in one table at the top of the script, copied from `circuits/vco_core.spice`, and the rows, patterns and positions are derived from it, so a size change in the schematic is a one-line edit in that table. `make extract` extracts the core with Magic (capacitance only) and merges its parallel fingers into one device each (`aalic/fingers.py`), because the finger-by-finger netlist made every whole-circuit run several times slower. The merge also gives every finger and dummy its own diffusion, because Magic puts a net's whole diffusion on one device whose drain and source share that net, and it splits each tank node at the bank to add the trunk's resistance (1.21 ohm a side of met4 and met5, from the centrelines that the layout script writes, `aalic/trunk.py`), because the extraction is capacitance only. Both configurations simulate that netlist, so every bench of signoff/aalic.toml runs on the extracted core. The tail DAC, buffer and coil are not drawn and keep their schematics, with the top-level wire loads of `circuits/aalic.spice`.
 
 The tank is mirrored about a vertical axis, with tank_p to the left and tank_n to the right. From the top edge down you find the coil ports on met5, the pfet pair in two rows, the nfet pair, the tail in four rows, the bank and the band drivers. Each pair is interdigitated in two-finger units (ABBA on one half of a row, its mirror image with A and B exchanged on the other), with a dummy at each row end, and the pfet pair's second row exchanges A and B so that its two centroids coincide. The tail sits under the pairs' axis. The fixed capacitors sit beside the pfet rows, one each way across the tank. The coupling capacitors, varactors and bias resistors are placed as mirror images beside the bank. Each bank unit straddles the axis, and the units are stacked so that every bit's centroid lies on the axis at the bank's centre (8 units of bit 3 outermost, then 4, 2 and the single LSB unit in the middle). Both tank nodes run to the coil ports on equal met4 and met5 trunks. `make plot` draws `doc/vco_core_layout.png` with `layout/plot.py`.
 
@@ -58,9 +60,16 @@ Run the tests and the sign-off on every corner:
 
     make setup check
 
-`make check` also draws and extracts the core (`make extract`) and runs `signoff run signoff/vco_core.toml` before the whole circuit. On the 8-core machine used for development, the whole CI (.ci/run on a clean clone of commit 8580105) took 1720 s. The whole-circuit specification rows took 1255 s of that, and the four faults of signoff/aalic.toml 333 s. A second whole run, on a clean clone of commit 9804927 after a review of the model and search benches, gave the same figures in 1796 s, close to the 30 minutes that CI aims at.
+`make check` also draws and extracts the core (`make extract`) and runs `signoff run signoff/vco_core.toml` before the whole circuit. CI's CPU time was measured with `time bash .ci/run` on clean clones, one after the other, on the same 8-core machine:
 
-`make tail-sweep` repeats the tail study (doc/tail_sweep.csv and doc/tail_sweep.png, last recorded on commit 0215f39 with the schematic core of that time, pfet pair 240/0.35 and nfet pair 160/0.15 um), which takes about 20 minutes on two cores. `make tail-split` prints how much of the tank's capacitance moves with the pair current, branch by branch, on the schematic core. `make gate-check` injects at a varactor gate at 1 and 10 MHz, which takes about 12 minutes. `make tail-offset` injects at the tail node and at the tail gate over a 1 us span at ss_cold (set TAIL_OFFSET_CORNER for another corner) and prints each K at 1, 6 and 10 or 12 MHz, and the tail's static slope, against the figures that the noise bench uses; it takes about 25 CPU-minutes, and its last result is in the design review (case T1). `make sequence` runs the two power-up sequences that the datasheet forbids (en tied to vdd on a supply ramp, iref after en) at SEQUENCE_CORNERS (tt by default).
+| Commit | Wall | CPU, user plus system | Load while it ran |
+|---|---|---|---|
+| 0a3f1ae | 3116 s | 181.7 min (179.9 + 1.7) | at nice 10, beside other simulations (load about 13 to 16) |
+| 1690f19 | 1619 s | 153.4 min (151.9 + 1.5) | alone, apart from short checks (load about 4 to 8) |
+
+The second run holds the new parts of the noise bench (the tail's 1 MHz run and the tones near 2 f0) and is 84 % of the first, so the aim of half was not reached. The lo and pushing benches now measure from 18 ns at a 3 ps step, the start-up decks cap their step at 10 ps, and the noise bench runs its two injection runs side by side at a 3 ps step, each shown against the old setting at tt (see CI CPU time in the design failures). What remains is spent where the figures need it: the noise bench's 1 us tail run, the 20 start-up samples (a 20 ps cap moved the amplitude by 5 %), and the 24 ns carrier runs of the trim, bands and model benches and the model fault, whose carrier still drifts by about 0.1 MHz per 4 ns at the end of the window.
+
+`make tail-sweep` repeats the tail study (doc/tail_sweep.csv and doc/tail_sweep.png, last recorded on commit 8ba0927 with the schematic core, pfet pair 400/0.35 and nfet pair 240/0.15 um), which took 1952 s on two cores of a loaded machine. Its rule, the highest tail-node carrier-to-sideband ratio whose VDSAT fits the headroom at ss_cold, picks 1920/0.5 um (37.1 dB against 35.5 dB at 1920/1 um). The core keeps 1920/1 um, chosen with the noise bench, which counts the tail's flicker noise that the sweep does not (see Phase noise in the design failures). `make tail-split` prints how much of the tank's capacitance moves with the pair current, branch by branch, on the schematic core. `make gate-check` injects at a varactor gate at 1 and 10 MHz, which takes about 12 minutes. `make tail-offset` injects at the tail node and at the tail gate over a 1 us span at ss_cold (set TAIL_OFFSET_CORNER for another corner) and prints each K at 1, 6 and 10 or 12 MHz, and the tail's static slope, against the figures that the noise bench uses; it takes about 25 CPU-minutes, and its last result is in the design review (case T1). `make sequence` runs the two power-up sequences that the datasheet forbids (en tied to vdd on a supply ramp, iref after en) at SEQUENCE_CORNERS (tt by default).
 
 `make search` runs the band search in Icarus (iverilog and vvp, version 13) on every table of tests/cases/search_*.txt and on the frequency model's tables, then its reset test, which takes a few seconds. A table holds the carrier of codes 0 to 15 in Hz, one a line. The testbench accepts a code whose distance from 2.44 GHz exceeds the nearest code's by at most 2 MHz, two counts' worth, because each of the two counts compared last is off by less than one count.
 
