@@ -138,7 +138,7 @@ iref-sensitivity: extract
 			--out build/iref_sensitivity/iref_$${iref}u > build/iref_sensitivity/iref_$${iref}u.log 2>&1; \
 		grep "^lo " build/iref_sensitivity/iref_$${iref}u.log; \
 	done
-	$(PYTHON) benches/iref_sensitivity.py build/iref_sensitivity | tee build/iref_sensitivity/sensitivity.txt
+	PYTHONPATH=. $(PYTHON) benches/iref_sensitivity.py build/iref_sensitivity | tee build/iref_sensitivity/sensitivity.txt
 
 band-step: SHELL := /bin/bash
 band-step: extract

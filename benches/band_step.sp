@@ -73,6 +73,8 @@ let settled_at = step_at
 let worst_mhz = 0
 dowhile rise <= windows
   let rise8 = rise + 8
+  * a failed measure keeps its old value, so drop both and let a window past the end stop the run
+  unlet window_start window_end
   meas tran window_start when lo=0 rise=$&rise td=$&step_at
   meas tran window_end when lo=0 rise=$&rise8 td=$&step_at
   let error_hz = abs(8 / (window_end - window_start) - 40 / final40)

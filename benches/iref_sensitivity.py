@@ -6,10 +6,8 @@ import sys
 
 import numpy
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
-
-from aalic import model  # noqa: E402
-from aalic.run_files import RunError, load_config, read_values, run_file  # noqa: E402
+from aalic import model
+from aalic.run_files import RunError, load_config, read_values, run_file
 
 IREFS_UA = (45, 50, 55)
 NOMINAL_UA = 50

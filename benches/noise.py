@@ -96,6 +96,7 @@ INJECTIONS = [
 def injected(run):
     return [node for node in INJECTIONS if node.run == run]
 
+
 # Noise is read where it acts. The gates, vbias and vtune all act through the
 # varactors, whose drive (both gates against vtune) is one node with one K.
 # vbias is soft at 1 MHz, so a gate's own noise also moves the other gate,
@@ -111,9 +112,24 @@ SOURCES = [
 
 def probes():
     """Nodes that get an .ac and .noise probe, each named once."""
-    nodes = {node.node: node.name for node in INJECTIONS if node.name not in ("tail_6m", "tail_1m") and not node.harmonic}
+    nodes = {node.node: node.name for node in INJECTIONS
+             if node.name not in ("tail_6m", "tail_1m") and not node.harmonic}
     nodes.update({source.node: source.name for source in SOURCES if source.drive == "current"})
     return {name: node for node, name in nodes.items()}
+
+
+def summary_lines(node, probe, frequency, output):
+    """A one-point .noise at node that writes every generator's density to output."""
+    return [f"noise v({node}) iprobe_{probe} lin 1 {frequency:.6e} {frequency:.6e} 1",
+            f"write {output} all",
+            "destroy all"]
+
+
+def impedance_lines(node, probe, frequency, output):
+    """A one-point .noise whose output over input density, written to output, is the node's impedance."""
+    return [f"noise v({node}) iprobe_{probe} lin 1 {frequency:.6e} {frequency:.6e}",
+            f"wrdata {output} onoise_spectrum inoise_spectrum",
+            "destroy all"]
 
 
 def noise_file(name, offset):
@@ -136,17 +152,11 @@ def bias_deck(header, netlist, pair, pair_nodes):
     for source in SOURCES:
         probe = source.name if source.drive == "current" else "tank"
         for offset in (OFFSET_HZ, *FLICKER_OFFSETS_HZ):
-            lines += [f"noise v({source.node}) iprobe_{probe} lin 1 {offset:.6e} {offset:.6e} 1",
-                      f"write {noise_file(source.name, offset)} all",
-                      "destroy all"]
-    lines += [f"noise v({TAIL_NODE}) iprobe_tail lin 1 {SECOND_HARMONIC_HZ:.6e} {SECOND_HARMONIC_HZ:.6e} 1",
-              "write noise_tail_2f0.raw all",
-              "destroy all"]
+            lines += summary_lines(source.node, probe, offset, noise_file(source.name, offset))
+    lines += summary_lines(TAIL_NODE, "tail", SECOND_HARMONIC_HZ, "noise_tail_2f0.raw")
     for node in INJECTIONS:
         if node.name in probes():
-            lines += [f"noise v({node.node}) iprobe_{node.name} lin 1 {node.tone_hz:.6e} {node.tone_hz:.6e}",
-                      f"wrdata tone_{node.name}.txt onoise_spectrum inoise_spectrum",
-                      "destroy all"]
+            lines += impedance_lines(node.node, node.name, node.tone_hz, f"tone_{node.name}.txt")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 

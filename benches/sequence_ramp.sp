@@ -70,6 +70,11 @@ echo "tail_g_last_mv = $&tail_g_last_mv"
 echo "tail_g_error_mv = $&tail_g_error_mv"
 echo "amplitude_v = $&amplitude_v"
 echo "peak_v = $&peak_v"
-echo "settle_ns = $&settle_ns"
+* a settle time onto no oscillation means nothing, so it is printed only for a carrier
+if amplitude_v > 0.1
+  echo "settle_ns = $&settle_ns"
+else
+  echo "no carrier 250 ns after the last input, so no settle time"
+end
 .endc
 .end

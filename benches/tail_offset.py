@@ -22,9 +22,7 @@ def impedance_deck(header, netlist):
     lines = harness.whole_circuit("AALIC tail-gate impedance", header, netlist)
     lines += ["iprobe_tail_g 0 xdut.tail_g dc 0 ac 1", ".control", "op"]
     for tone in GATE_TONES_HZ:
-        lines += [f"noise v(xdut.tail_g) iprobe_tail_g lin 1 {tone:.6e} {tone:.6e}",
-                  f"wrdata gate_{tone / 1e6:g}m.txt onoise_spectrum inoise_spectrum",
-                  "destroy all"]
+        lines += noise.impedance_lines("xdut.tail_g", "tail_g", tone, f"gate_{tone / 1e6:g}m.txt")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -49,7 +49,7 @@ xtail_ref tail_ref tail_ref vss vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=8 ad=11.
 xtail_ref_off tail_ref en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * tail gate filter
-* 16 mm of 0.35 um poly (14.6 Mohm), because the filter corner sets the tail-gate noise term of the phase noise.
+* 16 mm of 0.35 um poly (15.9 Mohm at tt), because the filter corner sets the tail-gate noise term of the phase noise.
 * res_xhigh_po would be shorter, but its kit model is a voltage-dependent resistor that ngspice counts as noiseless.
 xfilter_res tail_ref tail_g vss sky130_fd_pr__res_high_po w=0.35 l=16000
 xfilter_cap tail_g vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45

@@ -163,7 +163,7 @@ Power-up sequencing
 
 The start-up one-shot that bypasses the tail-gate filter is timed from the rising edge of en. You must therefore raise en only after vdd has reached 1.62 V and the 50 uA into iref has settled, in that order or with vdd and iref together. With en low the macro draws at most a few microamperes, and iref may be applied at any time. The startup bench checks this sequence (vdd and iref up, en stepped with a 100 ps edge through 1 kohm). In ``signoff sim signoff/aalic.toml startup --corner tt --samples 0`` on commit b3357ca the tail reached 90 % of its current 30.9 ns after en rose, and the differential amplitude 200 ns after en rose was 1.011 V.
 
-Do not tie en to vdd, and do not raise en before iref is present. In either case the tail gate charges through its filter (about 14.6 Mohm into 20 pF), and the carrier takes about a millisecond to reach its amplitude. ``make sequence`` runs both cases at tt, and the table gives its run on commit 88e36cb. The last column comes from longer scratch runs of the same decks on commit b3357ca, whose filter was 3.65 Mohm, so these times now grow about four times with the filter's time constant:
+Do not tie en to vdd, and do not raise en before iref is present. In either case the tail gate charges through its filter (about 16 Mohm into 20 pF), and the carrier takes about a millisecond to reach its amplitude. ``make sequence`` runs both cases at tt, and the table gives its run on commit 88e36cb. The last column comes from longer scratch runs of the same decks on commit b3357ca, whose filter was 4.0 Mohm, so these times now grow about four times with the filter's time constant:
 
 .. list-table::
    :header-rows: 1
@@ -171,7 +171,7 @@ Do not tie en to vdd, and do not raise en before iref is present. In either case
    * - Sequence
      - Tail gate at the last input
      - Carrier 250 ns after the last input
-     - Tail current at 90 % (3.65 Mohm filter)
+     - Tail current at 90 % (4.0 Mohm filter)
    * - 10 us supply ramp with en tied to vdd, last input at vdd = 1.62 V
      - 0.111 V (final 0.682 V)
      - below 0.1 mV

@@ -175,7 +175,7 @@ The first whole CI run with the model, the band search and four planted faults (
 Tail gate slow when vdd or iref comes up after enable
 -----------------------------------------------------
 
-The start-up one-shot is timed from en alone. With en tied to vdd on a 10 us supply ramp, the one-shot's delay node follows en_on, so no pulse fires. With iref arriving 1 us after en, the pulse fires and ends while the mirror carries no current. In both cases the tail gate then charges through its filter (about 3.7 Mohm into some 20 pF). ``make sequence`` runs the two cases (benches/sequence_ramp.sp and benches/sequence_iref.sp) with the tank held until the last input and a thermal-size kick 1 ns after it. On commit b3357ca at tt, the tail gate stood at 0.163 V on the ramp when vdd reached 1.62 V and at 0.011 V when iref arrived, against 0.682 V with every input up, and the carrier had not started 250 ns after the last input (below 0.1 mV). Longer runs of the same two cases with the tank held throughout put the tail current at 90 % of its final value 271 us (ramp) and 276 us (iref) after the run began.
+The start-up one-shot is timed from en alone. With en tied to vdd on a 10 us supply ramp, the one-shot's delay node follows en_on, so no pulse fires. With iref arriving 1 us after en, the pulse fires and ends while the mirror carries no current. In both cases the tail gate then charges through its filter (about 4.0 Mohm into some 20 pF, now 16 Mohm). ``make sequence`` runs the two cases (benches/sequence_ramp.sp and benches/sequence_iref.sp) with the tank held until the last input and a thermal-size kick 1 ns after it. On commit b3357ca at tt, the tail gate stood at 0.163 V on the ramp when vdd reached 1.62 V and at 0.011 V when iref arrived, against 0.682 V with every input up, and the carrier had not started 250 ns after the last input (below 0.1 mV). Longer runs of the same two cases with the tank held throughout put the tail current at 90 % of its final value 271 us (ramp) and 276 us (iref) after the run began.
 
 A one-shot timed from a bias-ready detector was tried: a copy of the reference path with an extra diode drop had to carry half its current before the pulse was timed. Its trip point spread from below 0.5 V of supply at ff_hot to about 1.6 V at ss_cold in DC sweeps of vdd, so it either ended the pulse before the mirror was up or never ended it at the lowest supply. It was not kept. The datasheet instead requires en to rise after vdd and iref have settled (see Power-up sequencing).
 
@@ -256,12 +256,12 @@ The landed estimate applied tail and tail-gate sensitivities injected at 10 and 
      - -111.17 at tt, -110.45 at ss_cold, -112.64 at ff_hot
      - met at every corner
 
-The tail's K at 1 MHz came to 0.99, 1.10 and 0.97 times its 10 MHz figure at tt, ss_cold and ff_hot in the last runs, so the static slope (1.06 to 1.16 times) overstated it. With the 16 mm filter the tail-gate term fell from -116.4 to -123.0 dBc/Hz at ss_cold, and the tail device itself now carries most of A. The filter now turns over at about 0.55 kHz (14.6 Mohm into 20 pF), and its meander needs an estimated 20,000 um2 in the tail DAC, which is not drawn.
+The tail's K at 1 MHz came to 0.99, 1.10 and 0.97 times its 10 MHz figure at tt, ss_cold and ff_hot in the last runs, so the static slope (1.06 to 1.16 times) overstated it. With the 16 mm filter the tail-gate term fell from -116.4 to -123.0 dBc/Hz at ss_cold, and the tail device itself now carries most of A. The filter now turns over at 0.47 to 0.65 kHz (15.9 Mohm at tt into about 20 pF, the bias bench of the CI run on commit 1690f19), and its meander needs an estimated 20,000 um2 in the tail DAC, which is not drawn.
 
 Bias bench missed the longer filter's corner
 --------------------------------------------
 
-The first CI run with the 16 mm tail-gate filter (clean clone of commit 88e36cb) failed five rows of the bias bench at every corner, because its AC sweep started at 1 kHz and the filter's -3 dB point now lies at about 0.55 kHz, so the corner measure found nothing and the bench printed no figure. The sweep now starts at 10 Hz. ``signoff sim signoff/aalic.toml bias --corner tt,ss_cold,ff_hot`` then met every row, with 63.6 to 66.5 dB of filter attenuation at 1 MHz.
+The first CI run with the 16 mm tail-gate filter (clean clone of commit 88e36cb) failed five rows of the bias bench at every corner, because its AC sweep started at 1 kHz and the filter's -3 dB point now lies at 0.47 to 0.65 kHz, so the corner measure found nothing and the bench printed no figure. The sweep now starts at 10 Hz. ``signoff sim signoff/aalic.toml bias --corner tt,ss_cold,ff_hot`` then met every row, with 63.6 to 66.5 dB of filter attenuation at 1 MHz.
 
 CI CPU time
 -----------

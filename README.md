@@ -69,7 +69,7 @@ Run the tests and the sign-off on every corner:
 
 The second run holds the new parts of the noise bench (the tail's 1 MHz run and the tones near 2 f0) and is 84 % of the first, so the aim of half was not reached. The lo and pushing benches now measure from 18 ns at a 3 ps step, the start-up decks cap their step at 10 ps, and the noise bench runs its two injection runs side by side at a 3 ps step, each shown against the old setting at tt (see CI CPU time in the design failures). What remains is spent where the figures need it: the noise bench's 1 us tail run, the 20 start-up samples (a 20 ps cap moved the amplitude by 5 %), and the 24 ns carrier runs of the trim, bands and model benches and the model fault, whose carrier still drifts by about 0.1 MHz per 4 ns at the end of the window.
 
-`make tail-sweep` repeats the tail study (doc/tail_sweep.csv and doc/tail_sweep.png, last recorded on commit 8ba0927 with the schematic core, pfet pair 400/0.35 and nfet pair 240/0.15 um), which took 1952 s on two cores of a loaded machine. Its rule, the highest tail-node carrier-to-sideband ratio whose VDSAT fits the headroom at ss_cold, picks 1920/0.5 um (37.1 dB against 35.5 dB at 1920/1 um). The core keeps 1920/1 um, chosen with the noise bench, which counts the tail's flicker noise that the sweep does not (see Phase noise in the design failures). `make tail-split` prints how much of the tank's capacitance moves with the pair current, branch by branch, on the schematic core. `make gate-check` injects at a varactor gate at 1 and 10 MHz, which takes about 12 minutes. `make tail-offset` injects at the tail node and at the tail gate over a 1 us span at ss_cold (set TAIL_OFFSET_CORNER for another corner) and prints each K at 1, 6 and 10 or 12 MHz, and the tail's static slope, against the figures that the noise bench uses; it takes about 25 CPU-minutes, and its last result is in the design review (case T1). `make sequence` runs the two power-up sequences that the datasheet forbids (en tied to vdd on a supply ramp, iref after en) at SEQUENCE_CORNERS (tt by default).
+`make tail-sweep` repeats the tail study (doc/tail_sweep.csv and doc/tail_sweep.png, last recorded on commit 8ba0927 with the schematic core, pfet pair 400/0.35 and nfet pair 240/0.15 um), which took 1952 s on two cores of a loaded machine. Its rule, the highest tail-node carrier-to-sideband ratio whose VDSAT fits the headroom at ss_cold, picks 1920/0.5 um (37.1 dB against 35.5 dB at 1920/1 um). The core keeps 1920/1 um, chosen with the noise bench, which counts the tail's flicker noise that the sweep does not (see Phase noise in the design failures). `make tail-split` prints how much of the tank's capacitance moves with the pair current, branch by branch, on the schematic core. `make gate-check` injects at a varactor gate at 1 and 10 MHz, which takes about 12 minutes. `make tail-offset` injects at the tail node and at the tail gate over a 1 us span at ss_cold (set TAIL_OFFSET_CORNER for another corner) and prints each K at 1, 6 and 10 or 12 MHz, and the tail's static slope, against the figures that the noise bench uses; it took about 25 CPU-minutes at its first run, and its last result is in the design review (case T1). `make sequence` runs the two power-up sequences that the datasheet forbids (en tied to vdd on a supply ramp, iref after en) at SEQUENCE_CORNERS (tt by default).
 
 `make search` runs the band search in Icarus (iverilog and vvp, version 13) on every table of tests/cases/search_*.txt and on the frequency model's tables, then its reset test, which takes a few seconds. A table holds the carrier of codes 0 to 15 in Hz, one a line. The testbench accepts a code whose distance from 2.44 GHz exceeds the nearest code's by at most 2 MHz, two counts' worth, because each of the two counts compared last is off by less than one count.
 
