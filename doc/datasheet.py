@@ -22,6 +22,10 @@ FOLD_STEP_V = 0.01
 GAIN_STEP_V = 0.01
 GAIN_VTUNE_V = 0.9
 
+# Stop the usable range at the top of the trim range, because at Vtune 1.8 V the
+# varactor gate oxide exceeds the kit's 1.95 V rating at ff_hot and at ss, -40 C, 1.98 V.
+TOP_VTUNE_V = 1.45
+
 # Whole-circuit benches simulate the extracted core with the tail DAC, buffer
 # and coil from their schematics.
 KINDS = {
@@ -242,7 +246,7 @@ def fold_vtune(condition, code):
 def tuning(condition):
     """Usable Vtune range of one condition, and each band's gain at 0.9 V and span over that range."""
     folds = [fold_vtune(condition, code) for code in model.CODES]
-    low, high = max(folds), condition.varactor_vtune_v[-1]
+    low, high = max(folds), min(TOP_VTUNE_V, condition.varactor_vtune_v[-1])
     bands = []
     for code in model.CODES:
         rise = model.frequency(condition, code, GAIN_VTUNE_V + GAIN_STEP_V)

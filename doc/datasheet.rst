@@ -42,7 +42,7 @@ Ports
      - 1.62 to 1.98 V
    * - vtune
      - input
-     - 0 to 1.8 V, used only above the fold (see Tuning range and band spans). The carrier falls as Vtune rises.
+     - Used from the fold up to 1.45 V (see Tuning range and band spans). The carrier falls as Vtune rises. At 1.8 V the varactor gate oxide exceeds the 1.95 V rating of the kit's 1.8 V FETs at ss, -40 C, 1.98 V and at ff_hot, so keep your loop's compliance at or below 1.45 V.
    * - band3 to band0
      - input
      - CMOS, vss or vdd. A higher code adds capacitance and lowers the carrier.
@@ -187,23 +187,7 @@ Power-up sequencing
 
 The start-up one-shot that bypasses the tail-gate filter is timed from the rising edge of en. You must therefore raise en only after vdd has reached 1.62 V and the 50 uA into iref has settled, in that order or with vdd and iref together. With en low the macro draws at most a few microamperes, and iref may be applied at any time. The startup bench checks this sequence (vdd and iref up, en stepped with a 100 ps edge through 1 kohm). In ``signoff sim signoff/aalic.toml startup --corner tt --samples 0`` on commit b3357ca the tail reached 90 % of its current 30.9 ns after en rose, and the differential amplitude 200 ns after en rose was 1.011 V.
 
-Do not tie en to vdd, and do not raise en before iref is present. In either case the tail gate charges through its filter (about 8 Mohm into 52 pF), and the carrier takes about a millisecond to reach its amplitude. ``make sequence`` runs both cases at tt, and the table gives its run on commit 88e36cb, with the 16 Mohm filter and the 1920/1 um tail of that commit. It was not run on the final design. The last column comes from longer scratch runs of the same decks on commit b3357ca, whose filter was 4.0 Mohm into about 20 pF, so these times now grow about five times with the filter's time constant:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Sequence
-     - Tail gate at the last input
-     - Carrier 250 ns after the last input
-     - Tail current at 90 % (4.0 Mohm filter)
-   * - 10 us supply ramp with en tied to vdd, last input at vdd = 1.62 V
-     - 0.111 V (final 0.682 V)
-     - below 0.1 mV
-     - 271 us after the ramp began
-   * - en up, iref arriving 1 us later
-     - 0.011 V (final 0.682 V)
-     - below 0.1 mV
-     - 276 us after en
+Do not tie en to vdd, and do not raise en before iref is present. In either case the start-up bypass is over before the mirror has its current, so the tail gate charges through its filter (about 8 Mohm into 52 pF, a time constant of about 0.4 ms), and the carrier takes of the order of a millisecond to reach its amplitude. ``make sequence`` runs both cases (en tied to vdd on a 10 us supply ramp, and iref arriving 1 us after en). It has not been run on this circuit, so this datasheet gives no figure for either case.
 
 Setting the band code on the tester
 -----------------------------------
@@ -240,7 +224,7 @@ The steps are those of the band search logic (rtl/band_search.sv):
 
 A search takes at most five windows, about 170 us. Each count is off from its carrier by less than one count, so of two codes whose distances from 2.44 GHz differ by less than 2 MHz, the search can keep the farther one.
 
-The 1 us wait is long enough. ``make band-step`` runs the whole circuit at tt with Vtune at 0.9 V and steps the code from 0111 to 1000, which switches all four bits at once, and reports the time after the step until every 8-cycle period of the carrier lies within 1 MHz (one count) of its final frequency. On commit d3a229c it moved the carrier from 2.4395 to 2.4127 GHz and settled in 227 ns, with the final frequency steady within 0.06 MHz over the last 40 ns of the 400 ns run. Note that for about 20 ns after the step the carrier ran up to 294 MHz above its final value, close to the carrier of code 0000, before it came down. A count that opens 1 us after a code change is therefore clear of the step.
+The 1 us wait is long enough. ``make band-step`` runs the whole circuit at tt with Vtune at 0.9 V and steps the code from 0111 to 1000, which switches all four bits at once, and reports the time after the step until every 8-cycle period of the carrier lies within 1 MHz (one count) of its final frequency. On commit e98c478 it moved the carrier from 2.4314 to 2.4049 GHz and settled in 234 ns, and the last two 40-cycle windows of the run differed by 0.06 MHz. A count that opens 1 us after a code change is therefore clear of the step.
 
 A part passes when every rule below holds, and you must reject it otherwise:
 
@@ -252,67 +236,27 @@ A part passes when every rule below holds, and you must reject it otherwise:
      - Reason
    * - Chosen code
      - neither 0000 nor 1111
-     - At an end code the search cannot tell a part inside the bank's range from one beyond it. The trim rows were judged on code 0111, which the model trims at tt, ss and ff.
+     - At an end code the search cannot tell a part inside the bank's range from one beyond it.
    * - Count of the chosen code
-     - 2425 to 2455
-     - The trim rows cover a trim error of up to half a step either way. The step from 0111 to 1000 at 27 C and 1.8 V is at most 29.9 MHz (ss), so half a step and one count give 15 counts.
+     - 2406 to 2474
+     - A correctly trimmed part counts within half a step of 2440, plus one count. The largest step between a code that the search can choose and its neighbour is 41.7 MHz (0000 to 0001, ss). Half of it, with the 12.2 MHz (0.5 %) that the model row allows and one count, gives 34 counts.
    * - Count of the chosen code minus the count of code + 1
      - 18 to 40
-     - The model's steps over the 16 codes lie between 18.5 and 39.3 MHz at the trim conditions of tt, ss and ff, so a difference outside this range points at a broken bank bit or a bad count.
+     - The model's steps from the chosen code to code + 1 lie between 19.3 MHz (0111 to 1000, ff) and 39.7 MHz (0001 to 0010, ss), so a difference outside this range points at a broken bank bit or a bad count.
 
-The step figures come from the frequency model on the committed parameters (aalic/model_parameters.json, ``make model-parameters`` on commit 7e7e7f2).
+The steps are those of the frequency model at 27 C, 1.8 V and Vtune 0.9 V for tt, ss and ff, on the committed parameters (aalic/model_parameters.json, ``make model-parameters`` on commit 3c3c4d7). The model row's limit is taken in place of its measured error, because that row judges the model at the CI corners, not at the trim condition of the ss and ff processes. @@TRIMCODES@@
 
 Record the chosen code, the counts of the code and of code + 1, and the conditions (temperature, supply, Vtune, tail code and reference frequency). Then set the chosen code on band3 to band0 and hold it for the life of the part.
 
 Reference current after trim
 ----------------------------
 
-The carrier follows iref through the tail current, so the trim holds only while your iref stays near its value on the tester. ``make iref-sensitivity`` runs the lo bench with iref at 45, 50 and 55 uA at tt, ss_cold and ff_hot and prints the slope. On commit d3a229c it gave:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Carrier at 45, 50 and 55 uA
-     - Sensitivity
-     - Band steps per 10 % of iref
-   * - tt
-     - 2.4575, 2.4397, 2.4232 GHz
-     - -3.43 MHz/uA
-     - 0.65
-   * - ss_cold
-     - 2.4670, 2.4455, 2.4254 GHz
-     - -4.16 MHz/uA
-     - 0.70
-   * - ff_hot
-     - 2.4064, 2.3930, 2.3802 GHz
-     - -2.63 MHz/uA
-     - 0.59
-
-The band step is that from 0111 to 1000 at Vtune 0.9 V in the model. A higher iref lowers the carrier, so your loop must lower Vtune towards the fold, and a lower iref raises Vtune towards 1.45 V. The room left by the trim rows was taken from their lowest and highest needed Vtune in the CI run on a clean clone of commit 8580105, turned into frequency along the model's band 0111 at each corner, with the fold or 0.25 V as the lower end, whichever is higher. Divided by the sensitivity, it gives how far iref may move from its value at the trim condition (27 C, 1.8 V) before the carrier leaves the window that the trim rows judged:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - iref may rise by
-     - iref may fall by
-   * - tt
-     - 1.0 uA
-     - 7.2 uA
-   * - ss_cold
-     - 0.1 uA
-     - 10.4 uA
-   * - ff_hot
-     - 4.1 uA
-     - 4.6 uA
-
-You must therefore supply an iref that does not rise over temperature and supply from its value at 27 C and 1.8 V, and falls by no more than 4.6 uA (9 %). Note that the lowest needed Vtune comes from another trim condition of the process than the corner's own, so the rising side is an estimate, and its small figures come from the low tuning gain near the fold.
+The carrier follows iref through the tail current, so the trim holds only while your iref stays at its value on the tester. A higher iref lowers the carrier, so your loop must lower Vtune towards the fold, and a lower iref raises Vtune towards 1.45 V. You must therefore supply an iref that holds its value at 27 C and 1.8 V over temperature and supply. ``make iref-sensitivity`` runs the lo bench with iref at 45, 50 and 55 uA at tt, ss_cold and ff_hot and prints the carrier's slope in MHz/uA and in band steps per 10 % of iref. It has not been run on this circuit, so this datasheet gives no tolerance for iref.
 
 Frequency model
 ---------------
 
-The frequency model (aalic/model.py) gives the carrier at any band code and Vtune for one process, temperature and supply. It takes the zero-phase frequency of the tank admittance, with the coil's series resistance, the bank units at their intended weights, the core's large-signal admittance from driven runs and the varactor networks over Vtune and swing, and adds the harmonic (Groszkowski) shift. The amplitude at which the admittances are taken is that of the oscillating tank at code 0111, from one whole-circuit run at the same condition, moved from code to code by the change of the balance between the core's conductance and the tank loss. Its parameters for every trim condition of tt, ss and ff are committed in aalic/model_parameters.json, which ``make model-parameters`` writes from block runs on the extracted core. The row ``model_agreement`` compares the model, on the run's own parameters, with the transistors at all 16 codes at Vtune 0.9 V, and the row ``model_parameters_current`` compares the committed parameters' table with the run's own.
+The frequency model (aalic/model.py) gives the carrier at any band code and Vtune for one process, temperature and supply. It takes the zero-phase frequency of the tank admittance, with the coil's series resistance, each bank bit at its own measured admittance, the core's large-signal admittance from driven runs and the varactor networks over Vtune and swing, and adds the harmonic (Groszkowski) shift. The amplitude at which the admittances are taken is that of the oscillating tank at code 0111, from one whole-circuit run at the same condition, moved from code to code by the change of the balance between the core's conductance and the tank loss. Its parameters for every trim condition of tt, ss and ff are committed in aalic/model_parameters.json, which ``make model-parameters`` writes from block runs on the extracted core. The row ``model_agreement`` compares the model, on the run's own parameters, with the transistors at all 16 codes at Vtune 0.9 V, and the row ``model_parameters_current`` compares the committed parameters' table with the run's own.
 
 To get a code table, load the parameters and ask for a condition by its name:
 
@@ -329,16 +273,33 @@ The table holds the carrier of codes 0 to 15 in Hz, code 0 first. ``model.freque
 Tuning range and band spans
 ---------------------------
 
-Each band folds at low Vtune. There the tank swing drives the varactor gate towards accumulation, so the varactor capacitance passes a minimum and the tuning gain changes sign below it. A loop can hold lock only where the gain keeps its sign. The usable Vtune range of a corner therefore runs from the highest fold of its 16 bands up to 1.8 V. The tables below give the fold, the usable range and the tuning gain (Kvco) at Vtune 0.9 V at each corner, and then every band's gain and span, from the frequency model on the corner's own parameters. The model finds the fold on the 0.1 V grid of its varactor sweep, and it agrees with the transistors within the row ``model_agreement`` at Vtune 0.9 V.
+Each band folds at low Vtune. There the tank swing drives the varactor gate towards accumulation, so the varactor capacitance passes a minimum and the tuning gain changes sign below it. A loop can hold lock only where the gain keeps its sign. The usable Vtune range of a corner therefore runs from the highest fold of its 16 bands up to 1.45 V, the top of the trim range. The tables below give the fold, the usable range and the tuning gain (Kvco) at Vtune 0.9 V at each corner, and then every band's gain and span, from the frequency model on the corner's own parameters. The model finds the fold on the 0.1 V grid of its varactor sweep, and it agrees with the transistors within the row ``model_agreement`` at Vtune 0.9 V.
 
 .. include:: datasheet_tuning.rst
 
-The trim and bands benches, which run the transistors, print the lowest point of the falling branch on their own sweeps as ``fold_vtune_v``. In the CI run on a clean clone of commit 8580105 the bands bench printed 0.400 V at tt, ss_cold and ff_hot, where its sweep starts, and the trim bench printed 0.550 V, so over the five trim conditions of each process some band folds between 0.25 and 0.55 V.
+The top of the range is set by the varactors' gate oxide. Their gates rest at vbias, near vss, and swing below it with the tank, while the channel sits at Vtune, so the oxide sees about Vtune plus the gate's swing. A copy of the lo bench that also records the largest gate-to-channel voltage (band 0111, tail code 100, on commit e98c478) gave:
 
-Your loop must keep Vtune above the fold. A loop that enters the fold sees the gain change sign, drives Vtune further down and latches at its lower limit. To stay out of it:
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - At Vtune 1.45 V
+     - At Vtune 1.8 V
+   * - ss, -40 C, 1.98 V
+     - 1.83 V
+     - 2.18 V
+   * - ff_hot (105 C, 1.98 V)
+     - 1.73 V
+     - 2.08 V
+
+At Vtune 1.8 V the gate oxide therefore exceeds the 1.95 V to which the SKY130 device details rate the 1.8 V FETs, the range in which their models hold. You must keep your charge pump's output compliance, or clamp your loop filter, at or below 1.45 V.
+
+@@FOLDS@@
+
+Your loop must also keep Vtune above the fold. A loop that enters the fold sees the gain change sign, drives Vtune further down and latches at its lower limit. To stay out of it:
 
 - start every acquisition with the loop filter precharged to 0.9 V,
-- limit the charge pump's output compliance, or clamp the loop filter output, to no lower than 0.35 V, which keeps Vtune off the rail and still reaches the lowest Vtune that the trim rows need (0.386 V at ss_cold),
+- limit the charge pump's output compliance, or clamp the loop filter output, to no lower than 0.35 V, which keeps Vtune off the rail and still reaches the lowest Vtune that the trim rows need (row ``trim_vtune_low`` in Results),
 - restart acquisition from 0.9 V whenever your lock detector reports no lock with Vtune at that lower limit.
 
-Note that at ss_cold the model puts the fold of the upper bands at 0.5 V, above that lower limit, so the restart is what recovers a loop that overshoots there.
+@@FOLDNOTE@@

@@ -201,6 +201,11 @@ Third review
      - medium
      - The datasheet's tuning section gives the fold and the usable Vtune range of each corner, the tuning gain at 0.9 V and the span of every band, which doc/datasheet.py renders from the model bench's parameters, and says how your loop must start, clamp and restart to stay out of the fold.
      - tests/test_datasheet.py on a small case; the tables come from the model bench of the sign-off run
+   * - T7
+     - Vtune 1.8 V overstresses the varactor oxide, and the tester's count window missed larger steps.
+     - medium
+     - The usable range stops at 1.45 V, and the window takes the largest step and the model's error.
+     - the datasheet's tuning and tester sections
 
 Fourth review
 -------------

@@ -28,17 +28,13 @@ The [AALIC datasheet](doc/datasheet.rst) is the user's guide to the macro and th
 
 ## Results
 
-The datasheet's Results table holds every row of the last sign-off run, the CI run on a clean clone of commit 1690f19 (1619 s and 153 CPU-minutes on 8 cores), which ran `signoff run signoff/vco_core.toml` and `signoff run signoff/aalic.toml`. Both ended SIGNOFF PASS. The core alone (signoff/vco_core.toml) started to 0.964 V at tt, 1.100 V at ss_cold and 0.872 V at ff_hot in that run, against the specification's 0.5 V, and the datasheet's table gives the whole circuit's start-up figures of the same run.
-
-The phase-noise estimate of that run is -111.17 dBc/Hz at tt, -110.45 at ss_cold and -112.64 at ff_hot, against the specification's -110. It reads the tail's sensitivity at 1 MHz, counts the tail's noise near twice the carrier, and runs on a merged core that carries each finger's own diffusion and the tank trunks' resistance (see Phase noise held at 1 MHz in the design failures). ss_cold is met by 0.45 dB only, and the tail device now carries most of the excess noise factor there.
-
-The drawn core is DRC clean in the kit's KLayout deck and in Magic's full rules, matches its schematic in LVS and covers 25,569 um2. All five planted faults were caught: a bank MIM unit drawn short fails LVS; the varactor bias resistors returned to vdd put the gates 1.62 to 1.98 V off vbias; band bits 2 and 3 swapped at the bank put the carrier at 2.3602 GHz at tt and the model 4.5 to 6.0 % off the transistors; and a band search that keeps the farther neighbour fails 36 checks of its bench. The model's largest error lies at the largest swing (ss_cold, code 1111, where it reads 0.481 % low against the row's 0.5 %), and at ff_hot it reads 0.171 % low at the same code. Each band folds at low Vtune (the trim and bands benches print it as fold_vtune_v), where the gain changes sign; the datasheet's Tuning range and band spans gives the usable range.
+@@RESULTS@@
 
 ## Drawn core
 
-The core is drawn by one klayout.db script, `layout/vco_core.py`, which `make layout` runs to write `build/gds/vco_core.gds`. Every device size sits in one table at the top of the script, copied from `circuits/vco_core.spice`, and the rows, patterns and positions are derived from it, so a size change in the schematic is a one-line edit in that table. `make extract` extracts the core with Magic (capacitance only) and merges its parallel fingers into one device each (`aalic/fingers.py`), because the finger-by-finger netlist made every whole-circuit run several times slower. The merge also gives every finger and dummy its own diffusion, because Magic puts a net's whole diffusion on one device whose drain and source share that net, and it splits each tank node at the bank to add the trunk's resistance (0.014 ohm a side of met5, from the centrelines that the layout script writes, `aalic/trunk.py`), because the extraction is capacitance only. It also prints the loop inductance of the paths from the coil ports to the bank and to the pairs, which the extraction leaves out. Both configurations simulate that netlist, so every bench of signoff/aalic.toml runs on the extracted core. The tail DAC, buffer and coil are not drawn and keep their schematics, with the top-level wire loads of `circuits/aalic.spice`.
+The core is drawn by one klayout.db script, `layout/vco_core.py`, which `make layout` runs to write `build/gds/vco_core.gds`. Every device size sits in one table at the top of the script, copied from `circuits/vco_core.spice`, and the rows, patterns and positions are derived from it, so a size change in the schematic is a one-line edit in that table. `make extract` extracts the core with Magic (capacitance only) and merges its parallel fingers into one device each (`aalic/fingers.py`), because the finger-by-finger netlist made every whole-circuit run several times slower. The merge also gives every finger and dummy its own diffusion, because Magic puts a net's whole diffusion on one device whose drain and source share that net, and it splits each tank node at the bank to add the trunk's resistance (0.015 ohm a side of met5 in `make extract` on commit e98c478, from the centrelines that the layout script writes, `aalic/trunk.py`), because the extraction is capacitance only. It also prints the loop inductance of the paths from the coil ports to the bank and to the pairs, which the extraction leaves out. Both configurations simulate that netlist, so every bench of signoff/aalic.toml runs on the extracted core. The tail DAC, buffer and coil are not drawn and keep their schematics, with the top-level wire loads of `circuits/aalic.spice`.
 
-The tank is mirrored about a vertical axis, with tank_p to the left and tank_n to the right, and each side's tank is a 78 um wide met5 sheet from its coil port at the top edge. Under the ports sit the pfet pair and the nfet pair, one row each, with the coupling capacitors and varactors beside them and the fixed capacitors beside the nfet row. The bank is under the pairs, in three rows of five nested units that each straddle the axis, so that every bit's centroid lies on the axis in the middle row. The tail, in six rows, and the band drivers are at the bottom, off the tank's path. Each pair is interdigitated in two-finger units (ABBA on one half of a row, its mirror image on the other), with a dummy at each row end. The paths from the ports to the pairs' centroid and to the bank's capacitive centre are 3.4 and 12.2 pH of loop inductance, which moves the carrier by about -1.6 MHz (see Tank paths' inductance in the design failures). `make plot` draws `doc/vco_core_layout.png` with `layout/plot.py`.
+The tank is mirrored about a vertical axis, with tank_p to the left and tank_n to the right, and each side's tank is a 78 um wide met5 sheet from its coil port at the top edge. Under the ports sit the pfet pair and the nfet pair, one row each, with the coupling capacitors and varactors beside them and the fixed capacitors beside the nfet row. The bank is under the pairs, in three rows of five nested units that each straddle the axis, so that every bit's centroid lies on the axis in the middle row. The tail, in six rows, and the band drivers are at the bottom, off the tank's path. Each pair is interdigitated in two-finger units (ABBA on one half of a row, its mirror image on the other), with a dummy at each row end. The paths from the ports to the pairs' centroid and to the bank's capacitive centre are 3.4 and 12.2 pH of loop inductance in `make extract` on commit e98c478, which no bench simulates (see Tank paths' inductance in the design failures). `make plot` draws `doc/vco_core_layout.png` with `layout/plot.py`.
 
 The fixed MIMs are sized on the extracted core, 7.14 um square, to put band 0111 at Vtune 0.9 V on 2.44 GHz at tt. Note that Magic also counts the met4 top plate over the met3 bottom plate inside every MIM as wiring, about 4 % of each capacitor, although the capm plate between them is tied to the top plate.
 
@@ -69,7 +65,7 @@ Run the tests and the sign-off on every corner:
 
 The second run holds the new parts of the noise bench (the tail's 1 MHz run and the tones near 2 f0) and is 84 % of the first, so the aim of half was not reached. The lo and pushing benches now measure from 18 ns at a 3 ps step, the start-up decks cap their step at 10 ps, and the noise bench runs its two injection runs side by side at a 3 ps step, each shown against the old setting at tt (see CI CPU time in the design failures). What remains is spent where the figures need it: the noise bench's 1 us tail run, the 20 start-up samples (a 20 ps cap moved the amplitude by 5 %), and the 24 ns carrier runs of the trim, bands and model benches and the model fault, whose carrier still drifts by about 0.1 MHz per 4 ns at the end of the window.
 
-`make tail-sweep` repeats the tail study (doc/tail_sweep.csv and doc/tail_sweep.png, last recorded on commit 8ba0927 with the schematic core, pfet pair 400/0.35 and nfet pair 240/0.15 um), which took 1952 s on two cores of a loaded machine. Its rule, the highest tail-node carrier-to-sideband ratio whose VDSAT fits the headroom at ss_cold, picks 1920/0.5 um (37.1 dB against 35.5 dB at 1920/1 um). The core keeps 1920/1 um, chosen with the noise bench, which counts the tail's flicker noise that the sweep does not (see Phase noise in the design failures). `make tail-split` prints how much of the tank's capacitance moves with the pair current, branch by branch, on the schematic core. `make gate-check` injects at a varactor gate at 1 and 10 MHz, which takes about 12 minutes. `make tail-offset` injects at the tail node and at the tail gate over a 1 us span at ss_cold (set TAIL_OFFSET_CORNER for another corner) and prints each K at 1, 6 and 10 or 12 MHz, and the tail's static slope, against the figures that the noise bench uses; it took about 25 CPU-minutes at its first run, and its last result is in the design review (case T1). `make sequence` runs the two power-up sequences that the datasheet forbids (en tied to vdd on a supply ramp, iref after en) at SEQUENCE_CORNERS (tt by default).
+`make tail-sweep` repeats the tail study (doc/tail_sweep.csv and doc/tail_sweep.png, last recorded on commit 8ba0927 with the schematic core, pfet pair 400/0.35 and nfet pair 240/0.15 um), which took 1952 s on two cores of a loaded machine. Its rule, the highest tail-node carrier-to-sideband ratio whose VDSAT fits the headroom at ss_cold, picks 1920/0.5 um (37.1 dB against 35.5 dB at 1920/1 um). The core now has a 2880/3 um tail, chosen with the noise and pushing benches in the settled state, because the sweep counts neither the tail's flicker noise nor its output conductance (see Phase noise in the settled state in the design failures). `make tail-split` prints how much of the tank's capacitance moves with the pair current, branch by branch, on the schematic core. `make gate-check` injects at a varactor gate at 1 and 10 MHz, which takes about 12 minutes. `make tail-offset` injects at the tail node and at the tail gate over a 1 us span at ss_cold (set TAIL_OFFSET_CORNER for another corner) and prints each K at 1, 6 and 10 or 12 MHz, and the tail's static slope, against the figures that the noise bench uses; it took about 25 CPU-minutes at its first run, and its last result is in the design review (case T1). `make sequence` runs the two power-up sequences that the datasheet forbids (en tied to vdd on a supply ramp, iref after en) at SEQUENCE_CORNERS (tt by default). `make settle` runs the part's own sequence from enable for 1.2 us at a 3 ps step at tt, ss_cold and ff_hot against the lo bench's run, whose bias nodes start where they settle, and prints how long the carrier takes to stay within 1 MHz (about 15 minutes on three cores). Its last result is in the datasheet's Power-down section.
 
 `make search` runs the band search in Icarus (iverilog and vvp, version 13) on every table of tests/cases/search_*.txt and on the frequency model's tables, then its reset test, which takes a few seconds. A table holds the carrier of codes 0 to 15 in Hz, one a line. The testbench accepts a code whose distance from 2.44 GHz exceeds the nearest code's by at most 2 MHz, two counts' worth, because each of the two counts compared last is off by less than one count.
 
@@ -77,7 +73,7 @@ The second run holds the new parts of the noise bench (the tail's 1 MHz run and 
 
 `make flow` runs the kit's stock OpenROAD flow (ORFS, from `FLOW_HOME`) on rtl/band_search.sv for sky130hd on two cores, with its work, results and reports under build/flow/. It then times the routed block with the flow's extracted parasitics at the slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners, one at a time, with a 5 % derate. It prints the violations (route DRC, antenna and placement) and the worst setup and hold slacks over both corners, which the search_flow bench of signoff/aalic.toml reports. Set `BAND_SEARCH_RTL` to run it on another copy of the logic. A run takes about 2 minutes. Note that the violations are the router's own DRC, antenna and placement checks, and the flow's GDS is not run through the kit's KLayout DRC. Both corners are timed with the one parasitics file that the flow extracts (6_final.spef).
 
-`make band-step` steps the band code from 0111 to 1000 at tt and prints the time until the carrier settles within 1 MHz (benches/band_step.sp, a few minutes). `make iref-sensitivity` runs the lo bench with iref at 45, 50 and 55 uA at tt, ss_cold and ff_hot, one run folder for each current, and prints the carrier's slope in MHz/uA and in band steps per 10 % of iref (about 10 minutes on two cores). Their last results are in the datasheet.
+`make band-step` steps the band code from 0111 to 1000 at tt and prints the time until the carrier settles within 1 MHz (benches/band_step.sp, 254 s of CPU on commit e98c478). Its last result is in the datasheet's tester procedure. `make iref-sensitivity` runs the lo bench with iref at 45, 50 and 55 uA at tt, ss_cold and ff_hot, one run folder for each current, and prints the carrier's slope in MHz/uA and in band steps per 10 % of iref (about 10 minutes on two cores). It has not been run on this circuit.
 
 `make crossings` runs the bias, start-up and lo benches once at the specification's crossings (slow and cold, fast and hot at low supply, passives against transistors), which takes about 7 minutes. `make bands-mismatch` runs the bands bench at tt on 10 fixed-seed mismatch samples and prints, for each sample, every step of the bank at Vtune 0.9 V as a share of the mean step (benches/bank_dnl.py), because the band search assumes a monotone bank. It took about 42 minutes before the 16-code table was added, which adds about 16 runs to each sample. Both run outside CI, and their last results are recorded in the Crossing runs page under doc/.
 
