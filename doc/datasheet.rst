@@ -185,7 +185,7 @@ At ff_hot the tail gate still stands 0.29 mV above its settled value at 1.2 us, 
 Power-up sequencing
 -------------------
 
-The start-up one-shot that bypasses the tail-gate filter is timed from the rising edge of en. You must therefore raise en only after vdd has reached 1.62 V and the 50 uA into iref has settled, in that order or with vdd and iref together. With en low the macro draws at most a few microamperes, and iref may be applied at any time. The startup bench checks this sequence (vdd and iref up, en stepped with a 100 ps edge through 1 kohm). In ``signoff sim signoff/aalic.toml startup --corner tt --samples 0`` on commit b3357ca the tail reached 90 % of its current 30.9 ns after en rose, and the differential amplitude 200 ns after en rose was 1.011 V.
+The start-up one-shot that bypasses the tail-gate filter is timed from the rising edge of en. You must therefore raise en only after vdd has reached 1.62 V and the 50 uA into iref has settled, in that order or with vdd and iref together. With en low the macro draws at most a few microamperes, and iref may be applied at any time. The startup bench checks this sequence (vdd and iref up, en stepped with a 100 ps edge through 1 kohm). In the CI run on a clean clone of commit 0cc0da4 the tail reached 90 % of its current 65.0 ns after en rose at tt, 81.3 ns at ss_cold and 61.4 ns at ff_hot, and the differential amplitude 200 ns after en rose was 0.932, 1.098 and 0.837 V.
 
 Do not tie en to vdd, and do not raise en before iref is present. In either case the start-up bypass is over before the mirror has its current, so the tail gate charges through its filter (about 8 Mohm into 52 pF, a time constant of about 0.4 ms), and the carrier takes of the order of a millisecond to reach its amplitude. ``make sequence`` runs both cases (en tied to vdd on a 10 us supply ramp, and iref arriving 1 us after en). It has not been run on this circuit, so this datasheet gives no figure for either case.
 
@@ -244,7 +244,7 @@ A part passes when every rule below holds, and you must reject it otherwise:
      - 18 to 40
      - The model's steps from the chosen code to code + 1 lie between 19.3 MHz (0111 to 1000, ff) and 39.7 MHz (0001 to 0010, ss), so a difference outside this range points at a broken bank bit or a bad count.
 
-The steps are those of the frequency model at 27 C, 1.8 V and Vtune 0.9 V for tt, ss and ff, on the committed parameters (aalic/model_parameters.json, ``make model-parameters`` on commit 3c3c4d7). The model row's limit is taken in place of its measured error, because that row judges the model at the CI corners, not at the trim condition of the ss and ff processes. @@TRIMCODES@@
+The steps are those of the frequency model at 27 C, 1.8 V and Vtune 0.9 V for tt, ss and ff, on the committed parameters (aalic/model_parameters.json, ``make model-parameters`` on commit 3c3c4d7). The model row's limit is taken in place of its measured error, because that row judges the model at the CI corners, not at the trim condition of the ss and ff processes. In the CI run on a clean clone of commit 0cc0da4 the trim bench chose 0111 at tt and ss and 0110 at ff, the codes that the model picks at the same conditions.
 
 Record the chosen code, the counts of the code and of code + 1, and the conditions (temperature, supply, Vtune, tail code and reference frequency). Then set the chosen code on band3 to band0 and hold it for the life of the part.
 
@@ -294,7 +294,7 @@ The top of the range is set by the varactors' gate oxide. Their gates rest at vb
 
 At Vtune 1.8 V the gate oxide therefore exceeds the 1.95 V to which the SKY130 device details rate the 1.8 V FETs, the range in which their models hold. You must keep your charge pump's output compliance, or clamp your loop filter, at or below 1.45 V.
 
-@@FOLDS@@
+The trim and bands benches, which run the transistors, print the lowest point of the falling branch on their own sweeps as ``fold_vtune_v``. In the CI run on a clean clone of commit 0cc0da4 the bands bench printed 0.400 V at tt, ss_cold and ff_hot, where its sweep starts, and the trim bench printed 0.550 V at each, so over the five trim conditions of each process some band folds between 0.25 and 0.55 V.
 
 Your loop must also keep Vtune above the fold. A loop that enters the fold sees the gain change sign, drives Vtune further down and latches at its lower limit. To stay out of it:
 
@@ -302,4 +302,4 @@ Your loop must also keep Vtune above the fold. A loop that enters the fold sees 
 - limit the charge pump's output compliance, or clamp the loop filter output, to no lower than 0.35 V, which keeps Vtune off the rail and still reaches the lowest Vtune that the trim rows need (row ``trim_vtune_low`` in Results),
 - restart acquisition from 0.9 V whenever your lock detector reports no lock with Vtune at that lower limit.
 
-@@FOLDNOTE@@
+Note that at ss_cold the model puts the fold of bands 0111 to 1111 at 0.5 V, above that lower limit, so the restart is what recovers a loop that overshoots there.

@@ -28,7 +28,13 @@ The [AALIC datasheet](doc/datasheet.rst) is the user's guide to the macro and th
 
 ## Results
 
-@@RESULTS@@
+The datasheet's Results table holds every row of the last sign-off run, the CI run on a clean clone of commit 0cc0da4 (2382 s and 228.0 CPU-minutes on 8 cores), which ran `signoff run signoff/vco_core.toml` and `signoff run signoff/aalic.toml`. Both ended SIGNOFF PASS, with an empty pending list. The core alone (signoff/vco_core.toml) started to 0.937 V at tt, 1.101 V at ss_cold and 0.842 V at ff_hot in that run, against the specification's 0.5 V, and the datasheet's table gives the whole circuit's start-up figures of the same run.
+
+The phase-noise estimate of that run is -113.35 dBc/Hz at tt, -112.00 at ss_cold and -114.97 at ff_hot, against the specification's -110, so the worst corner is met by 2.0 dB. The stretch goal of -116 dBc/Hz at tt is missed by 2.65 dB. The estimate reads the tail's sensitivity at 1 MHz, counts the tail's noise near twice the carrier, and runs on a merged core that carries each finger's own diffusion and the tank trunks' resistance (see Phase noise held at 1 MHz in the design failures).
+
+The drawn core is DRC clean in the kit's KLayout deck and in Magic's full rules, matches its schematic in LVS and covers 25,928 um2. All five planted faults were caught. A bank MIM unit drawn short fails LVS. The varactor bias resistors returned to vdd put the gates 1.62 to 1.98 V off vbias. Band bits 2 and 3 swapped at the bank put the carrier at 2.3328 GHz at tt. The same swap moved the model row to 0.509 % at ss_cold, against the row's 0.5 % and the 0.450 % of the run itself, so that fault is caught by a small margin, because the model bench measures each bank bit on the netlist that it runs and its model follows the swapped bits. A band search that keeps the farther neighbour fails 40 checks of its bench.
+
+The model reads low against the transistors at almost every code. Its largest error lies at ss_cold, code 0011, where it reads 0.450 % low against the row's 0.5 %. At tt it reads at most 0.329 % low (code 1111), and at ff_hot at most 0.229 % low (code 1111). Each band folds at low Vtune (the trim and bands benches print it as fold_vtune_v), where the gain changes sign, and the varactors' gate oxide sets the top of the range at 1.45 V. The datasheet's Tuning range and band spans gives the usable range.
 
 ## Drawn core
 
@@ -56,14 +62,15 @@ Run the tests and the sign-off on every corner:
 
     make setup check
 
-`make check` also draws and extracts the core (`make extract`) and runs `signoff run signoff/vco_core.toml` before the whole circuit. CI's CPU time was measured with `time bash .ci/run` on clean clones, one after the other, on the same 8-core machine:
+`make check` also draws and extracts the core (`make extract`) and runs `signoff run signoff/vco_core.toml` before the whole circuit. CI's CPU time was measured with `time bash .ci/run` on clean clones on 8-core machines, the last with an empty HOME:
 
 | Commit | Wall | CPU, user plus system | Load while it ran |
 |---|---|---|---|
 | 0a3f1ae | 3116 s | 181.7 min (179.9 + 1.7) | at nice 10, beside other simulations (load about 13 to 16) |
 | 1690f19 | 1619 s | 153.4 min (151.9 + 1.5) | alone, apart from short checks (load about 4 to 8) |
+| 0cc0da4 | 2382 s | 228.0 min (225.6 + 2.4) | alone (load about 3 to 14, from its own jobs) |
 
-The second run holds the new parts of the noise bench (the tail's 1 MHz run and the tones near 2 f0) and is 84 % of the first, so the aim of half was not reached. The lo and pushing benches now measure from 18 ns at a 3 ps step, the start-up decks cap their step at 10 ps, and the noise bench runs its two injection runs side by side at a 3 ps step, each shown against the old setting at tt (see CI CPU time in the design failures). What remains is spent where the figures need it: the noise bench's 1 us tail run, the 20 start-up samples (a 20 ps cap moved the amplitude by 5 %), and the 24 ns carrier runs of the trim, bands and model benches and the model fault, whose carrier still drifts by about 0.1 MHz per 4 ns at the end of the window.
+The second run holds the new parts of the noise bench (the tail's 1 MHz run and the tones near 2 f0) and is 84 % of the first, so the aim of half was not reached. The third, on the circuit and benches of the settled state, took 49 % more CPU than the second, and no breakdown by bench was made. Note that on a 2-core machine its CPU time alone comes to about 114 minutes, close to CI's limit of 120. The lo and pushing benches now measure from 18 ns at a 3 ps step, the start-up decks cap their step at 10 ps, and the noise bench runs its two injection runs side by side at a 3 ps step, each shown against the old setting at tt (see CI CPU time in the design failures). What remains is spent where the figures need it: the noise bench's 1 us tail run, the 20 start-up samples (a 20 ps cap moved the amplitude by 5 %), and the 24 ns carrier runs of the trim, bands and model benches and the model fault, whose carrier still drifts by about 0.1 MHz per 4 ns at the end of the window.
 
 `make tail-sweep` repeats the tail study (doc/tail_sweep.csv and doc/tail_sweep.png, last recorded on commit 8ba0927 with the schematic core, pfet pair 400/0.35 and nfet pair 240/0.15 um), which took 1952 s on two cores of a loaded machine. Its rule, the highest tail-node carrier-to-sideband ratio whose VDSAT fits the headroom at ss_cold, picks 1920/0.5 um (37.1 dB against 35.5 dB at 1920/1 um). The core now has a 2880/3 um tail, chosen with the noise and pushing benches in the settled state, because the sweep counts neither the tail's flicker noise nor its output conductance (see Phase noise in the settled state in the design failures). `make tail-split` prints how much of the tank's capacitance moves with the pair current, branch by branch, on the schematic core. `make gate-check` injects at a varactor gate at 1 and 10 MHz, which takes about 12 minutes. `make tail-offset` injects at the tail node and at the tail gate over a 1 us span at ss_cold (set TAIL_OFFSET_CORNER for another corner) and prints each K at 1, 6 and 10 or 12 MHz, and the tail's static slope, against the figures that the noise bench uses; it took about 25 CPU-minutes at its first run, and its last result is in the design review (case T1). `make sequence` runs the two power-up sequences that the datasheet forbids (en tied to vdd on a supply ramp, iref after en) at SEQUENCE_CORNERS (tt by default). `make settle` runs the part's own sequence from enable for 1.2 us at a 3 ps step at tt, ss_cold and ff_hot against the lo bench's run, whose bias nodes start where they settle, and prints how long the carrier takes to stay within 1 MHz (about 15 minutes on three cores). Its last result is in the datasheet's Power-down section.
 
