@@ -228,23 +228,7 @@ The 1 us wait is long enough. ``make band-step`` runs the whole circuit at tt wi
 
 A part passes when every rule below holds, and you must reject it otherwise:
 
-.. list-table::
-   :header-rows: 1
-
-   * - Result
-     - Pass
-     - Reason
-   * - Chosen code
-     - neither 0000 nor 1111
-     - At an end code the search cannot tell a part inside the bank's range from one beyond it.
-   * - Count of the chosen code
-     - 2406 to 2474
-     - A correctly trimmed part counts within half a step of 2440, plus one count. The largest step between a code that the search can choose and its neighbour is 41.7 MHz (0000 to 0001, ss). Half of it, with the 12.2 MHz (0.5 %) that the model row allows and one count, gives 34 counts.
-   * - Count of the chosen code minus the count of code + 1
-     - 18 to 40
-     - The model's steps from the chosen code to code + 1 lie between 19.3 MHz (0111 to 1000, ff) and 39.7 MHz (0001 to 0010, ss), so a difference outside this range points at a broken bank bit or a bad count.
-
-The steps are those of the frequency model at 27 C, 1.8 V and Vtune 0.9 V for tt, ss and ff, on the committed parameters (aalic/model_parameters.json, ``make model-parameters`` on commit 3c3c4d7). The model row's limit is taken in place of its measured error, because that row judges the model at the CI corners, not at the trim condition of the ss and ff processes. In the CI run on a clean clone of commit 0cc0da4 the trim bench chose 0111 at tt and ss and 0110 at ff, the codes that the model picks at the same conditions.
+.. include:: datasheet_tester.rst
 
 Record the chosen code, the counts of the code and of code + 1, and the conditions (temperature, supply, Vtune, tail code and reference frequency). Then set the chosen code on band3 to band0 and hold it for the life of the part.
 

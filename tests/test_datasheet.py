@@ -144,7 +144,7 @@ def test_tuning_of_a_run_gives_known_table(tmp_path):
     from aalic.run_files import load_config
     config = load_config(CONFIG)
     conditions = datasheet.corner_conditions(config, run=tuning_run(tmp_path / "run"))
-    text = datasheet.render_tuning(conditions, "the model parameters tuning_parameters.json")
+    text = datasheet.render_tuning(conditions, "the model parameters tuning_parameters.json", 1.45)
     assert text == (CASES / "datasheet_tuning_expected.rst").read_text()
 
 
@@ -160,10 +160,17 @@ def test_fold_is_the_highest_carrier_of_the_falling_branch():
 
 def test_tuning_gain_falls_and_spans_fall():
     from aalic import model
-    found = datasheet.tuning(model.load(TUNING)["tt_27c_180"])
+    found = datasheet.tuning(model.load(TUNING)["tt_27c_180"], 1.45)
     assert all(band["gain_mhz_per_v"] < 0 for band in found["bands"])
     assert all(band["low_hz"] > band["high_hz"] for band in found["bands"])
     assert found["low_v"] == max(datasheet.fold_vtune(model.load(TUNING)["tt_27c_180"], code) for code in range(16))
+
+
+def test_tuning_top_is_the_trim_rows_limit():
+    from aalic.run_files import load_config
+    assert datasheet.top_vtune(load_config()) == load_config().rows["trim_vtune_high"].maximum
+    with pytest.raises(RunError, match="trim_vtune_high"):
+        datasheet.top_vtune(load_config(CONFIG))
 
 
 def test_tuning_without_the_model_bench_fails(tmp_path):
@@ -205,3 +212,54 @@ def test_nominal_figure_from_the_log(tmp_path):
     assert entries["startup_amplitude"]["ss_cold"] == "1.144 V (log)"
     assert entries["startup_amplitude"]["ff_hot"] == "not recorded"
     assert "marked (log)" in datasheet.render(list(entries.values()), "case run")
+
+
+# tester's pass rules
+
+TESTER = CASES / "tester_parameters.json"
+
+
+def trim_run(folder, codes=(7, 7, 6)):
+    """A run folder whose trim bench printed the given codes at tt, ss_cold and ff_hot."""
+    for corner, code in zip(datasheet.CORNERS, codes):
+        (folder / "spec" / "trim" / corner).mkdir(parents=True)
+        (folder / "spec" / "trim" / corner / "command.log").write_text(f"trim: trimmed\ntrim_code = {code}\n")
+    return folder
+
+
+def test_tester_window_from_the_largest_step(tmp_path):
+    print("datasheet: tester rules of the case's parameters")
+    from aalic import model
+    from aalic.run_files import load_config
+    found = datasheet.tester(model.load(TESTER), load_config(), trim_run(tmp_path / "run"))
+    step, process, code = found["largest"]
+    assert (process, code) == ("ss", 0)
+    assert found["room"] == int((step / 2 + 0.005 * 2.44e9 + 1e6) // 1e6)
+    assert found["window"] == (2440 - found["room"], 2440 + found["room"])
+    assert found["codes"] == {"tt": (7, 7), "ss": (7, 7), "ff": (6, 6)}
+    text = datasheet.render_tester(found, "the case", "case run")
+    assert f"{found['window'][0]} to {found['window'][1]}" in text
+    assert "0111 at tt, 0111 at ss, 0110 at ff, and the model picks" in text
+
+
+def test_tester_notes_a_difference_the_rule_rejects(tmp_path):
+    from aalic import model
+    from aalic.run_files import load_config
+    found = datasheet.tester(model.load(TESTER), load_config(), trim_run(tmp_path / "run"))
+    assert found["reach"][1] > datasheet.DIFFERENCE_COUNTS[1]
+    assert "can therefore fail the difference rule" in datasheet.render_tester(found, "the case", "case run")
+
+
+def test_tester_without_the_trim_bench_fails(tmp_path):
+    from aalic import model
+    from aalic.run_files import load_config
+    (tmp_path / "run").mkdir()
+    with pytest.raises(RunError, match="spec/trim/tt/command.log"):
+        datasheet.tester(model.load(TESTER), load_config(), tmp_path / "run")
+
+
+def test_tester_without_the_model_row_fails(tmp_path):
+    from aalic import model
+    from aalic.run_files import load_config
+    with pytest.raises(RunError, match="model_agreement"):
+        datasheet.tester(model.load(TESTER), load_config(CONFIG), trim_run(tmp_path / "run"))

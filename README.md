@@ -24,7 +24,7 @@ The tail was sized by sideband injection: its width from the tail-node carrier-t
               +-------------+---> busy, done
 ```
 
-The [AALIC datasheet](doc/datasheet.rst) is the user's guide to the macro and the one place for its ports and the band search's, operating conditions, supply current and output levels, the usable Vtune range with every band's tuning gain and span, the results of a sign-off run with plots, power-down behaviour, the tester procedure that sets the band code with its pass and fail rule, and the reference current that the trim tolerates. `make datasheet RUN_NAME="..."` regenerates its results, tuning and supply tables and its plots from the sign-off run in build/signoff/aalic, and RUN_NAME names that run in each.
+The [AALIC datasheet](doc/datasheet.rst) is the user's guide to the macro and the one place for its ports and the band search's, operating conditions, supply current and output levels, the usable Vtune range with every band's tuning gain and span, the results of a sign-off run with plots, power-down behaviour, the tester procedure that sets the band code with its pass and fail rule, and the reference current that the trim tolerates. `make datasheet RUN_NAME="..."` regenerates its results, tuning and supply tables and its plots from the sign-off run in build/signoff/aalic, and the tester's pass rules from the committed model parameters and that run's trim bench, and RUN_NAME names that run in each.
 
 ## Results
 
